@@ -1,0 +1,35 @@
+* Huskel bench harness: the macro as a chip drives it
+
+.include ../circuits/huskel.spice
+.include divider_load.spice
+
+* supply and reference
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+RREF vdd iref 1meg
+CREF vdd iref 1p
+
+* enable, 50 ohm with a 100 ps edge at t_enable; the dc value is for .op, en high
+VEN en_src 0 dc {vdd} pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
+REN en_src en 50
+
+* band code
+VB1 band1_src 0 {band1*vdd}
+RB1 band1_src band1 50
+VB0 band0_src 0 {band0*vdd}
+RB0 band0_src band0 50
+
+* tuning through the loop filter's own impedance
+VTUNE vtune_src 0 {vtune}
+RTUNE vtune_src vtune 1k
+CTUNE vtune 0 5p
+
+XDUT vdd 0 en vtune band1 band0 iref clk_p clk_n vgn vgp huskel
+XLOAD clk_p clk_n vdd 0 divider_load
+CPRN vgn 0 0.5p
+CPRP vgp 0 0.5p
+
+* tank thermal noise
+* A seeded Gaussian current at sqrt(4kT/Rp) = 6.1 pA/rtHz, 20 ps samples, so the
+* oscillator starts from noise rather than from rounding error.
+INOISE 0 xdut.tank_p dc 0 trrandom(2 20p 0 {noise_scale*6.1e-12/sqrt(40e-12)} 0)

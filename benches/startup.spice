@@ -1,0 +1,18 @@
+* Huskel startup bench: 1.2 us from enable at band code 1, vtune at vdd/2
+.param t_enable=20n band1=0 band0=1 vtune={vdd/2} noise_scale=1
+.include macro_bench.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* bias before oscillation, en held high
+op
+let vgp_vgn_op = v(vgp) - v(vgn)
+echo "vgp_vgn_op_v = $&vgp_vgn_op"
+
+save v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) v(xdut.xcore.gn) v(xdut.xcore.gp)
+tran 5p 1.22u 0 5p
+wrdata startup.dat v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) v(xdut.xcore.gn) v(xdut.xcore.gp)
+.endc
+.end

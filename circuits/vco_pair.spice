@@ -1,0 +1,18 @@
+* Huskel cross-coupled pair: one NMOS and one PMOS sharing the core current
+
+.subckt vco_pair tank_p tank_n gn gp vgn vgp vdd vss
+
+* core devices, 4 um fingers
+* MN near 0.2 V peak overdrive at 5 mA, the class-C peak of 1 mA average
+XMN tank_n gn vss vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+* MP twice MN for the same peak overdrive
+XMP tank_p gp vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+
+* gate coupling, k near 0.75 against each gate's own capacitance
+XCCN tank_p gn cap_cmim w=20u l=20u
+XCCP tank_n gp cap_cmim w=28u l=28u
+
+* gate bias feeds, about 1.5 kohm
+XRBN vgn gn vss rppd w=1u l=5.5u b=0
+XRBP vgp gp vss rppd w=1u l=5.5u b=0
+.ends vco_pair

@@ -1,0 +1,63 @@
+# Coverage of the band codes
+
+proc ::measure::band_coverage {edges} {
+    if {[catch {llength $edges} count]} {
+        Fail "band edges are not a list"
+    }
+    if {$count < 2} {
+        Fail "band coverage needs at least 2 codes, got $count"
+    }
+    set ranges {}
+    foreach entry $edges {
+        if {[catch {llength $entry} size] || $size != 3} {
+            Fail "band entry \"$entry\" is not {code f_low f_high}"
+        }
+        lassign $entry code low high
+        set low [Number "f_low of code $code" $low]
+        set high [Number "f_high of code $code" $high]
+        if {$low >= $high} {
+            Fail "code $code has f_low $low Hz at or above f_high $high Hz"
+        }
+        if {[info exists seen($code)]} {
+            Fail "code $code is listed twice"
+        }
+        set seen($code) 1
+        lappend ranges [list $code $low $high]
+    }
+
+    # Ties on f_low are broken on f_high so input order never matters
+    set ranges [lsort -real -index 1 [lsort -real -index 2 $ranges]]
+
+    # Overlap of neighbours
+    set overlap {}
+    foreach lower [lrange $ranges 0 end-1] upper [lrange $ranges 1 end] {
+        set gap [expr {[lindex $lower 2] - [lindex $upper 1]}]
+        if {$overlap eq "" || $gap < $overlap} {
+            set overlap $gap
+        }
+    }
+
+    # Merged segments
+    set segments {}
+    lassign [lindex $ranges 0] - start stop
+    foreach range [lrange $ranges 1 end] {
+        lassign $range - low high
+        if {$low <= $stop} {
+            set stop [expr {max($stop, $high)}]
+        } else {
+            lappend segments [list $start $stop]
+            set start $low
+            set stop $high
+        }
+    }
+    lappend segments [list $start $stop]
+
+    set longest [lindex $segments 0]
+    foreach segment [lrange $segments 1 end] {
+        if {[lindex $segment 1] - [lindex $segment 0] > [lindex $longest 1] - [lindex $longest 0]} {
+            set longest $segment
+        }
+    }
+    return [dict create cover_low [lindex $longest 0] cover_high [lindex $longest 1] \
+            min_overlap $overlap]
+}

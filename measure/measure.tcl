@@ -1,0 +1,89 @@
+# Waveform measurements for the Huskel benches
+
+namespace eval ::measure {
+    variable here [file dirname [file normalize [info script]]]
+    variable largest 1.7976931348623157e308
+}
+
+# Checks shared by every measurement
+
+proc ::measure::Fail {message} {
+    return -code error -errorcode {MEASURE} "measure: $message"
+}
+
+proc ::measure::Number {what value} {
+    variable largest
+    if {![string is double -strict $value] || $value != $value
+            || abs($value) > $largest} {
+        Fail "$what is not a finite number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc ::measure::Positive {what value} {
+    set value [Number $what $value]
+    if {$value <= 0} {
+        Fail "$what must be positive, got $value"
+    }
+    return $value
+}
+
+proc ::measure::Numbers {what values} {
+    variable largest
+    if {[catch {llength $values}]} {
+        Fail "$what is not a list"
+    }
+    set index 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value
+                || abs($value) > $largest} {
+            Fail "$what holds \"$value\" at index $index, which is not a finite number"
+        }
+        incr index
+    }
+    return $values
+}
+
+proc ::measure::Increasing {what values} {
+    set previous [lindex $values 0]
+    set index 0
+    foreach value [lrange $values 1 end] {
+        incr index
+        if {$value <= $previous} {
+            Fail "$what is not strictly increasing at index $index ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
+proc ::measure::Trace {t v} {
+    Numbers time $t
+    Numbers signal $v
+    set count [llength $t]
+    if {$count != [llength $v]} {
+        Fail "time has $count samples but the signal has [llength $v]"
+    }
+    if {$count < 2} {
+        Fail "a trace needs at least 2 samples, got $count"
+    }
+    Increasing time $t
+}
+
+# Sign-off output
+
+proc ::measure::report {name value} {
+    if {$name eq "" || [regexp {[\s=]} $name]} {
+        Fail "figure name \"$name\" is empty or holds a space or \"=\""
+    }
+    set value [Number "figure $name" $value]
+    puts [format "%s = %.6g" $name $value]
+}
+
+namespace eval ::measure {
+    foreach part {wrdata waveform startup balance band noise} {
+        source [file join $here $part.tcl]
+    }
+    unset part
+}
+
+package provide huskel_measure 1.0

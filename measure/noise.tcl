@@ -1,0 +1,153 @@
+# Impulse sensitivity and phase noise
+
+proc ::measure::Nearest {times time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0} {
+        return 0
+    }
+    if {$index < [llength $times] - 1
+            && [lindex $times $index+1] - $time < $time - [lindex $times $index]} {
+        incr index
+    }
+    return $index
+}
+
+# A run whose crossings come earlier than the reference's has advanced,
+# so its shift is positive.
+proc ::measure::phase_shift {t_ref v_ref t_run v_run t0 t1} {
+    Trace $t_ref $v_ref
+    Trace $t_run $v_run
+    set t0 [Number "window start" $t0]
+    set t1 [Number "window end" $t1]
+    set reference [Crossings {*}[Window $t_ref $v_ref $t0 $t1] 0.0 rise]
+    set run [Crossings {*}[Window $t_run $v_run $t0 $t1] 0.0 rise]
+    if {[llength $reference] < 3 || [llength $run] < 3} {
+        Fail "phase shift needs at least 3 rising crossings in each run, found [llength $reference] in the reference and [llength $run] in the run"
+    }
+
+    # Pair crossings that are each other's nearest
+    set pairs {}
+    set paired_reference {}
+    set paired_run {}
+    set index 0
+    foreach time $reference {
+        set match [Nearest $run $time]
+        if {[Nearest $reference [lindex $run $match]] == $index} {
+            lappend pairs [expr {$time - [lindex $run $match]}]
+            lappend paired_reference $index
+            lappend paired_run $match
+        }
+        incr index
+    }
+
+    # Only a crossing at either end of the window may go unpaired
+    foreach what {reference run} crossings [list $reference $run] \
+            paired [list $paired_reference $paired_run] {
+        for {set index 1} {$index < [llength $crossings] - 1} {incr index} {
+            if {$index ni $paired} {
+                Fail "$what crossing at [lindex $crossings $index] s has no partner in the other run"
+            }
+        }
+    }
+    if {[llength $pairs] < 3} {
+        Fail "only [llength $pairs] crossings could be paired, at least 3 are needed"
+    }
+
+    set frequency [expr {([llength $reference] - 1)
+            / ([lindex $reference end] - [lindex $reference 0])}]
+    set offset [expr {[tcl::mathop::+ {*}$pairs] / [llength $pairs]}]
+    return [expr {2.0 * acos(-1) * $frequency * $offset}]
+}
+
+proc ::measure::isf {shifts charge qmax} {
+    Numbers "phase shifts" $shifts
+    if {[llength $shifts] == 0} {
+        Fail "no phase shifts"
+    }
+    set charge [Number "injected charge" $charge]
+    if {$charge == 0} {
+        Fail "injected charge is zero"
+    }
+    set qmax [Positive qmax $qmax]
+    set gammas {}
+    foreach shift $shifts {
+        lappend gammas [expr {$shift * $qmax / $charge}]
+    }
+    return $gammas
+}
+
+proc ::measure::Gammas {gammas} {
+    Numbers "ISF values" $gammas
+    if {[llength $gammas] == 0} {
+        Fail "no ISF values"
+    }
+    return $gammas
+}
+
+proc ::measure::gamma_rms {gammas} {
+    set sum 0.0
+    foreach gamma [Gammas $gammas] {
+        set sum [expr {$sum + $gamma * $gamma}]
+    }
+    return [expr {sqrt($sum / [llength $gammas])}]
+}
+
+proc ::measure::gamma_dc {gammas} {
+    return [expr {[tcl::mathop::+ 0.0 {*}[Gammas $gammas]] / [llength $gammas]}]
+}
+
+proc ::measure::phase_noise {gammas densities qmax offset {flicker_density 0} {push_density 0}} {
+    Gammas $gammas
+    Numbers "noise densities" $densities
+    if {[llength $densities] != [llength $gammas]} {
+        Fail "[llength $gammas] ISF values but [llength $densities] noise densities"
+    }
+    foreach density [list {*}$densities $flicker_density $push_density] {
+        if {[Number "noise density" $density] < 0} {
+            Fail "noise density $density is negative"
+        }
+    }
+    set qmax [Positive qmax $qmax]
+    set offset [Positive offset $offset]
+
+    set scale [expr {2.0 * $qmax**2 * (2.0 * acos(-1) * $offset)**2}]
+    set white 0.0
+    foreach gamma $gammas density $densities {
+        set white [expr {$white + $gamma**2 * $density}]
+    }
+    set white [expr {$white / [llength $gammas] / $scale}]
+    set flicker [expr {[gamma_dc $gammas]**2 * $flicker_density / $scale}]
+    set pushing [expr {$push_density / (2.0 * $offset**2)}]
+
+    set total [expr {$white + $flicker + $pushing}]
+    if {$total <= 0} {
+        Fail "phase noise has no noise to sum (white, flicker and pushing are all zero)"
+    }
+    return [expr {10.0 * log10($total)}]
+}
+
+proc ::measure::leeson {noise_factor temp_c signal_power_w q f0 offset} {
+    set noise_factor [Number "noise factor" $noise_factor]
+    if {$noise_factor < 1} {
+        Fail "noise factor must be at least 1, got $noise_factor"
+    }
+    set kelvin [expr {[Number temperature $temp_c] + 273.15}]
+    if {$kelvin <= 0} {
+        Fail "temperature $temp_c C is below absolute zero"
+    }
+    set power [Positive "signal power" $signal_power_w]
+    set q [Positive "tank Q" $q]
+    set f0 [Positive f0 $f0]
+    set offset [Positive offset $offset]
+
+    set boltzmann 1.380649e-23
+    return [expr {10.0 * log10(2.0 * $noise_factor * $boltzmann * $kelvin / $power
+            * ($f0 / (2.0 * $q * $offset))**2)}]
+}
+
+proc ::measure::fom {l_dbc f0 power_mw} {
+    set l_dbc [Number "phase noise" $l_dbc]
+    set f0 [Positive f0 $f0]
+    set power_mw [Positive power $power_mw]
+    return [expr {$l_dbc - 20.0 * log10($f0 / 1e6) + 10.0 * log10($power_mw)}]
+}
