@@ -4,6 +4,7 @@
 .include divider_load.spice
 
 * supply and reference
+* iref is drawn from VDD, so the reference is counted in the macro's supply current.
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1meg
@@ -25,7 +26,9 @@ RTUNE vtune_src vtune 1k
 CTUNE vtune 0 5p
 
 XDUT vdd 0 en vtune band1 band0 iref clk_p clk_n vgn vgp huskel
-XLOAD clk_p clk_n vdd 0 divider_load
+* The divider has its own supply, so the macro's power is read from VDD alone.
+VDDL vdd_load 0 {vdd}
+XLOAD clk_p clk_n vdd_load 0 divider_load
 CPRN vgn 0 0.5p
 CPRP vgp 0 0.5p
 

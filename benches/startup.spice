@@ -9,10 +9,12 @@ set wr_vecnames
 * bias before oscillation, en held high
 op
 let vgp_vgn_op = v(vgp) - v(vgn)
-echo "vgp_vgn_op_v = $&vgp_vgn_op"
+echo "vgp_vgn_op_v = $&vgp_vgn_op" > startup_op.txt
 
-save v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) v(xdut.xcore.gn) v(xdut.xcore.gp)
+save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch
+save @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
 tran 5p 1.22u 0 5p
-wrdata startup.dat v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) v(xdut.xcore.gn) v(xdut.xcore.gp)
+wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
 .endc
 .end

@@ -1,6 +1,6 @@
 * Huskel NMOS adaptive bias: reference, IREF,N source, modified mirror at vgn, enable logic
 
-.subckt bias_n iref en nref vgn gn vdd vss
+.subckt bias_n iref en enb nref vgn gn vdd vss
 
 * enable inverter
 XIEN enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -11,15 +11,15 @@ XIEP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMREF iref iref vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XRREF iref nref vss rppd w=1u l=7.5u b=0
 
-* IREF,N = 7/6 of iref, 58 uA, so that MN carries 12 x 58 uA = 0.7 mA
-XMNS pbias nref vss vss sg13_lv_nmos w=14u l=0.5u ng=7 as=3.08p ad=3.08p ps=18.36u pd=18.36u
+* IREF,N = 10/6 of iref, 83 uA, so that MN carries 12 x 83 uA = 1.0 mA
+XMNS pbias nref vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 XMPD pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 XMPS vgn pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * modified mirror
 * M4 is two of MN's 4 um fingers and senses the swing at gn, so its average current
 * pins MN at 12 x IREF,N. M1n only sets the starting bias.
-XM1N vgn vgn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1N vgn vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 vgn gn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * Cn near 1 pF keeps the bias loop under about 1 ns against M4's averaged 1 mS
 XCN vgn vss cap_cmim w=26u l=26u

@@ -80,7 +80,7 @@ proc ::measure::report {name value} {
 }
 
 namespace eval ::measure {
-    foreach part {wrdata waveform startup balance band noise} {
+    foreach part {wrdata waveform startup balance band noise figures disturb} {
         source [file join $here $part.tcl]
     }
     unset part

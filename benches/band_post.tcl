@@ -1,0 +1,57 @@
+# Band figures from the eight runs of band.spice
+
+lappend auto_path [file join [pwd] measure]
+package require huskel_measure
+
+if {![info exists env(SIGNOFF_DIR)]} {
+    error "SIGNOFF_DIR is not set, so there is no run folder to read"
+}
+
+# A run whose frequency still moves more than this between the halves of
+# its window has not settled, and its edge would read high.
+set drift_limit 5e-4
+set window 50e-9
+set amplitude_limit 0.1
+
+set edges {}
+set worst_drift 0.0
+foreach code {0 1 2 3} {
+    set frequencies {}
+    foreach tune_high {0 1} end {low high} {
+        set path [file join $env(SIGNOFF_DIR) band_${code}_${tune_high}.dat]
+        set data [measure::read_wrdata $path]
+        set t [measure::column $data time]
+        set differential [lmap p [measure::column $data v(xdut.tank_p)] \
+                n [measure::column $data v(xdut.tank_n)] {expr {$p - $n}}]
+
+        # steadiness
+        set t1 [lindex $t end]
+        set t0 [expr {$t1 - $window}]
+        set middle [expr {$t1 - $window / 2}]
+        lassign [measure::window $t $differential $t0 $t1] t_window v_window
+        set smallest [tcl::mathfunc::min {*}[lmap point [measure::envelope $t_window $v_window] {
+            lindex $point 1
+        }]]
+        if {$smallest < $amplitude_limit} {
+            error "code $code, tuning $end: differential peak falls to $smallest V, the tank is not oscillating"
+        }
+        set frequency [measure::frequency $t $differential $t0 $t1]
+        set drift [expr {abs([measure::frequency $t $differential $middle $t1]
+                - [measure::frequency $t $differential $t0 $middle]) / $frequency}]
+        if {$drift > $drift_limit} {
+            error "code $code, tuning $end: frequency moves [format %.0f [expr {$drift * 1e6}]] ppm within the last [expr {$window * 1e9}] ns, not settled"
+        }
+        set worst_drift [expr {max($worst_drift, $drift)}]
+
+        measure::report f_code${code}_${end}_ghz [expr {$frequency / 1e9}]
+        lappend frequencies $frequency
+    }
+    lappend edges [list $code {*}[lsort -real $frequencies]]
+}
+
+# coverage
+set coverage [measure::band_coverage $edges]
+measure::report cover_low_ghz [expr {[dict get $coverage cover_low] / 1e9}]
+measure::report cover_high_ghz [expr {[dict get $coverage cover_high] / 1e9}]
+measure::report min_overlap_mhz [expr {[dict get $coverage min_overlap] / 1e6}]
+measure::report drift_ppm [expr {$worst_drift * 1e6}]

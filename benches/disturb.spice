@@ -1,0 +1,24 @@
+* Huskel disturb bench: common-mode current step, then a 10% iref step, from near steady state
+.param t_enable=1n band1=0 band0=1 vtune={vdd/2} noise_scale=1
+.include macro_bench.spice
+
+* start-up kick
+* The gate bias is up about 25 ns after enable, and a kick before that rings
+* down before the core has gain.
+IKICK xdut.tank_n xdut.tank_p pwl(0 0 30n 0 30.02n 1m 30.2n 1m 30.22n 0)
+
+* common-mode step, 50 uA into each tank node
+ICMP 0 xdut.tank_p pwl(0 0 250n 0 250.1n 50u)
+ICMN 0 xdut.tank_n pwl(0 0 250n 0 250.1n 50u)
+
+* reference step, 10% of iref
+ISTEP vdd iref pwl(0 0 450n 0 450.1n 5u)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tank_p) v(xdut.tank_n)
+tran 5p 600n 150n 5p
+wrdata disturb.dat v(xdut.tank_p) v(xdut.tank_n)
+.endc
+.end

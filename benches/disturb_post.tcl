@@ -1,0 +1,79 @@
+# Disturb figures from disturb.spice
+
+lappend auto_path [file join [pwd] measure]
+package require huskel_measure
+
+foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    error "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
+}
+
+# stimulus times, as in the deck
+set t_common 250e-9
+set t_reference 450e-9
+set settled 30e-9
+set quiet_limit 0.25
+
+set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) disturb.dat]]
+set t [measure::column $data time]
+set tank_p [measure::column $data v(xdut.tank_p)]
+set tank_n [measure::column $data v(xdut.tank_n)]
+set differential [lmap p $tank_p n $tank_n {expr {$p - $n}}]
+set common [lmap p $tank_p n $tank_n {expr {0.5 * ($p + $n)}}]
+set t_end [lindex $t end]
+if {$t_end < $t_reference + 2 * $settled} {
+    error "run ends at $t_end s, too soon after the reference step at $t_reference s"
+}
+
+# cycle means and envelope
+set bounds [measure::cycles $t $differential]
+set times {}
+set means {}
+foreach cycle [measure::cycle_stats $t $common $bounds] {
+    lappend times [expr {0.5 * ([dict get $cycle start] + [dict get $cycle end])}]
+    lappend means [dict get $cycle mean]
+}
+set envelope [measure::envelope $t $differential]
+set envelope_times [lmap point $envelope {lindex $point 0}]
+set peaks [lmap point $envelope {lindex $point 1}]
+
+# common-mode step
+# Only cycles before the reference step count, so its own response stays out.
+set last [lsearch -sorted -real -bisect $times $t_reference]
+set step_times [lrange $times 0 $last]
+set step_means [lrange $means 0 $last]
+set before [measure::settled_mean $step_times $step_means [expr {$t_common - $settled}] $t_common]
+set final [measure::settled_mean $step_times $step_means [expr {$t_reference - $settled}] $t_reference]
+set response [measure::overshoot $step_times $step_means $t_common $final]
+
+# The common mode must be quiet before the step, or drift passes for overshoot.
+set quiet [lmap time $step_times mean $step_means {
+    if {$time < $t_common - $settled || $time >= $t_common} continue
+    expr {abs($mean - $before)}
+}]
+set noise [tcl::mathfunc::max {*}$quiet]
+if {$noise > $quiet_limit * abs([dict get $response deviation])} {
+    error "tank common mode wanders by [format %.2f [expr {$noise * 1e3}]] mV before the step, against a response of [format %.2f [expr {abs([dict get $response deviation]) * 1e3}]] mV"
+}
+
+# reference step
+set envelope_final [measure::settled_mean $envelope_times $peaks [expr {$t_end - $settled}] $t_end]
+set envelope_overshoot [measure::peak_excess $envelope_times $peaks $t_reference $envelope_final]
+
+# squegging after both disturbances
+set first [lsearch -sorted -real -bisect $envelope_times $t_common]
+set squegs [measure::squegs [lrange $envelope $first+1 end] $envelope_final]
+
+set common_end [measure::settled_mean $times $means [expr {$t_end - $settled}] $t_end]
+
+measure::report cm_overshoot_pct [dict get $response overshoot_pct]
+measure::report cm_step_mv [expr {[dict get $response deviation] * 1e3}]
+measure::report cm_shift_mv [expr {($final - $before) * 1e3}]
+measure::report envelope_overshoot_pct $envelope_overshoot
+measure::report squegs $squegs
+measure::report cm_error_mv [expr {($common_end - $vdd / 2) * 1e3}]
