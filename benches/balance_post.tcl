@@ -14,7 +14,7 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 }
 
 set window 100e-9
-set common_drift_limit 10e-3
+set common_spread_limit 40e-3
 set envelope_ratio_limit 0.8
 
 set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) balance.dat]]
@@ -35,20 +35,6 @@ foreach start [lrange $bounds 0 end-1] end [lrange $bounds 1 end] mean $means {
 }
 set tank_cm [expr {$area / ([lindex $bounds end] - [lindex $bounds 0])}]
 
-# steadiness
-set count [llength $means]
-set quarter [expr {max(1, $count / 4)}]
-set first [expr {[tcl::mathop::+ {*}[lrange $means 0 $quarter-1]] / $quarter}]
-set last [expr {[tcl::mathop::+ {*}[lrange $means $count-$quarter end]] / $quarter}]
-if {abs($last - $first) > $common_drift_limit} {
-    error "tank common mode moves from $first V to $last V over the window, not settled"
-}
-set peaks [lmap point [measure::envelope $t $differential] {lindex $point 1}]
-set ratio [expr {[tcl::mathfunc::min {*}$peaks] / [tcl::mathfunc::max {*}$peaks]}]
-if {$ratio < $envelope_ratio_limit} {
-    error "differential envelope varies by a ratio of $ratio over the window, not settled"
-}
-
 # excursions
 set results [dict create \
         tank_p [measure::excursions $t $tank_p] \
@@ -60,3 +46,18 @@ measure::report asym_p_pct [dict get $results tank_p asym_pct]
 measure::report asym_n_pct [dict get $results tank_n asym_pct]
 measure::report tank_cm_mv [expr {$tank_cm * 1e3}]
 measure::report cm_error_mv [expr {($tank_cm - $vdd / 2) * 1e3}]
+
+# steadiness
+# A run that has not settled prints its figures for the log, then fails. A
+# common mode that still moves by a tenth of the swing would bias the excursions.
+set lowest [tcl::mathfunc::min {*}$means]
+set highest [tcl::mathfunc::max {*}$means]
+if {$highest - $lowest > $common_spread_limit} {
+    error [format "tank common mode moves between %.1f mV and %.1f mV over the window, not settled" \
+            [expr {$lowest * 1e3}] [expr {$highest * 1e3}]]
+}
+set peaks [lmap point [measure::envelope $t $differential] {lindex $point 1}]
+set ratio [expr {[tcl::mathfunc::min {*}$peaks] / [tcl::mathfunc::max {*}$peaks]}]
+if {$ratio < $envelope_ratio_limit} {
+    error [format "differential envelope falls to %.2f of its peak over the window, not settled" $ratio]
+}

@@ -15,6 +15,7 @@ set amplitude_limit 0.1
 
 set edges {}
 set worst_drift 0.0
+set unsettled {}
 foreach code {0 1 2 3} {
     set frequencies {}
     foreach tune_high {0 1} end {low high} {
@@ -33,13 +34,15 @@ foreach code {0 1 2 3} {
             lindex $point 1
         }]]
         if {$smallest < $amplitude_limit} {
-            error "code $code, tuning $end: differential peak falls to $smallest V, the tank is not oscillating"
+            error [format "code %d, tuning %s: differential peak falls to %.3g V, the tank is not oscillating" \
+                    $code $end $smallest]
         }
         set frequency [measure::frequency $t $differential $t0 $t1]
         set drift [expr {abs([measure::frequency $t $differential $middle $t1]
                 - [measure::frequency $t $differential $t0 $middle]) / $frequency}]
         if {$drift > $drift_limit} {
-            error "code $code, tuning $end: frequency moves [format %.0f [expr {$drift * 1e6}]] ppm within the last [expr {$window * 1e9}] ns, not settled"
+            lappend unsettled [format "code %d, tuning %s: frequency moves %.0f ppm within the last %.0f ns" \
+                    $code $end [expr {$drift * 1e6}] [expr {$window * 1e9}]]
         }
         set worst_drift [expr {max($worst_drift, $drift)}]
 
@@ -55,3 +58,8 @@ measure::report cover_low_ghz [expr {[dict get $coverage cover_low] / 1e9}]
 measure::report cover_high_ghz [expr {[dict get $coverage cover_high] / 1e9}]
 measure::report min_overlap_mhz [expr {[dict get $coverage min_overlap] / 1e6}]
 measure::report drift_ppm [expr {$worst_drift * 1e6}]
+
+# Unsettled runs print their figures for the log, then fail.
+if {[llength $unsettled]} {
+    error "not settled: [join $unsettled {; }]"
+}

@@ -51,16 +51,6 @@ set before [measure::settled_mean $step_times $step_means [expr {$t_common - $se
 set final [measure::settled_mean $step_times $step_means [expr {$t_reference - $settled}] $t_reference]
 set response [measure::overshoot $step_times $step_means $t_common $final]
 
-# The common mode must be quiet before the step, or drift passes for overshoot.
-set quiet [lmap time $step_times mean $step_means {
-    if {$time < $t_common - $settled || $time >= $t_common} continue
-    expr {abs($mean - $before)}
-}]
-set noise [tcl::mathfunc::max {*}$quiet]
-if {$noise > $quiet_limit * abs([dict get $response deviation])} {
-    error "tank common mode wanders by [format %.2f [expr {$noise * 1e3}]] mV before the step, against a response of [format %.2f [expr {abs([dict get $response deviation]) * 1e3}]] mV"
-}
-
 # reference step
 set envelope_final [measure::settled_mean $envelope_times $peaks [expr {$t_end - $settled}] $t_end]
 set envelope_overshoot [measure::peak_excess $envelope_times $peaks $t_reference $envelope_final]
@@ -69,11 +59,24 @@ set envelope_overshoot [measure::peak_excess $envelope_times $peaks $t_reference
 set first [lsearch -sorted -real -bisect $envelope_times $t_common]
 set squegs [measure::squegs [lrange $envelope $first+1 end] $envelope_final]
 
+# figures
 set common_end [measure::settled_mean $times $means [expr {$t_end - $settled}] $t_end]
-
 measure::report cm_overshoot_pct [dict get $response overshoot_pct]
 measure::report cm_step_mv [expr {[dict get $response deviation] * 1e3}]
 measure::report cm_shift_mv [expr {($final - $before) * 1e3}]
 measure::report envelope_overshoot_pct $envelope_overshoot
 measure::report squegs $squegs
 measure::report cm_error_mv [expr {($common_end - $vdd / 2) * 1e3}]
+
+# The common mode must be quiet before the step, or start-up ringing passes
+# for overshoot. The figures above stay in the log, but the run fails.
+set quiet [lmap time $step_times mean $step_means {
+    if {$time < $t_common - $settled || $time >= $t_common} continue
+    expr {abs($mean - $before)}
+}]
+set wander [tcl::mathfunc::max {*}$quiet]
+set deviation [expr {abs([dict get $response deviation])}]
+if {$wander > $quiet_limit * $deviation} {
+    error [format "tank common mode wanders by %.2f mV in the %.0f ns before the step, against a response of %.2f mV" \
+            [expr {$wander * 1e3}] [expr {$settled * 1e9}] [expr {$deviation * 1e3}]]
+}

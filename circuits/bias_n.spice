@@ -21,8 +21,8 @@ XMPS vgn pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u 
 * pins MN at 12 x IREF,N. M1n only sets the starting bias.
 XM1N vgn vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 vgn gn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* Cn near 1 pF keeps the bias loop under about 1 ns against M4's averaged 1 mS
-XCN vgn vss cap_cmim w=26u l=26u
+* Cn of 0.5 pF: at 1 pF the envelope rang at 80 MHz at ss_cold and never settled
+XCN vgn vss cap_cmim w=18u l=18u
 
 * disabled state
 XOFF1 nref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

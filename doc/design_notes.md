@@ -1,0 +1,58 @@
+# Huskel design notes
+
+These notes record what failed on the way to the first transistor-level cut, why,
+and what we changed. Every figure names the run that made it. Runs named
+"hand run" are ngspice decks built from the startup bench with the live circuits,
+run outside CI at tt; runs named "signoff sim" are `signoff sim signoff/huskel.toml
+BENCH --corner CORNER` on the schematic, and the whole-run figures come from
+`signoff run signoff/huskel.toml`. Nothing here comes from an extracted layout yet.
+
+## Design failures
+
+**The macro never biased.** The first deck held every node at its disabled value
+after enable. The iref pin went into bias_n but nothing joined it to the reference
+diode, so the pin floated to 51 V behind the bench's current source. The diode now
+sits on iref, and a 2 kohm rppd feeds nref from it, which also keeps the f0 ripple
+of the mirror gates off the pin.
+
+**Oscillation at 2.9 GHz.** The first tank ran at 2.95 GHz at band code 1 (hand run
+at tt, 300 ns). The budget's 0.80 pF of device capacitance per node was not there:
+with 96 um and 192 um core devices behind coupling caps, the node carried about
+2.0 pF in all against the 2.84 pF that 2.44 GHz needs with 3 nH. The fixed MIM went
+from 24 um and 21 um squares to 34 um and 31.5 um, which put code 1 at 2.444 GHz.
+
+**cparasitic is unusable.** The PDK's cparasitic multiplies by cap_cpara, which no
+corner file defines, so ngspice stops. The estimated wire loads in core.spice are
+plain capacitors, marked as estimates.
+
+**Squegging at 0.7 mA.** With the gate coupling ratio near 0.75 (0.6 pF and 1.2 pF
+coupling caps) and IREF,N cut to 58 uA, the envelope ran to the rails, collapsed
+and restarted every 100 ns (hand run at tt, 300 ns): the differential peak swung
+between 0.27 V and 1.06 V. The 1.5 kohm Rb behind a large coupling cap loads the
+tank hard, and the bias node lagged the envelope, as the review's finding on
+squegging warned. Smaller coupling caps (14 um and 20 um squares, k near 0.6) made
+the loop settle (hand runs at 0.7 mA and 1.0 mA). Cutting Rb to 500 ohm also
+settled it, but lowered the loaded Q, so we kept 1.5 kohm.
+
+**Too little adaptive action.** At 1.0 mA the steady Vg,p - Vg,n exceeded its value
+before oscillation by only 126 mV (hand run at tt, 300 ns). The starting bias is
+set by M1n and M1p in parallel with the sensing devices, so we cut both diodes from
+4 um to 1 um. The starting bias rose, and the same run gave 174 mV.
+
+**Common-mode error of 28 mV.** The first common-mode loop fed the five-transistor
+OTA's output current straight into vgp. Its loop gain was near one, so the tank
+midpoint sat 28 mV above vdd/2 at tt (signoff sim startup at tt, before the
+change), and MP dipped 31 mV into triode at its conduction peak. Moving IREF,P by
+three fingers moved the midpoint by 100 mV, and the loop could not hold it. The
+OTA now integrates on a 1 pF MIM and drives a steering sink beside a fixed 58 uA,
+so the steady error is removed.
+
+## Swing budget against the schematic
+
+The passive tank, with the core disabled, shows 441 ohm differential at 2.437 GHz
+(AC hand run at tt, band code 1, vtune = 0.6 V), as the budget planned. In
+oscillation the core settles at about 1.05 mA with 0.35 V and 0.39 V per node
+(signoff sim startup at tt). That is the class-C first harmonic near 1.6 times the
+DC current into the loaded tank, and it leaves almost no margin in the window
+vdd - 2A >= Vdsat(MN) + Vdsat(MP) at 1.2 V. The project's own row triode_margin
+gates the smallest Vds - Vdsat of MN and MP at every corner.
