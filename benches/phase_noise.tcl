@@ -36,16 +36,21 @@ set read_cycles 3.5
 set offset 1e6
 set noise_factor 2
 set fm_step 2e-12
-set fm_settle 30e-9
-set fm_stop 80e-9
+set fm_windows {iref_n {50e-9 100e-9} iref_p {50e-9 100e-9} vtune {30e-9 60e-9}
+    varactor_p {30e-9 60e-9} varactor_n {30e-9 60e-9}}
+set parallel 1
 set current_step 0.5e-6
 set voltage_step 10e-3
 
-# The step-cap check outside CI runs with --step-divider 500
+# The step-cap check outside CI runs with --step-divider 500, and
+# --parallel 2 trades CPU time for wall time
 foreach {option value} $argv {
     switch -- $option {
         --step-divider {
             set step_divider $value
+        }
+        --parallel {
+            set parallel $value
         }
         default {
             fail "unknown option $option"
@@ -173,6 +178,36 @@ if {[lsort [dict keys $varactors]] ne {n p}} {
     fail "expected a varactor gate net coupled to each tank node, found: $varactors"
 }
 
+# Reference chain: devices gated from iref or nref and from the nets that
+# they drive, up to the bias nets, and the resistors on those nets
+set chain_nets {iref xdut.nref}
+set chain {}
+set grown 1
+while {$grown} {
+    set grown 0
+    foreach leaf [concat $mos $resistors] {
+        set path [dict get $leaf path]
+        if {$path in $chain} {
+            continue
+        }
+        set nets [dict get $leaf nets]
+        if {[dict get $leaf model] eq "rppd"} {
+            set reached [expr {[lindex $nets 0] in $chain_nets || [lindex $nets 1] in $chain_nets}]
+        } else {
+            set reached [expr {[lindex $nets 1] in $chain_nets}]
+        }
+        if {$reached} {
+            lappend chain $path
+            foreach net [lrange $nets 0 1] {
+                if {$net ni $chain_nets && $net ni [dict values $biases] && $net ne "0" && $net ne "vdd"} {
+                    lappend chain_nets $net
+                }
+            }
+            set grown 1
+        }
+    }
+}
+
 if {[llength $inductors] != 1} {
     fail "expected one inductor under xdut.xind, found [llength $inductors]"
 }
@@ -219,12 +254,12 @@ proc Collect {name channel log} {
     incr running -1
 }
 
-# Runs ngspice in batch mode on each deck, two at once
+# Runs ngspice in batch mode on each deck, at most two at once
 proc simulate {names} {
     global running status
     set running 0
     foreach name $names {
-        while {$running >= 2} {
+        while {$running >= $::parallel} {
             vwait running
         }
         Launch $name
@@ -486,7 +521,10 @@ append body ".control\nset wr_singlescale\nset wr_vecnames\n"
 set outputs [dict create iref_n v(sense_n) iref_p v(sense_p) vtune v(vtune) \
     varactor_p v([dict get $varactors p]) varactor_n v([dict get $varactors n])]
 dict for {source output} $outputs {
-    append body "noise $output vnoise lin 1 $offset $offset\nwrdata bias_$source.dat onoise_spectrum\n"
+    append body "noise $output vnoise lin 1 $offset $offset 1\nwrdata bias_$source.dat onoise_spectrum\n"
+    if {[string match iref_* $source]} {
+        append body "print all > bias_$source.txt\n"
+    }
 }
 append body "ac lin 1 $f0 $f0\n"
 foreach type {n p} {
@@ -529,7 +567,8 @@ foreach group [concat [dict values $pairs] [dict values $feeds]] {
             incr member
         }
         append text "h$label sense_$label 0 v${label}_$sensed 1\n"
-        append control "noise v(sense_$label) v${label}_$input lin 2 $offset $f0\nwrdata device_$label.dat onoise_spectrum inoise_spectrum\n"
+        append control "noise v(sense_$label) v${label}_$input lin 2 $offset $f0\nsetplot previous\n"
+        append control "wrdata device_$label.dat onoise_spectrum inoise_spectrum\n"
     }
     lappend fixtures [dict create kind $kind index $index nets $terminal_nets group $group]
     incr index
@@ -612,7 +651,7 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
             }
         }
         restored_deck $name "$source stepped [expr {$sign > 0 ? "up" : "down"}]" $elements $control \
-            $fm_vectors $fm_step $fm_stop $overrides
+            $fm_vectors $fm_step [lindex [dict get $fm_windows $source] 1] $overrides
         lappend fm_runs $name
     }
 }
@@ -727,8 +766,9 @@ foreach fixture $fixtures {
 set flicker [expr {[tcl::mathop::+ {*}$flickers] / $phases}]
 
 # FM terms
-proc fm_reading {name} {
-    global fm_settle fm_stop varactors
+proc fm_reading {name window} {
+    global varactors
+    lassign $window fm_settle fm_stop
     set data [measure::read_wrdata $name.dat]
     set time [measure::column $data time]
     set difference [lmap p [measure::column $data v(xdut.tank_p)] \
@@ -744,8 +784,8 @@ proc fm_reading {name} {
 
 set change [dict create]
 foreach source {iref_n iref_p vtune varactor_p varactor_n} {
-    set up [fm_reading fm_${source}_up]
-    set down [fm_reading fm_${source}_down]
+    set up [fm_reading fm_${source}_up [dict get $fm_windows $source]]
+    set down [fm_reading fm_${source}_down [dict get $fm_windows $source]]
     foreach key {frequency vtune p n} {
         dict set change $source $key [expr {[dict get $up $key] - [dict get $down $key]}]
     }
@@ -775,11 +815,38 @@ foreach source {iref_n iref_p vtune} {
     dict set slopes $source [expr {$corrected / $step_size}]
 }
 
+# The bias currents count the reference chain alone, each device's share
+# being its own entry in the .noise summary.
+proc chain_density {file} {
+    global chain
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set parts [dict create]
+    foreach {-> name density} [regexp -all -inline -line {^onoise_(\S+) = (\S+)$} $text] {
+        dict set parts $name $density
+    }
+    set sum 0.0
+    foreach path $chain {
+        set names [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} \
+            [lsearch -all -inline -glob [dict keys $parts] "n.$path.*"]]
+        if {[llength $names] == 0} {
+            fail "$path has no entry in the .noise summary $file"
+        }
+        set sum [expr {$sum + [dict get $parts [lindex $names 0]] ** 2}]
+    }
+    return $sum
+}
+
 set zeros [lrepeat $phases 0.0]
 set push_density 0.0
 set push_terms [dict create]
 foreach source {iref_n iref_p vtune varactor_p varactor_n} {
-    set density [expr {[lindex [lindex [spectrum bias_$source.dat] 0] 0] ** 2}]
+    if {[string match iref_* $source]} {
+        set density [chain_density bias_$source.txt]
+    } else {
+        set density [expr {[lindex [lindex [spectrum bias_$source.dat] 0] 0] ** 2}]
+    }
     set term [expr {[dict get $slopes $source] ** 2 * $density}]
     dict set push_terms $source $term
     set push_density [expr {$push_density + $term}]

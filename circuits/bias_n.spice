@@ -1,6 +1,6 @@
 * Huskel NMOS adaptive bias: reference, IREF,N source, modified mirror at vgn, enable logic
 
-.subckt bias_n iref en enb nref vgn gn vdd vss
+.subckt bias_n iref en nref vgn gn vdd vss
 
 * enable inverter
 XIEN enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

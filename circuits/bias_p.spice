@@ -1,9 +1,9 @@
 * Huskel PMOS adaptive bias with the tank common-mode loop
 
-.subckt bias_p nref en enb vgp gp tank_p tank_n vdd vss
+.subckt bias_p nref en vgp gp tank_p tank_n vdd vss
 
-* IREF,P fixed sink, 58 uA from the 50 uA reference; the common-mode loop adds the rest
-XMNP vgp nref vss vss sg13_lv_nmos w=14u l=0.5u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
+* IREF,P sink, 83 uA; the common-mode loop sources back about 25 uA of it
+XMNP vgp nref vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * modified mirror
 * M3 is four of MP's 4 um fingers, so MP settles at 12 x IREF,P
@@ -21,19 +21,23 @@ XRRT vdd cmref vss rppd w=0.5u l=76u b=0
 XRRB cmref vss vss rppd w=0.5u l=76u b=0
 
 * common-mode OTA, 25 uA tail, integrating on CINT
-* A high tank common mode pulls steer down, so XSTEER sinks less from vgp, vgp rises
-* and MP is starved until the midpoint is back at vdd/2. The integrator removes the
-* steady error that a plain 5T output into vgp left (28 mV at tt).
+* A high tank common mode pulls steer down, so XSTEER sources more into vgp, vgp rises
+* and MP is starved until the midpoint is back at vdd/2. Steer idles near the mirror
+* diode's voltage, which keeps the OTA's systematic offset under 1 mV. The 6 kohm
+* source resistors cut the OTA's gm to about 0.1 mS, which puts the estimated crossover
+* near 7 MHz, well below the tank common-mode pole.
 XOTT tail nref vss vss sg13_lv_nmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XOTA steer cm tail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XOTB diode cmref tail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XRDA tail_a tail vss rppd w=0.5u l=11u b=0
+XRDB tail_b tail vss rppd w=0.5u l=11u b=0
+XOTA steer cm tail_a vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XOTB diode cmref tail_b vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XOLA steer diode vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XOLB diode diode vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XCINT steer vss cap_cmim w=26u l=26u
-* steering sink, up to about 50 uA beside the fixed 58 uA
-XSTEER vgp steer vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XCINT steer vdd cap_cmim w=45u l=45u
+* steering source, twice the OTA load, 0 to about 60 uA
+XSTEER vgp steer vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * disabled state
 XOFF vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XOFFS steer enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOFFS steer en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias_p

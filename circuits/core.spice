@@ -7,8 +7,8 @@
 .subckt core tank_p tank_n vtune band0 band1 iref en nref vgn vgp vdd vss
 Xpair tank_p tank_n gn gp vgn vgp vdd vss vco_pair
 Xtank tank_p tank_n vtune band0 band1 vdd vss tank
-Xbiasn iref en enb nref vgn gn vdd vss bias_n
-Xbiasp nref en enb vgp gp tank_p tank_n vdd vss bias_p
+Xbiasn iref en nref vgn gn vdd vss bias_n
+Xbiasp nref en vgp gp tank_p tank_n vdd vss bias_p
 
 * estimated wire loads
 * Plain capacitors, because the PDK's cparasitic needs a parameter that no corner file sets.
