@@ -21,6 +21,7 @@ proc setting {name} {
 # Bench settings
 set t_enable 1e-9
 set kick_start 15e-9
+# The envelope rings for a few hundred ns after start-up
 set settle_time 400e-9
 set settle_step 4e-12
 set steady_window 50e-9
@@ -35,10 +36,13 @@ set delay_cycles 20
 set read_cycles 3.5
 set offset 1e6
 set noise_factor 2
+# The frequency slopes move with the step, more than f0 does, so the FM
+# runs take half the settling step and stay short.
 set fm_step 2e-12
 set fm_windows {iref_n {50e-9 100e-9} iref_p {50e-9 100e-9} vtune {30e-9 60e-9}
     varactor_p {30e-9 60e-9} varactor_n {30e-9 60e-9}}
 set parallel 1
+# 1% of the 50 uA reference
 set current_step 0.5e-6
 set voltage_step 10e-3
 
@@ -138,6 +142,10 @@ dict for {key members} $pairs {
 }
 if {[lsort [dict values $gates]] ne {n p}} {
     fail "expected one NMOS and one PMOS gate net on the cross-coupled pair, found [dict size $gates] gate nets: [dict keys $gates]"
+}
+set gate_of [dict create]
+dict for {gate type} $gates {
+    dict set gate_of $type $gate
 }
 
 # Gate-bias resistors, from each gate net to its bias net
@@ -343,6 +351,7 @@ set nets [lsearch -all -inline -not -exact $nets 0]
 set vectors [concat [lmap net $nets {string cat v( $net )}] [list $inductor_current]]
 
 set stop $settle_time
+# A differential kick shortens the start from noise
 set body "IKICK xdut.tank_n xdut.tank_p pulse(0 1m $kick_start 50p 50p 400p)\n"
 append body ".control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
 append body "tran $settle_step $stop [expr {$stop - $steady_window - 10e-9}] $settle_step\n"
@@ -494,7 +503,7 @@ if {$conductance <= 0} {
 set rp [expr {1.0 / $conductance}]
 set inductance [expr {[value passive.dat l_im] / $omega}]
 set c_diff [expr {1.0 / ($omega ** 2 * $inductance)}]
-# Loaded Q of the parallel tank, Rp over omega L
+# Loaded Q from the admittance with the pair off, Rp over omega L
 set q_loaded [expr {$rp / ($omega * $inductance)}]
 
 # The ISF and the noise densities share one convention: a floating current
@@ -504,9 +513,10 @@ set qmax [expr {$c_diff * $amplitude}]
 set charge [expr {$charge_fraction * $qmax}]
 
 # Bias at the cycle means
-# With vgn, vgp and both tank nodes held at their means, the current noise
-# into each bias source is the Norton noise of its mirror and loop devices,
-# and the open nets show the noise of vtune and the varactor gates.
+# With vgn, vgp and both tank nodes held at their means, the .noise summary
+# gives each device's share of the current noise into each bias source, and
+# the open nets show the noise of vtune and the varactor gates. The gate
+# nets' impedance at f0 comes from the same operating point.
 set body ""
 dict for {gate type} $gates {
     set bias [dict get $biases $gate]
@@ -528,7 +538,7 @@ dict for {source output} $outputs {
 }
 append body "ac lin 1 $f0 $f0\n"
 foreach type {n p} {
-    set gate [lindex [dict keys $gates] [lsearch [dict values $gates] $type]]
+    set gate [dict get $gate_of $type]
     append body "let gate_${type}_re = real(v($gate))\nlet gate_${type}_im = imag(v($gate))\n"
 }
 append body "wrdata bias_gates.dat gate_n_re gate_n_im gate_p_re gate_p_im\n.endc\n"
@@ -635,11 +645,12 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
         set overrides {}
         switch -glob -- $source {
             iref_n {
-                set bias [dict get $biases [lindex [dict keys $gates] [lsearch [dict values $gates] n]]]
+                set bias [dict get $biases [dict get $gate_of n]]
                 set elements "IFM 0 $bias dc [expr {$sign * $current_step}]\n"
             }
             iref_p {
-                set bias [dict get $biases [lindex [dict keys $gates] [lsearch [dict values $gates] p]]]
+                # IREF,P sinks from vgp
+                set bias [dict get $biases [dict get $gate_of p]]
                 set elements "IFM $bias 0 dc [expr {$sign * $current_step}]\n"
             }
             vtune {
@@ -791,28 +802,17 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
     }
 }
 
-# Varactor slopes from the two varactor runs together
-set fp [dict get $change varactor_p frequency]
-set fn [dict get $change varactor_n frequency]
-set pp [dict get $change varactor_p p]
-set pn [dict get $change varactor_p n]
-set np [dict get $change varactor_n p]
-set nn [dict get $change varactor_n n]
-set determinant [expr {$pp * $nn - $pn * $np}]
-if {abs($determinant) < 1e-3 * abs($pp * $nn)} {
-    fail "the varactor runs did not move their own gates"
-}
-set slopes [dict create \
-    varactor_p [expr {($fp * $nn - $fn * $pn) / $determinant}] \
-    varactor_n [expr {($pp * $fn - $np * $fp) / $determinant}]]
+set gate_slopes [measure::gate_slopes [lmap source {varactor_p varactor_n} {
+    lmap key {frequency p n} {dict get $change $source $key}
+}]]
+set slopes [dict create varactor_p [lindex $gate_slopes 0] varactor_n [lindex $gate_slopes 1]]
 
 # Vtune is read at the centre of its range, where the estimate is made
 foreach source {iref_n iref_p vtune} {
-    set corrected [expr {[dict get $change $source frequency] \
-        - [dict get $slopes varactor_p] * [dict get $change $source p] \
-        - [dict get $slopes varactor_n] * [dict get $change $source n]}]
     set step_size [expr {$source eq "vtune" ? [dict get $change vtune vtune] : 2 * $current_step}]
-    dict set slopes $source [expr {$corrected / $step_size}]
+    set run [list [dict get $change $source frequency] $step_size \
+        [dict get $change $source p] [dict get $change $source n]]
+    dict set slopes $source [measure::corrected_slope $run {*}$gate_slopes]
 }
 
 # The bias currents count the reference chain alone, each device's share
@@ -838,19 +838,16 @@ proc chain_density {file} {
     return $sum
 }
 
-set zeros [lrepeat $phases 0.0]
-set push_density 0.0
-set push_terms [dict create]
+set sources [dict create]
 foreach source {iref_n iref_p vtune varactor_p varactor_n} {
     if {[string match iref_* $source]} {
-        set density [chain_density bias_$source.txt]
+        dict set sources $source [chain_density bias_$source.txt]
     } else {
-        set density [expr {[lindex [lindex [spectrum bias_$source.dat] 0] 0] ** 2}]
+        dict set sources $source [expr {[lindex [lindex [spectrum bias_$source.dat] 0] 0] ** 2}]
     }
-    set term [expr {[dict get $slopes $source] ** 2 * $density}]
-    dict set push_terms $source $term
-    set push_density [expr {$push_density + $term}]
 }
+set push_density [measure::fm_density $slopes $sources]
+set zeros [lrepeat $phases 0.0]
 
 # Figures
 set core_power [expr {$vdd * $core_current}]
@@ -864,7 +861,8 @@ measure::report gamma_dc [measure::gamma_dc $gammas]
 measure::report white_dbc [measure::phase_noise $gammas $densities $qmax $offset]
 measure::report leeson_dbc [measure::leeson $noise_factor [expr {$kelvin - 273.15}] $signal_power $q_loaded $f0 $offset]
 measure::report push_dbc [measure::phase_noise $gammas $zeros $qmax $offset 0 $push_density]
-dict for {source term} $push_terms {
+dict for {source density} $sources {
+    set term [measure::fm_density [dict create $source [dict get $slopes $source]] [dict create $source $density]]
     measure::report push_${source}_dbc [measure::phase_noise $gammas $zeros $qmax $offset 0 $term]
 }
 measure::report core_ma [expr {$core_current * 1e3}]

@@ -151,3 +151,65 @@ proc ::measure::fom {l_dbc f0 power_mw} {
     set power_mw [Positive power $power_mw]
     return [expr {$l_dbc - 20.0 * log10($f0 / 1e6) + 10.0 * log10($power_mw)}]
 }
+
+# Slopes of frequency against the two varactor gate voltages. Each gate run
+# is {df dg1 dg2}: the frequency change between its up and down steps and
+# the changes of both gate voltages, the first run stepping gate 1 and the
+# second gate 2.
+proc ::measure::gate_slopes {gate_runs} {
+    if {[catch {llength $gate_runs} count] || $count != 2} {
+        Fail "gate slopes need two gate runs, got \"$gate_runs\""
+    }
+    foreach run $gate_runs {
+        Numbers "gate run" $run
+        if {[llength $run] != 3} {
+            Fail "a gate run holds df, dg1 and dg2, got \"$run\""
+        }
+    }
+    lassign [lindex $gate_runs 0] f1 g11 g12
+    lassign [lindex $gate_runs 1] f2 g21 g22
+    set determinant [expr {double($g11) * $g22 - double($g12) * $g21}]
+    if {abs($determinant) <= 1e-6 * abs(double($g11) * $g22)} {
+        Fail "the gate runs do not move their own gates apart from each other"
+    }
+    list [expr {($f1 * $g22 - $f2 * $g12) / $determinant}] \
+        [expr {($g11 * $f2 - $g21 * $f1) / $determinant}]
+}
+
+# Slope of frequency against a source from a run {df dx dg1 dg2}, with the
+# part that came through the varactor gates' own changes taken out
+proc ::measure::corrected_slope {run slope1 slope2} {
+    Numbers run $run
+    if {[llength $run] != 4} {
+        Fail "a run holds df, dx, dg1 and dg2, got \"$run\""
+    }
+    lassign $run df dx dg1 dg2
+    if {$dx == 0} {
+        Fail "the source did not change in the run"
+    }
+    set slope1 [Number "gate slope" $slope1]
+    set slope2 [Number "gate slope" $slope2]
+    expr {($df - $slope1 * $dg1 - $slope2 * $dg2) / double($dx)}
+}
+
+# FM noise in Hz^2/Hz: each source's slope squared times its own density
+proc ::measure::fm_density {slopes densities} {
+    foreach what {slopes densities} {
+        if {[catch {dict size [set $what]}]} {
+            Fail "$what is not a dictionary"
+        }
+    }
+    if {[lsort [dict keys $slopes]] ne [lsort [dict keys $densities]]} {
+        Fail "slopes for [lsort [dict keys $slopes]] but densities for [lsort [dict keys $densities]]"
+    }
+    set sum 0.0
+    dict for {source slope} $slopes {
+        set slope [Number "slope of $source" $slope]
+        set density [Number "density of $source" [dict get $densities $source]]
+        if {$density < 0} {
+            Fail "density of $source is negative: $density"
+        }
+        set sum [expr {$sum + $slope ** 2 * $density}]
+    }
+    return $sum
+}

@@ -185,6 +185,66 @@ test fom-1.2 {zero power fails} -body {
     measure::fom -123.358 2.44e9 0
 } -returnCodes error -match glob -result {measure: power must be positive*}
 
+# FM slopes
+
+# Gate slopes of -140 and -160 MHz/V
+# run 1: -140e6 * 20e-3 - 160e6 * 0.5e-3 = -2.88e6 Hz
+# run 2: -140e6 * 0.4e-3 - 160e6 * 20e-3 = -3.256e6 Hz
+test gate_slopes-1.1 {both gates recovered} -body {
+    measure::gate_slopes {{-2.88e6 20e-3 0.5e-3} {-3.256e6 0.4e-3 20e-3}}
+} -match within -result {{-140e6 -160e6} 1e-3}
+
+test gate_slopes-1.2 {runs in the other order swap the slopes} -body {
+    measure::gate_slopes {{-3.256e6 20e-3 0.4e-3} {-2.88e6 0.5e-3 20e-3}}
+} -match within -result {{-160e6 -140e6} 1e-3}
+
+test gate_slopes-1.3 {gates that did not move fail} -body {
+    measure::gate_slopes {{1e3 0 0} {2e3 0 0}}
+} -returnCodes error -match glob -result {measure: the gate runs do not move their own gates*}
+
+test gate_slopes-1.4 {a run short of a value fails} -body {
+    measure::gate_slopes {{-2.88e6 20e-3} {-3.256e6 0.4e-3 20e-3}}
+} -returnCodes error -match glob -result {measure: a gate run holds df, dg1 and dg2*}
+
+test gate_slopes-1.5 {one run fails} -body {
+    measure::gate_slopes {{-2.88e6 20e-3 0.5e-3}}
+} -returnCodes error -match glob -result {measure: gate slopes need two gate runs*}
+
+# 3.5e11 Hz/A over 1 uA is 350 kHz. Gates at -1 and -1.2 mV add
+# 140e6 * 1e-3 + 160e6 * 1.2e-3 = 332 kHz, so the run reads 682 kHz.
+test corrected_slope-1.1 {the gates' share is taken out} -body {
+    measure::corrected_slope {682e3 1e-6 -1e-3 -1.2e-3} -140e6 -160e6
+} -match within -result {3.5e11 1e6}
+
+test corrected_slope-1.2 {a falling frequency gives a negative slope} -body {
+    measure::corrected_slope {-350e3 1e-6 0 0} -140e6 -160e6
+} -match within -result {-3.5e11 1e6}
+
+test corrected_slope-1.3 {a source that did not change fails} -body {
+    measure::corrected_slope {682e3 0 -1e-3 -1.2e-3} -140e6 -160e6
+} -returnCodes error -result {measure: the source did not change in the run}
+
+test corrected_slope-1.4 {a garbled run fails} -body {
+    measure::corrected_slope {682e3 1e-6 -1e-3 x} -140e6 -160e6
+} -returnCodes error -match glob -result {measure: run holds "x" at index 3*}
+
+# (2e11)^2 * 1e-22 + (-1e8)^2 * 4e-16 = 4 + 4 = 8 Hz^2/Hz
+test fm_density-1.1 {slopes squared times densities} -body {
+    measure::fm_density {iref 2e11 gate -1e8} {iref 1e-22 gate 4e-16}
+} -match within -result {8 1e-9}
+
+test fm_density-1.2 {a missing density fails} -body {
+    measure::fm_density {iref 2e11 gate -1e8} {iref 1e-22}
+} -returnCodes error -match glob -result {measure: slopes for gate iref but densities for iref}
+
+test fm_density-1.3 {a negative density fails} -body {
+    measure::fm_density {iref 2e11} {iref -1e-22}
+} -returnCodes error -result {measure: density of iref is negative: -1e-22}
+
+test fm_density-1.4 {a garbled slope fails} -body {
+    measure::fm_density {iref 2e11x} {iref 1e-22}
+} -returnCodes error -match glob -result {measure: slope of iref is not a finite number*}
+
 # Report
 
 test report-1.1 {one line with six significant digits} -body {

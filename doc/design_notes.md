@@ -43,9 +43,29 @@ set by M1n and M1p in parallel with the sensing devices, so we cut both diodes f
 OTA's output current straight into vgp. Its loop gain was near one, so the tank
 midpoint sat 28 mV above vdd/2 at tt (signoff sim startup at tt, before the
 change), and MP dipped 31 mV into triode at its conduction peak. Moving IREF,P by
-three fingers moved the midpoint by 100 mV, and the loop could not hold it. The
-OTA now integrates on a 1 pF MIM and drives a steering sink beside a fixed 58 uA,
-so the steady error is removed.
+three fingers moved the midpoint by 100 mV, which is about 4 mV per uA of IREF,P.
+
+**Common-mode loop ringing and offset.** The next cut integrated the OTA output on
+1 pF and drove an NMOS sink beside a fixed 58 uA. It rang with a 45 ns period, with
+55% overshoot after a 50 uA common-mode step at tt, and kept an 18 mV error at tt
+and 29 to 34 mV at ff_cold (signoff sim disturb at tt, ss_cold and ff_cold). The
+error was the OTA's own systematic offset: the integrator idled at 0.39 V while
+the mirror diode sat at 0.67 V, and the two halves of the OTA saw different drain
+voltages. The loop's crossover, near 50 MHz by hand, sat too close to the tank's
+common-mode pole. We now degenerate the OTA with 6 kohm per side, integrate on
+3 pF to vdd, and steer with a PMOS source into vgp that is twice the OTA load, so
+the integrator idles near the diode voltage. The fixed sink went back to 83 uA.
+The same disturb runs then gave an overshoot of 1.0%, 0.3% and 1.1% and a final
+error within 0.6 mV at tt, ss_cold and ff_cold. A slower integrator (6 pF) was
+worse, because the midpoint had not recovered before the iref step.
+
+**Envelope ringing at ss_cold.** With Cn and Cp at 1 pF the envelope rang at about
+80 MHz at ss_cold, between 0.41 V and 0.73 V differential peak, and never settled,
+so vgn and vgp never stayed within 5 mV (signoff sim startup at ss_cold, and hand
+runs of 700 ns at ss_cold). Halving both to 0.5 pF settled it within 0.4%; a
+2 kohm damping resistor in series with each also worked, and 2 pF was worse. The
+architecture's 1 pF is replaced by 0.5 pF, and the f0 ripple on the bias nodes
+grows accordingly.
 
 ## Swing budget against the schematic
 
