@@ -31,9 +31,9 @@ set charge_fraction 0.01
 set pulse_edge 1e-12
 set pulse_flat 4e-12
 set step_divider 1000
-set lead_cycles 2
+set lead_cycles 1.5
 set delay_cycles 20
-set read_cycles 3.5
+set read_cycles 3.2
 set offset 1e6
 set noise_factor 2
 # The frequency slopes move with the step, more than f0 does, so the FM
@@ -456,12 +456,13 @@ proc pins {{overrides {}}} {
 }
 set delay [expr {$end - [lindex $rises end]}]
 
-proc restored_deck {name title elements control vectors step length {overrides {}}} {
+# Waveforms are kept from the time "from" on
+proc restored_deck {name title elements control vectors step length from {overrides {}}} {
     global copy vdd inductor_current
     set body "[pins $overrides]$elements.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "alter @ven\[pwl\] = \[ 0 $vdd 1 $vdd \]\n$control"
     append body "save $vectors $inductor_current\n"
-    append body "tran $step $length 0 $step\nwrdata $name.dat $vectors $inductor_current\n.endc\n"
+    append body "tran $step $length $from $step\nwrdata $name.dat $vectors $inductor_current\n.endc\n"
     macro_deck $name $title $body $copy
 }
 
@@ -605,7 +606,7 @@ write_text devices.sp "$text$control.endc\n.end\n"
 # Injections
 # Every run carries all the injection sources, at zero charge but for its
 # own phase, so that the reference and each injection share breakpoints.
-# The restored state needs a cycle or two to settle onto the finer step,
+# The restored state takes its first cycle to settle onto the finer step,
 # and that settling is the same in the reference as in every injection.
 set step [expr {$period / $step_divider}]
 set first_injection [expr {$lead_cycles * $period - $delay}]
@@ -626,7 +627,7 @@ foreach k $runs {
     }
     set name [expr {$k eq "reference" ? "inject_reference" : [format inject_%02d $k]}]
     restored_deck $name "injection at phase $k of $phases" $elements "" \
-        "v(xdut.tank_p) v(xdut.tank_n)" $step [expr {$read_stop + $period / 4}]
+        "v(xdut.tank_p) v(xdut.tank_n)" $step [expr {$read_stop + $period / 4}] 0
     lappend injections $name
 }
 
@@ -661,8 +662,9 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
                 set overrides [dict create $net [expr {[dict get $state $net] + $sign * $voltage_step}]]
             }
         }
+        lassign [dict get $fm_windows $source] from length
         restored_deck $name "$source stepped [expr {$sign > 0 ? "up" : "down"}]" $elements $control \
-            $fm_vectors $fm_step [lindex [dict get $fm_windows $source] 1] $overrides
+            $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
         lappend fm_runs $name
     }
 }
@@ -671,13 +673,11 @@ simulate [concat bias devices $injections $fm_runs]
 noise_check bias
 noise_check devices
 
-# Restored runs start where the steady state ended
+# The reference run starts where the steady state ended
 set current_scale [tcl::mathfunc::max {*}[lmap value $saved_current {expr {abs($value)}}]]
-foreach name [concat $injections $fm_runs] {
-    set start [value $name.dat $inductor_current]
-    if {abs($start - [lindex $saved_current end]) > 1e-3 * $current_scale} {
-        fail "$name starts with $start A in the inductor, not the saved [lindex $saved_current end] A"
-    }
+set start [value inject_reference.dat $inductor_current]
+if {abs($start - [lindex $saved_current end]) > 1e-3 * $current_scale} {
+    fail "the restored runs start with $start A in the inductor, not the saved [lindex $saved_current end] A"
 }
 
 # ISF
@@ -864,6 +864,11 @@ measure::report push_dbc [measure::phase_noise $gammas $zeros $qmax $offset 0 $p
 dict for {source density} $sources {
     set term [measure::fm_density [dict create $source [dict get $slopes $source]] [dict create $source $density]]
     measure::report push_${source}_dbc [measure::phase_noise $gammas $zeros $qmax $offset 0 $term]
+}
+measure::report slope_iref_n_khz_per_ua [expr {[dict get $slopes iref_n] * 1e-9}]
+measure::report slope_iref_p_khz_per_ua [expr {[dict get $slopes iref_p] * 1e-9}]
+foreach source {vtune varactor_p varactor_n} {
+    measure::report slope_${source}_mhz_per_v [expr {[dict get $slopes $source] * 1e-6}]
 }
 measure::report core_ma [expr {$core_current * 1e3}]
 measure::report amplitude_mv [expr {$amplitude * 1e3}]

@@ -76,3 +76,55 @@ oscillation the core settles at about 1.05 mA with 0.35 V and 0.39 V per node
 DC current into the loaded tank, and it leaves almost no margin in the window
 vdd - 2A >= Vdsat(MN) + Vdsat(MP) at 1.2 V. The project's own row triode_margin
 gates the smallest Vds - Vdsat of MN and MP at every corner.
+
+## Start-up from the thermal current
+
+Every transient bench drives tank_p with a seeded Gaussian current at the tank's
+thermal level, 6.1 pA/rtHz in 20 ps samples. Scaling that current shows that amp90
+times the growth from noise and not a numerical kick (signoff sim startup at tt,
+`--at noise_scale=10` and `=100`, on the circuits of the common-mode fix):
+
+| Noise current | amp90_ns |
+|---|---|
+| 1 x (6.1 pA/rtHz) | 37.02 |
+| 10 x | 33.33 |
+| 100 x | 29.64 |
+
+amp90 falls by 3.69 ns per decade in both steps, as growth from noise should, and
+the other start-up figures do not move.
+
+## Adaptive action at ss_cold
+
+The adaptive_action row asks for 150 mV at every corner. At ss_cold (1.08 V, -20 C)
+the schematic gives 128.9 mV, while tt gives 169.9 mV and ff_cold 227.0 mV
+(signoff sim startup at each corner, circuits of the common-mode fix). At ss_cold
+the devices sit near threshold, the amplitude is 0.27 V per node, and the gates
+see only k A = 0.17 V of swing. Four attempts are recorded here, each a startup
+run at tt, ss_cold and ff_cold:
+
+1. M1n and M1p cut from 4 um to 1 um, raising the starting bias: 126 mV to 174 mV
+   at tt, 129 mV at ss_cold. Kept.
+2. M4 and M3 sensing the full tank swing through their own 0.1 pF coupling caps
+   and 10 kohm feeds, as the architecture's swing budget describes: the core
+   current fell to 0.74 mA at tt and the action fell to 141 mV at tt and 107 mV at
+   ss_cold. Dropped.
+3. Gate coupling raised from k near 0.6 to near 0.68 (17 um and 24 um caps): 212 mV
+   at tt and 163 mV at ss_cold, but the envelope modulates without end (vgn and
+   vgp never settle, 99 squegs at ss_cold). Dropped.
+4. The same coupling with Cn and Cp cut to 0.25 pF, to speed the bias loop: 165 mV
+   at ss_cold, but vgn and vgp still never settle at any of the three corners.
+   Dropped.
+
+The row stays on the pending list with its best stable figure, 128.9 mV.
+
+## Triode margin
+
+The project's own row triode_margin gates the smallest Vds - Vdsat of MN and MP at
+every corner. With the common-mode loop holding the midpoint within 4 mV of vdd/2,
+ss_cold has 41 mV to spare, tt misses by 11.8 mV (MN) and ff_cold by 53.0 mV (MN),
+where the core runs at 1.17 mA with 0.43 V and 0.47 V per node (signoff sim startup
+at each corner). One attempt is recorded: MN and MP 1.5 times wider, with M4, M3 and
+the coupling caps scaled to match, to lower the peak overdrive. The envelope then
+modulated without end at every corner. Tracking IREF with the supply, which the
+design review suggests for 1.08 V (finding 9), does not help here, because the miss
+is at 1.32 V. The row stays on the pending list.
