@@ -187,7 +187,7 @@ if {[lsort [dict keys $varactors]] ne {n p}} {
 }
 
 # Reference chain: devices gated from iref or nref and from the nets that
-# they drive, up to the bias nets, and the resistors on those nets
+# they drive, up to the bias nets, and resistors between those nets
 set chain_nets {iref xdut.nref}
 set chain {}
 set grown 1
@@ -200,7 +200,12 @@ while {$grown} {
         }
         set nets [dict get $leaf nets]
         if {[dict get $leaf model] eq "rppd"} {
-            set reached [expr {[lindex $nets 0] in $chain_nets || [lindex $nets 1] in $chain_nets}]
+            set reached 1
+            foreach net [lrange $nets 0 1] {
+                if {$net ni $chain_nets && $net ni {0 vdd}} {
+                    set reached 0
+                }
+            }
         } else {
             set reached [expr {[lindex $nets 1] in $chain_nets}]
         }
@@ -386,6 +391,7 @@ set means [dict create]
 foreach net $nets {
     dict set means $net [dict get [lindex [measure::cycle_stats $time [dict get $wave $net] $whole] 0] mean]
 }
+# The tank has no other DC path, so the inductor carries MP's mean current
 set saved_current [measure::column $data $inductor_current]
 set core_current [dict get [lindex [measure::cycle_stats $time $saved_current $whole] 0] mean]
 

@@ -50,9 +50,9 @@ The project needs these tools, which the chip machine image provides:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on
   signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI models).
-- tclsh 8.6 with tcllib, for the measurements and their tests.
+- tclsh 8.6 with its tcltest package, for the measurements and their tests.
 
-`.ci/run` installs the Debian packages it needs (tcl8.6, tcllib, make, patch)
+`.ci/run` installs the Debian packages it needs (tcl, make, patch)
 and then runs `make test`.
 
 ## Commands
