@@ -186,39 +186,23 @@ if {[lsort [dict keys $varactors]] ne {n p}} {
     fail "expected a varactor gate net coupled to each tank node, found: $varactors"
 }
 
-# Reference chain: devices gated from iref or nref and from the nets that
-# they drive, up to the bias nets, and resistors between those nets
-set chain_nets {iref xdut.nref}
+# Bias devices: every MOS and rppd of the core but the pair and its gate-bias
+# resistors. Any of them that drives current noise into vgn or vgp moves the
+# core current as IREF,N or IREF,P would: the sensing device's own noise is
+# corrected by the loop into the core, 12 times larger. A gate-bias
+# resistor's slow noise is not, because the sensing device shares the gate
+# net with the core device, so the loop cancels it; its noise at f0 is in the
+# ISF part.
+set excluded [lmap leaf [concat {*}[dict values $pairs] {*}[dict values $feeds]] {dict get $leaf path}]
 set chain {}
-set grown 1
-while {$grown} {
-    set grown 0
-    foreach leaf [concat $mos $resistors] {
-        set path [dict get $leaf path]
-        if {$path in $chain} {
-            continue
-        }
-        set nets [dict get $leaf nets]
-        if {[dict get $leaf model] eq "rppd"} {
-            set reached 1
-            foreach net [lrange $nets 0 1] {
-                if {$net ni $chain_nets && $net ni {0 vdd}} {
-                    set reached 0
-                }
-            }
-        } else {
-            set reached [expr {[lindex $nets 1] in $chain_nets}]
-        }
-        if {$reached} {
-            lappend chain $path
-            foreach net [lrange $nets 0 1] {
-                if {$net ni $chain_nets && $net ni [dict values $biases] && $net ne "0" && $net ne "vdd"} {
-                    lappend chain_nets $net
-                }
-            }
-            set grown 1
-        }
+foreach leaf [concat $mos $resistors] {
+    set path [dict get $leaf path]
+    if {$path ni $excluded} {
+        lappend chain $path
     }
+}
+if {[llength $chain] == 0} {
+    fail "found no bias devices in the core"
 }
 
 if {[llength $inductors] != 1} {
@@ -821,7 +805,7 @@ foreach source {iref_n iref_p vtune} {
     dict set slopes $source [measure::corrected_slope $run {*}$gate_slopes]
 }
 
-# The bias currents count the reference chain alone, each device's share
+# The bias currents count the bias devices alone, each device's share
 # being its own entry in the .noise summary.
 proc chain_density {file} {
     global chain

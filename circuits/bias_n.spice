@@ -11,10 +11,33 @@ XIEP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMREF iref iref vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XRREF iref nref vss rppd w=1u l=7.5u b=0
 
-* IREF,N = 10/6 of iref, 83 uA, so that MN carries 12 x 83 uA = 1.0 mA
-XMNS pbias nref vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XMPD pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XMPS vgn pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+* IREF,N = 11/6 of iref, 92 uA, so that MN carries about 1.0 mA; with the degenerated
+* PMOS mirror, 10/6 gave 0.94 mA
+XMNS pbias nref vss vss sg13_lv_nmos w=22u l=0.5u ng=11 as=5.06p ad=4.4p ps=32.36u pd=26.4u
+* The core current is 12 x IREF,N, so the mirror's 1 MHz noise pushes the frequency.
+* 2.4 kohm source resistors (0.2 V) cut each PMOS's own noise about 3 times, and
+* XMPS's gate is filtered at 40 kHz, which removes the noise of everything before it.
+XRSD vdd spd vss rppd w=1u l=9.1u b=0
+XRSS vdd sps vss rppd w=1u l=9.1u b=0
+XMPD pbias pbias spd spd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+XMPS vgn pfilt sps sps sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+
+* filter: 1 Mohm and 4 pF, a 40 kHz pole; the resistor adds about 1.3 pA/rtHz at 1 MHz.
+* A MIM, because 12 pF of PMOS gate leaked 14 to 28 nA, a 7 to 14 mV error across the
+* resistor, and slewed too slowly from vdd for the fast-settling window.
+XRF pbias pfilt vss rppd w=0.5u l=1900u b=0
+XCF pfilt vdd cap_cmim w=51u l=51u
+
+* fast settling: a transmission gate shorts the filter resistor until about 140 ns
+* after enable, set by a 200 kohm and 1 pF delay, so the start-up is not slowed
+XRDL en endl vss rppd w=0.5u l=380u b=0
+XCDL endl vss cap_cmim w=26u l=26u
+XDIN endb endl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDIP endb endl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDON end endb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDOP end endb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFSN pbias endb pfilt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFSP pbias end pfilt vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 
 * modified mirror
 * M4 is two of MN's 4 um fingers and senses the swing at gn, so its average current
@@ -28,4 +51,5 @@ XCN vgn vss cap_cmim w=18u l=18u
 XOFF1 nref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOFF2 vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOFF3 pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOFF4 pfilt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias_n

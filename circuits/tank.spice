@@ -15,9 +15,10 @@ XCVP tank_p varp cap_cmim w=40u l=40u
 XCVN tank_n varn cap_cmim w=40u l=40u
 XVARP vtune varp vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
 XVARN vtune varn vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
-* 20 kohm keeps the bias loss under 1% of the tank
-XRVP vdd varp vss rppd w=0.5u l=38u b=0
-XRVN vdd varn vss rppd w=0.5u l=38u b=0
+* 2.5 kohm: 20 kohm put 17 nV/rtHz on each gate at 1 MHz, -115 dBc/Hz of FM alone;
+* 2.5 kohm costs about 2% of the tank's Rp through the coupling divider
+XRVP vdd varp vss rppd w=1u l=9.5u b=0
+XRVN vdd varn vss rppd w=1u l=9.5u b=0
 
 * bank bit 0, 0.22 pF a side
 XCB0P tank_p sw0p cap_cmim w=12u l=12u
