@@ -45,6 +45,13 @@ set parallel 1
 # 1% of the 50 uA reference
 set current_step 0.5e-6
 set voltage_step 10e-3
+# The tuning curve is read at seven points from 0.1 V to vdd - 0.1 V, each
+# settled for 50 ns from the restored state, and the FM terms of vtune and
+# the varactor gates are scaled to its steepest segment. Its points lie tens
+# of MHz apart, so they take the settling step, which keeps the bench inside
+# its time-out on a loaded machine.
+set tune_points 7
+set tune_window {50e-9 75e-9}
 
 # The step-cap check outside CI runs with --step-divider 500, and
 # --parallel 2 trades CPU time for wall time
@@ -659,7 +666,19 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
     }
 }
 
-simulate [concat bias devices $injections $fm_runs]
+# Tuning sweep
+set tune_runs {}
+set tune_voltages {}
+for {set k 0} {$k < $tune_points} {incr k} {
+    set voltage [expr {0.1 + $k * ($vdd - 0.2) / ($tune_points - 1)}]
+    lappend tune_voltages $voltage
+    lassign $tune_window from length
+    restored_deck tune_$k "vtune at $voltage V" "" "alter @vtune\[dc\] = $voltage\n" \
+        $fm_vectors $settle_step $length [expr {$from - 1e-9}]
+    lappend tune_runs tune_$k
+}
+
+simulate [concat bias devices $injections $fm_runs $tune_runs]
 noise_check bias
 noise_check devices
 
@@ -836,6 +855,15 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
         dict set sources $source [expr {[lindex [lindex [spectrum bias_$source.dat] 0] 0] ** 2}]
     }
 }
+set centre_density [measure::fm_density $slopes $sources]
+
+# The varactors set the tuning slope and both gate slopes alike, so all three
+# scale with the tuning curve's steepest segment over its centre chord.
+set tune_frequencies [lmap name $tune_runs {dict get [fm_reading $name $tune_window] frequency}]
+set tuning_ratio [measure::steepest_ratio $tune_voltages $tune_frequencies [expr {$vdd / 2}]]
+foreach source {vtune varactor_p varactor_n} {
+    dict set slopes $source [expr {$tuning_ratio * [dict get $slopes $source]}]
+}
 set push_density [measure::fm_density $slopes $sources]
 set zeros [lrepeat $phases 0.0]
 
@@ -844,6 +872,7 @@ set core_power [expr {$vdd * $core_current}]
 set signal_power [expr {$amplitude ** 2 / (2 * $rp)}]
 set total [measure::phase_noise $gammas $densities $qmax $offset $flicker $push_density]
 measure::report l_1mhz_dbc $total
+measure::report l_centre_dbc [measure::phase_noise $gammas $densities $qmax $offset $flicker $centre_density]
 measure::report fom_dbc [measure::fom $total $f0 [expr {$core_power * 1e3}]]
 measure::report f0_ghz [expr {$f0 / 1e9}]
 measure::report gamma_rms [measure::gamma_rms $gammas]
@@ -857,8 +886,16 @@ dict for {source density} $sources {
 }
 measure::report slope_iref_n_khz_per_ua [expr {[dict get $slopes iref_n] * 1e-9}]
 measure::report slope_iref_p_khz_per_ua [expr {[dict get $slopes iref_p] * 1e-9}]
+# vtune and varactor slopes at the steepest point of the tuning curve
 foreach source {vtune varactor_p varactor_n} {
     measure::report slope_${source}_mhz_per_v [expr {[dict get $slopes $source] * 1e-6}]
+}
+measure::report tuning_ratio $tuning_ratio
+# Tuning points by index, from 0.1 V (0) to vdd - 0.1 V (6)
+set index 0
+foreach frequency $tune_frequencies {
+    measure::report tune_${index}_ghz [expr {$frequency / 1e9}]
+    incr index
 }
 measure::report core_ma [expr {$core_current * 1e3}]
 measure::report amplitude_mv [expr {$amplitude * 1e3}]

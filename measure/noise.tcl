@@ -192,6 +192,48 @@ proc ::measure::corrected_slope {run slope1 slope2} {
     expr {($df - $slope1 * $dg1 - $slope2 * $dg2) / double($dx)}
 }
 
+# Steepest tuning slope over the centre slope. Frequencies are read at
+# increasing tuning voltages, one of them the centre, where the FM terms are
+# measured. Each segment between neighbours gives a slope, and the centre
+# slope is the chord across the centre's two neighbours.
+proc ::measure::steepest_ratio {voltages frequencies centre} {
+    Numbers "tuning voltages" $voltages
+    Numbers frequencies $frequencies
+    set centre [Number centre $centre]
+    set count [llength $voltages]
+    if {$count < 3} {
+        Fail "the steepest slope needs at least 3 tuning points, got $count"
+    }
+    if {[llength $frequencies] != $count} {
+        Fail "[llength $frequencies] frequencies for $count tuning points"
+    }
+    set middle -1
+    for {set index 0} {$index < $count} {incr index} {
+        set voltage [lindex $voltages $index]
+        if {$index > 0 && $voltage <= [lindex $voltages $index-1]} {
+            Fail "tuning voltages must rise, but $voltage follows [lindex $voltages $index-1]"
+        }
+        if {abs($voltage - $centre) <= 1e-9} {
+            set middle $index
+        }
+    }
+    if {$middle <= 0 || $middle >= $count - 1} {
+        Fail "the centre $centre V is not an inner tuning point of $voltages"
+    }
+    set chord [expr {([lindex $frequencies $middle+1] - [lindex $frequencies $middle-1])
+        / double([lindex $voltages $middle+1] - [lindex $voltages $middle-1])}]
+    if {$chord == 0} {
+        Fail "the frequency does not change across the centre"
+    }
+    set steepest 0.0
+    for {set index 1} {$index < $count} {incr index} {
+        set slope [expr {([lindex $frequencies $index] - [lindex $frequencies $index-1])
+            / double([lindex $voltages $index] - [lindex $voltages $index-1])}]
+        set steepest [expr {max($steepest, abs($slope))}]
+    }
+    return [expr {$steepest / abs($chord)}]
+}
+
 # FM noise in Hz^2/Hz: each source's slope squared times its own density
 proc ::measure::fm_density {slopes densities} {
     foreach what {slopes densities} {

@@ -177,6 +177,52 @@ test leeson-1.4 {zero signal power fails} -body {
 } -returnCodes error -match glob -result {measure: signal power must be positive*}
 
 # -123.358 - 20 log10(2440) + 10 log10(2.7) = -123.358 - 67.748 + 4.314 = -186.792
+# Steepest tuning slope
+
+# f = 2.6 GHz - 0.3 GHz/V * v - 0.2 GHz/V^2 * (v - 0.8)^2 falls fastest at the
+# top of the range. A segment's slope is f' at its midpoint, so the last
+# segment, centred on 1.01665 V, gives -0.38666 GHz/V, and the chord across
+# 0.6 V gives f'(0.6) = -0.22 GHz/V: the ratio is 1.7575.
+set tuning7 {0.1 0.2667 0.4333 0.6 0.7667 0.9333 1.1}
+set tuned7 [lmap v $tuning7 {expr {2.6e9 - 0.3e9 * $v - 0.2e9 * ($v - 0.8) ** 2}}]
+
+test steepest_ratio-1.1 {steepest segment over the centre chord} -body {
+    format %.4f [measure::steepest_ratio $tuning7 $tuned7 0.6]
+} -result 1.7575
+
+test steepest_ratio-1.2 {the mirrored curve is steepest at the bottom, same ratio} -body {
+    set mirrored [lmap v $tuning7 {expr {2.6e9 - 0.3e9 * (1.2 - $v) - 0.2e9 * ((1.2 - $v) - 0.8) ** 2}}]
+    format %.4f [measure::steepest_ratio $tuning7 $mirrored 0.6]
+} -result 1.7575
+
+test steepest_ratio-1.3 {a straight line gives one} -body {
+    measure::steepest_ratio {0.1 0.6 1.1} {2.7e9 2.6e9 2.5e9} 0.6
+} -result 1.0
+
+test steepest_ratio-1.4 {a rising curve counts as a falling one} -body {
+    format %.3f [measure::steepest_ratio {0.1 0.6 1.1 1.6} {2.5e9 2.6e9 2.7e9 3.0e9} 0.6]
+} -result 3.000
+
+test steepest_ratio-1.5 {a centre at the end of the range fails} -body {
+    measure::steepest_ratio {0.1 0.6 1.1} {2.7e9 2.6e9 2.5e9} 1.1
+} -returnCodes error -match glob -result {*not an inner tuning point*}
+
+test steepest_ratio-1.6 {voltages out of order fail} -body {
+    measure::steepest_ratio {0.1 0.6 0.4 1.1} {2.7e9 2.6e9 2.55e9 2.5e9} 0.6
+} -returnCodes error -match glob -result {*must rise*}
+
+test steepest_ratio-1.7 {a missing frequency fails} -body {
+    measure::steepest_ratio {0.1 0.6 1.1} {2.7e9 2.6e9} 0.6
+} -returnCodes error -match glob -result {*2 frequencies for 3 tuning points*}
+
+test steepest_ratio-1.8 {a garbled frequency fails} -body {
+    measure::steepest_ratio {0.1 0.6 1.1} {2.7e9 x 2.5e9} 0.6
+} -returnCodes error -match glob -result {*}
+
+test steepest_ratio-1.9 {a flat centre fails} -body {
+    measure::steepest_ratio {0.1 0.6 1.1} {2.6e9 2.7e9 2.6e9} 0.6
+} -returnCodes error -match glob -result {*does not change across the centre*}
+
 test fom-1.1 {FoM at 2.44 GHz and 2.7 mW} -body {
     measure::fom -123.358 2.44e9 2.7
 } -match within -result {-186.792 0.01}
