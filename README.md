@@ -62,8 +62,8 @@ and then runs `make test`.
 | `make sim` | Runs the startup bench at the typical corner and prints its figures |
 | `make test` | Runs the tcltest suites, then `signoff run signoff/huskel.toml` whole, then prints signoff/pending |
 
-A whole sign-off run takes tens of minutes on 8 cores; see the design notes for
-the measured time.
+A whole sign-off run takes about 45 minutes of wall time and over 250 CPU minutes
+on 8 cores; the design notes give the measured times.
 
 ## Files
 

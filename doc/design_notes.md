@@ -67,15 +67,78 @@ runs of 700 ns at ss_cold). Halving both to 0.5 pF settled it within 0.4%; a
 architecture's 1 pF is replaced by 0.5 pF, and the f0 ripple on the bias nodes
 grows accordingly.
 
+**Phase noise set by the bias, not the tank.** The first estimate gave
+-106.4 dBc/Hz at tt (signoff sim phase_noise at tt, commit 6b9af18), and the whole
+run of the same commit gave -108.95 to -105.45 dBc/Hz over the four corners. The
+tank's own white part was -121.0 dBc/Hz; the FM terms set the figure: -108.3 from
+IREF,N, -115.7 and -114.2 from the two varactor gates, -120.5 from vtune's 1 kohm
+source. The core current is 12 x IREF,N, and the frequency moved by 330 kHz per uA
+of IREF,N, so the 16 pA/rtHz of the reference chain at 1 MHz (the reference diode,
+its 2 kohm feed, the NMOS mirror and both PMOS, in about equal shares) became
+5.4 Hz/rtHz of frequency noise. The 20 kohm varactor feeds put 17 nV/rtHz on each
+varactor gate, as the second design review warned. The fix:
+
+- the PMOS mirror that makes IREF,N gets 2.4 kohm source resistors (0.2 V), and
+  the output device's gate is filtered by 1 Mohm and a 4 pF MIM (a 40 kHz pole),
+  which removes the noise of everything before it;
+- a transmission gate shorts the filter resistor for about 140 ns after enable,
+  timed by a 200 kohm and 1 pF delay, so the filter does not slow the start-up;
+- the varactor feeds go from 20 kohm to 2.5 kohm, which costs about 5% of the
+  tank's Rp through the coupling divider;
+- IREF,N goes from 10/6 to 11/6 of iref, because the degenerated mirror gave
+  0.94 mA where the old one gave 1.03 mA (signoff sim startup at tt).
+
+A first filter used 12 pF of PMOS gate. It leaked 14 to 28 nA, a 7 to 14 mV
+error across the resistor (hand op run at tt and ss_cold), and took longer to slew
+down from vdd than the fast-settling window, so the core current settled at
+0.81 mA and amp90 rose to 153 ns (signoff sim startup at tt). The MIM fixed both.
+With the new bias at 0.94 mA the estimate was -112.8 dBc/Hz at tt (signoff sim
+phase_noise at tt, a working copy between the two commits). The phase-noise bench
+now also counts every bias device that drives noise into vgn or vgp, not only the
+reference chain: the sensing device M4's own noise is corrected by the loop into
+the core, 12 times larger, and its flicker noise, 5.2 pA/rtHz at 1 MHz, is now
+the largest part of the IREF,N term.
+
+**Phase noise at the steepest tuning point.** The bias FM terms were first read
+at vtune = vdd/2 alone. The bench now reads the tuning curve at seven points from
+0.1 V to vdd - 0.1 V and scales the vtune and varactor terms by its steepest
+segment over the centre slope, 1.57 at tt and 1.42 at ss_hot. The estimate is
+then -111.1 dBc/Hz at tt (-112.7 at the centre) and -108.4 dBc/Hz at ss_hot
+(-109.6 at the centre), from signoff sim phase_noise at each corner on the
+circuits and benches of commit 221d694. The largest terms at tt are the IREF,N
+pushing (-115.9), the two varactor gates (-119.4 and -119.2) and vtune's source
+(-117.5), against a white part of -120.1. The row stays on the pending list with
+one fix recorded.
+
+**Balance samples not settled.** In the whole run of commit 6b9af18, 5 of the 32
+mismatch samples of balance gave no value: the post found the tank common mode
+still moving, from 717 mV to 605 mV over the 90 to 200 ns window at tt sample 4.
+Mismatch leaves the common-mode loop a larger error to remove after start-up,
+and 200 ns was too short. The bench now runs 400 ns and reads the last 100 ns,
+and all 16 samples at tt then gave 1.65 to 2.86% (signoff sim balance at tt with
+16 samples, on the circuits of commit 1db2cbd).
+
 ## Swing budget against the schematic
 
-The passive tank, with the core disabled, shows 441 ohm differential at 2.437 GHz
-(AC hand run at tt, band code 1, vtune = 0.6 V), as the budget planned. In
-oscillation the core settles at about 1.05 mA with 0.35 V and 0.39 V per node
-(signoff sim startup at tt). That is the class-C first harmonic near 1.6 times the
-DC current into the loaded tank, and it leaves almost no margin in the window
-vdd - 2A >= Vdsat(MN) + Vdsat(MP) at 1.2 V. The project's own row triode_margin
+The passive tank, with the core disabled, showed 441 ohm differential at 2.437 GHz
+(AC hand run at tt, band code 1, vtune = 0.6 V, with the 20 kohm varactor feeds),
+as the budget planned. In oscillation the core settled at about 1.05 mA with
+0.35 V and 0.39 V per node (signoff sim startup at tt, before the phase-noise fix).
+That is the class-C first harmonic near 1.6 times the DC current into the loaded
+tank, and it left almost no margin in the window vdd - 2A >= Vdsat(MN) + Vdsat(MP)
+at 1.2 V. With the 2.5 kohm feeds the phase-noise bench reads a loaded Q of 9.49
+(Rp over omega L with the pair off) at tt, and the core settles at 1.00 mA with
+0.31 V and 0.34 V per node (startup in the whole run of commit 2bf3177). The project's own row triode_margin
 gates the smallest Vds - Vdsat of MN and MP at every corner.
+
+## Phase-noise step check
+
+The ISF runs cap the step at T/1000. The same bench at T/500 gave Gamma rms
+0.73391 and a white part of -120.14 dBc/Hz at tt, against 0.73396 and
+-120.14 dBc/Hz at T/1000 (signoff sim phase_noise at tt, the first with the
+command's --step-divider 500 on commit 2bf3177, the second on commit 221d694,
+whose circuits are the same). The difference, under 0.01%, is far inside the
+architecture's 5%.
 
 ## Start-up from the thermal current
 
@@ -93,14 +156,15 @@ times the growth from noise and not a numerical kick (signoff sim startup at tt,
 amp90 falls by 3.69 ns per decade in both steps, as growth from noise should, and
 the other start-up figures do not move.
 
-## Adaptive action at ss_cold
+## Adaptive action
 
-The adaptive_action row asks for 150 mV at every corner. At ss_cold (1.08 V, -20 C)
-the schematic gives 128.9 mV, while tt gives 169.9 mV and ff_cold 227.0 mV
-(signoff sim startup at each corner, circuits of the common-mode fix). At ss_cold
-the devices sit near threshold, the amplitude is 0.27 V per node, and the gates
-see only k A = 0.17 V of swing. Four attempts are recorded here, each a startup
-run at tt, ss_cold and ff_cold:
+The adaptive_action row asks for 150 mV at every corner. Before the phase-noise
+fix, ss_cold (1.08 V, -20 C) gave 128.9 mV, while tt gave 169.9 mV and ff_cold
+227.0 mV (signoff sim startup at each corner, circuits of the common-mode fix), and
+the whole run of commit 6b9af18 added 109.6 mV at ss_hot. At the slow corners the
+devices sit near threshold, the amplitude is 0.27 V per node, and the gates see
+only k A = 0.17 V of swing. Four attempts are recorded here, each a startup run at
+tt, ss_cold and ff_cold:
 
 1. M1n and M1p cut from 4 um to 1 um, raising the starting bias: 126 mV to 174 mV
    at tt, 129 mV at ss_cold. Kept.
@@ -115,16 +179,49 @@ run at tt, ss_cold and ff_cold:
    at ss_cold, but vgn and vgp still never settle at any of the three corners.
    Dropped.
 
-The row stays on the pending list with its best stable figure, 128.9 mV.
+The phase-noise fix then cost about 23 mV at every corner: 146.3 mV at tt,
+104.8 mV at ss_cold, 87.1 mV at ss_hot and 203.3 mV at ff_cold (startup in the
+whole run of commit 2bf3177, whose band and phase-noise benches ran out of time,
+as below). The 2.5 kohm varactor feeds load the tank by about 5%, and the
+steady differential amplitude at tt fell from 0.73 V to 0.67 V (signoff sim
+phase_noise at tt, before the fix and after it at T/500), so the gates see less
+swing to rectify. We keep the fix, because the phase-noise row is the radio's
+and the adaptive action is the means to it, and the row stays on the pending list
+with 87.1 mV.
 
 ## Triode margin
 
 The project's own row triode_margin gates the smallest Vds - Vdsat of MN and MP at
 every corner. With the common-mode loop holding the midpoint within 4 mV of vdd/2,
-ss_cold has 41 mV to spare, tt misses by 11.8 mV (MN) and ff_cold by 53.0 mV (MN),
-where the core runs at 1.17 mA with 0.43 V and 0.47 V per node (signoff sim startup
-at each corner). One attempt is recorded: MN and MP 1.5 times wider, with M4, M3 and
-the coupling caps scaled to match, to lower the peak overdrive. The envelope then
-modulated without end at every corner. Tracking IREF with the supply, which the
-design review suggests for 1.08 V (finding 9), does not help here, because the miss
-is at 1.32 V. The row stays on the pending list.
+ss_cold had 41 mV to spare, tt missed by 11.8 mV (MN) and ff_cold by 53.0 mV (MN),
+where the core ran at 1.17 mA with 0.43 V and 0.47 V per node (signoff sim startup
+at each corner). Two attempts are recorded:
+
+1. MN and MP 1.5 times wider, with M4, M3 and the coupling caps scaled to match,
+   to lower the peak overdrive. The envelope then modulated without end at every
+   corner. Dropped.
+2. The phase-noise fix above, which lowered the amplitude: the margin is now
+   30.7 mV at tt, 85.2 mV at ss_cold, 74.4 mV at ss_hot and -12.0 mV at ff_cold,
+   where the core runs at 1.15 mA with 0.40 V and 0.44 V per node (startup in the
+   whole run of commit 2bf3177). Kept.
+
+Tracking IREF with the supply, which the design review suggests for 1.08 V
+(finding 9), does not help here, because the miss is at 1.32 V, where the fast
+devices and the best-case tank give the largest swing. The row stays on the
+pending list with -12.0 mV.
+
+## Run time
+
+One whole `signoff run signoff/huskel.toml` of commit 6b9af18 on this machine (8
+cores, AMD EPYC) took 43 min 14 s of wall time and 255 CPU minutes (15,233 s user
+and 89 s system, from /usr/bin/time), while one or two design runs shared the
+machine: 35 min 23 s for the specification rows and 7 min 50 s for the planted
+fault. With eight benches at once, each ngspice run had about one core, and the
+startup bench's 1.22 us took 601 to 644 s at each corner, so the rate was about
+8.5 CPU minutes per simulated microsecond. Alone on the machine the same bench
+ran at about 3.3 CPU minutes per microsecond (signoff sim startup at tt). Either
+rate is well above the plan's 2, and the phase-noise bench alone took 20 to
+21 CPU minutes a corner. The next whole run, of commit 2bf3177, ran while three
+design runs shared the machine, and its band and phase_noise benches ran past
+their 20 and 30 minute time-outs, so none of its band or phase-noise rows has a
+value. The time-outs are now about twice each bench's loaded wall time.
