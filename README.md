@@ -40,7 +40,32 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from the CI run of commit 4abad87 on
+2026-12-23 (`bash .ci/run` in a fresh clone with an empty HOME), which ended
+SIGNOFF OPEN: every miss is on signoff/pending. Every figure comes from the
+schematic, because no layout is drawn yet. The phase-noise and FoM figures are
+estimates, from the ISF and .noise densities with the bias FM terms at the
+steepest tuning point. The model row has no model yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 | 2.3345 | GHz | ff_cold | 2.1748 | 2.3345 | met on the schematic |
+| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 | 2.6534 | GHz | ss_cold | 2.6534 | 2.8446 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -108.44 | dBc/Hz | ss_hot | -113.75 | -108.44 | missed on the schematic |
+| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -178.03 | dBc/Hz | tt | -178.03 | -178.03 | missed on the schematic (stretch) |
+| Enable to differential amplitude at 90% of its final value | at most 300 | 116.76 | ns | ss_hot | 58.113 | 116.76 | met on the schematic |
+| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 173.75 | ns | ss_hot | 109.69 | 173.75 | met on the schematic |
+| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 147.29 | ns | ss_cold | 87.806 | 147.29 | met on the schematic |
+| Times the differential envelope falls below half its final value after first reaching 90% | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 87.089 | mV | ss_hot | 87.089 | 203.33 | missed on the schematic |
+| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 4.3317 | % | ss_cold | 1.6483 | 4.3317 | met on the schematic |
+| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 4.5864 | % | ss_cold sample 8 | 1.6474 | 4.5864 | met on the schematic |
+| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 13.855 | % | ss_cold | 4.2486 | 13.855 | met on the schematic |
+| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.6391 | mW | tt | 2.6391 | 2.6391 | met on the schematic |
+| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.4405 | GHz | tt | 2.4405 | 2.4405 | met on the schematic |
+| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 1001.3 | mV | ss_cold | 1001.3 | 1160.4 | met on the schematic |
+| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 |  | % |  |  |  | not measured |
+| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | -12.001 | mV | ff_cold | -12.001 | 85.194 | missed on the schematic |
 
 ## Tools
 
@@ -62,8 +87,8 @@ and then runs `make test`.
 | `make sim` | Runs the startup bench at the typical corner and prints its figures |
 | `make test` | Runs the tcltest suites, then `signoff run signoff/huskel.toml` whole, then prints signoff/pending |
 
-A whole sign-off run takes about 45 minutes of wall time and over 250 CPU minutes
-on 8 cores; the design notes give the measured times.
+A whole sign-off run takes about 50 minutes of wall time and 340 CPU minutes on
+8 cores (the CI run above); the design notes give the measured times.
 
 ## Files
 

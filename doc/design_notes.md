@@ -76,15 +76,16 @@ source. The core current is 12 x IREF,N, and the frequency moved by 330 kHz per 
 of IREF,N, so the 16 pA/rtHz of the reference chain at 1 MHz (the reference diode,
 its 2 kohm feed, the NMOS mirror and both PMOS, in about equal shares) became
 5.4 Hz/rtHz of frequency noise. The 20 kohm varactor feeds put 17 nV/rtHz on each
-varactor gate, as the second design review warned. The fix:
+varactor gate, as finding 10 of the design review table warned. The fix:
 
 - the PMOS mirror that makes IREF,N gets 2.4 kohm source resistors (0.2 V), and
   the output device's gate is filtered by 1 Mohm and a 4 pF MIM (a 40 kHz pole),
   which removes the noise of everything before it;
 - a transmission gate shorts the filter resistor for about 140 ns after enable,
   timed by a 200 kohm and 1 pF delay, so the filter does not slow the start-up;
-- the varactor feeds go from 20 kohm to 2.5 kohm, which costs about 5% of the
-  tank's Rp through the coupling divider;
+- the varactor feeds go from 20 kohm to 2.5 kohm, which costs about 4% of the
+  tank's Rp through the coupling divider (the loaded Q, Rp over omega L with the
+  pair off, fell from 9.89 to 9.49 in signoff sim phase_noise at tt);
 - IREF,N goes from 10/6 to 11/6 of iref, because the degenerated mirror gave
   0.94 mA where the old one gave 1.03 mA (signoff sim startup at tt).
 
@@ -93,7 +94,7 @@ error across the resistor (hand op run at tt and ss_cold), and took longer to sl
 down from vdd than the fast-settling window, so the core current settled at
 0.81 mA and amp90 rose to 153 ns (signoff sim startup at tt). The MIM fixed both.
 With the new bias at 0.94 mA the estimate was -112.8 dBc/Hz at tt (signoff sim
-phase_noise at tt, a working copy between the two commits). The phase-noise bench
+phase_noise at tt, a working copy at 0.94 mA just before commit 1db2cbd). The phase-noise bench
 now also counts every bias device that drives noise into vgn or vgp, not only the
 reference chain: the sensing device M4's own noise is corrected by the loop into
 the core, 12 times larger, and its flicker noise, 5.2 pA/rtHz at 1 MHz, is now
@@ -182,7 +183,7 @@ tt, ss_cold and ff_cold:
 The phase-noise fix then cost about 23 mV at every corner: 146.3 mV at tt,
 104.8 mV at ss_cold, 87.1 mV at ss_hot and 203.3 mV at ff_cold (startup in the
 whole run of commit 2bf3177, whose band and phase-noise benches ran out of time,
-as below). The 2.5 kohm varactor feeds load the tank by about 5%, and the
+as below). The 2.5 kohm varactor feeds load the tank by about 4%, and the
 steady differential amplitude at tt fell from 0.73 V to 0.67 V (signoff sim
 phase_noise at tt, before the fix and after it at T/500), so the gates see less
 swing to rectify. We keep the fix, because the phase-noise row is the radio's
@@ -225,3 +226,10 @@ rate is well above the plan's 2, and the phase-noise bench alone took 20 to
 design runs shared the machine, and its band and phase_noise benches ran past
 their 20 and 30 minute time-outs, so none of its band or phase-noise rows has a
 value. The time-outs are now about twice each bench's loaded wall time.
+
+The CI run of commit 4abad87 (`bash .ci/run` in a fresh clone with an empty HOME,
+nothing else running) took 50 min 26 s of wall time and 337 CPU minutes (20,134 s
+user and 96 s system): 43 min for the specification rows and 7 min 23 s for the
+planted fault. The startup bench took 619 to 662 s a corner with eight benches
+at once, about 8.7 CPU minutes per simulated microsecond, and the phase-noise
+bench, with its tuning sweep, 26.5 to 27.7 CPU minutes a corner.
