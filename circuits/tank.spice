@@ -16,8 +16,7 @@ XCVN tank_n varn cap_cmim w=40u l=40u
 XVARP vtune varp vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
 XVARN vtune varn vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
 * 2.5 kohm: 20 kohm put 17 nV/rtHz on each gate at 1 MHz, -115 dBc/Hz of FM alone;
-* 2.5 kohm costs about 4% of the tank's Rp through the coupling divider: the loaded Q fell
-* from 9.89 to 9.49 (phase_noise at tt)
+* 2.5 kohm costs about 4% of the tank's Rp through the coupling divider (loaded Q 9.89 to 9.49)
 XRVP vdd varp vss rppd w=1u l=9.5u b=0
 XRVN vdd varn vss rppd w=1u l=9.5u b=0
 
