@@ -157,6 +157,25 @@ times the growth from noise and not a numerical kick (signoff sim startup at tt,
 amp90 falls by 3.69 ns per decade in both steps, as growth from noise should, and
 the other start-up figures do not move.
 
+The filtered IREF,N mirror of the phase-noise fix changed this. Its filter node
+slews down from vdd during the fast-settling window, so the core current ramps
+up over some tens of ns, and the same three runs on the circuits of commit
+b4e538a (the 1 x figure from startup at tt in the CI run of commit 4abad87, whose
+circuits are the same; the others signoff sim startup at tt with noise_scale 10
+and 100) give:
+
+| Noise current | amp90_ns |
+|---|---|
+| 1 x (6.1 pA/rtHz) | 77.38 |
+| 10 x | 72.45 |
+| 100 x | 74.02 |
+
+amp90 no longer falls with the noise: the bias ramp sets it, and the envelope's
+growth from noise finishes well inside it. The spread of 5 ns between the runs
+is the envelope's approach to 90% under different noise, not a trend. Neither a
+numerical kick nor the noise level sets amp90, which stays a quarter of its 300 ns
+limit.
+
 ## Adaptive action
 
 The adaptive_action row asks for 150 mV at every corner. Before the phase-noise
