@@ -682,11 +682,15 @@ simulate [concat bias devices $injections $fm_runs $tune_runs]
 noise_check bias
 noise_check devices
 
-# The reference run starts where the steady state ended
+# The reference and injection runs start where the steady state ended. They
+# keep their waveforms from t = 0; the FM and tuning runs, which keep theirs
+# from later on, restore the same state through the same inductor copy.
 set current_scale [tcl::mathfunc::max {*}[lmap value $saved_current {expr {abs($value)}}]]
-set start [value inject_reference.dat $inductor_current]
-if {abs($start - [lindex $saved_current end]) > 1e-3 * $current_scale} {
-    fail "the restored runs start with $start A in the inductor, not the saved [lindex $saved_current end] A"
+foreach name $injections {
+    set start [value $name.dat $inductor_current]
+    if {abs($start - [lindex $saved_current end]) > 1e-3 * $current_scale} {
+        fail "$name starts with $start A in the inductor, not the saved [lindex $saved_current end] A"
+    }
 }
 
 # ISF

@@ -28,7 +28,7 @@ XMPS vgn pfilt sps sps sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u 
 XRF pbias pfilt vss rppd w=0.5u l=1900u b=0
 XCF pfilt vdd cap_cmim w=51u l=51u
 
-* fast settling: a transmission gate shorts the filter resistor until about 140 ns
+* fast settling: a transmission gate shorts the filter resistor until 120 to 180 ns
 * after enable, set by a 200 kohm and 1 pF delay, so the start-up is not slowed
 XRDL en endl vss rppd w=0.5u l=380u b=0
 XCDL endl vss cap_cmim w=26u l=26u

@@ -81,8 +81,9 @@ varactor gate, as finding 10 of the design review table warned. The fix:
 - the PMOS mirror that makes IREF,N gets 2.4 kohm source resistors (0.2 V), and
   the output device's gate is filtered by 1 Mohm and a 4 pF MIM (a 40 kHz pole),
   which removes the noise of everything before it;
-- a transmission gate shorts the filter resistor for about 140 ns after enable,
-  timed by a 200 kohm and 1 pF delay, so the filter does not slow the start-up;
+- a transmission gate shorts the filter resistor for 147 ns after enable at tt
+  (119 ns at ff_cold, 178 ns at ss_hot), timed by a 200 kohm and 1 pF delay, so
+  the filter does not slow the start-up;
 - the varactor feeds go from 20 kohm to 2.5 kohm, which costs about 4% of the
   tank's Rp through the coupling divider (the loaded Q, Rp over omega L with the
   pair off, fell from 9.89 to 9.49 in signoff sim phase_noise at tt);
@@ -99,6 +100,14 @@ now also counts every bias device that drives noise into vgn or vgp, not only th
 reference chain: the sensing device M4's own noise is corrected by the loop into
 the core, 12 times larger, and its flicker noise, 5.2 pA/rtHz at 1 MHz, is now
 the largest part of the IREF,N term.
+
+The switch samples pbias as it opens. pbias wanders by about 8 mV peak to peak
+at tt, so the filter node is left up to 4 mV off pbias's mean at tt and ff_cold
+and 1.6 mV at ss_hot, and relaxes to it with the filter's 4 us time constant
+(hand runs of the startup deck to 800 ns at tt, ff_cold and ss_hot, saving the
+delay, pbias and filter nodes). vgn stays within 0.5 mV from 200 ns to 800 ns at
+ff_cold, so the slow tail is far inside the 5 mV settling band, but it is a slow
+frequency drift of well under 1 MHz for the synthesizer's loop to absorb.
 
 **Phase noise at the steepest tuning point.** The bias FM terms were first read
 at vtune = vdd/2 alone. The bench now reads the tuning curve at seven points from
