@@ -105,7 +105,7 @@ The switch samples pbias as it opens. pbias wanders by about 8 mV peak to peak
 at tt, so the filter node is left up to 4 mV off pbias's mean at tt and ff_cold
 and 1.6 mV at ss_hot, and relaxes to it with the filter's 4 us time constant
 (hand runs of the startup deck to 800 ns at tt, ff_cold and ss_hot, saving the
-delay, pbias and filter nodes). vgn stays within 0.5 mV from 200 ns to 800 ns at
+delay, pbias and filter nodes). Read every 100 ns, vgn stays within 0.5 mV from 200 ns to 800 ns at
 ff_cold, so the slow tail is far inside the 5 mV settling band, but it is a slow
 frequency drift of well under 1 MHz for the synthesizer's loop to absorb.
 
