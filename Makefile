@@ -2,12 +2,20 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/huskel.toml
 
-.PHONY: all sim test measure-test signoff pending clean
+.PHONY: all sim test measure-test signoff pending crossings clean
 
 all: measure-test
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+# Each block's shortest benches at the crossing corners, outside CI
+CROSSINGS := ss_bcs_cold ff_wcs_cold ff_hot_low
+CROSSING_BENCHES ?= startup band
+crossings:
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	done; done
 
 measure-test:
 	tclsh tests/all.tcl
