@@ -261,3 +261,59 @@ user and 96 s system): 43 min for the specification rows and 7 min 23 s for the
 planted fault. The startup bench took 619 to 662 s a corner with eight benches
 at once, about 8.7 CPU minutes per simulated microsecond, and the phase-noise
 bench, with its tuning sweep, 26.5 to 27.7 CPU minutes a corner.
+
+## Revision 2 plan
+
+The first cut's start-up depends on history, its bias loops ring at a crossing,
+its amplitude ignores the swing window and its phase noise is set by bias FM.
+These are the changes, written before they are built, with what each one must
+show. They move devices inside the core, so they come before the layout.
+
+**Start-up from any state.** The IREF,N filter keeps its bypass, but the window
+is no longer timed from en by an RC. A small PMOS copy of IREF,N charges a MIM
+timer, so the window cannot start to close before the reference current flows,
+and an NMOS empties the timer whenever en is low, so every disable re-arms it.
+An inverter on the timer closes the transmission gate about 150 ns after the
+bias is up. The same window drives every other slow node's bypass (the
+varactor feeds below). A sequence bench runs two cases at every corner: en low
+for 100 ns after the oscillator has settled, and iref ramping from zero to
+50 uA between 100 ns and 300 ns after enable. Project rows hold amp90 from the
+second enable and from the end of the reference ramp to 300 ns.
+
+**Damped bias loops.** Cn and Cp each get a series rppd, a zero below the
+108 MHz limit cycle seen with ff devices against wcs passives, with a small
+MIM straight on vgn and vgp that still filters the f0 ripple. vgn and vgp reach
+their pins through rppd of about 20 kohm inside the core, so the 0.5 pF probe
+sits behind a pole near 16 MHz and cannot move the loop. startup prints the
+envelope ripple (peak-to-peak of the cycle-by-cycle differential amplitude
+over the last 100 ns, over its mean), and a project row holds it to 2% at
+every corner.
+
+**Amplitude against the window.** Two triode-sensing units sit beside the pair:
+an MN finger with its gate on gn, its source on tank_n and its drain on vgn,
+and an MP finger with its gate on gp, its source on tank_p and its drain on vgp.
+Each conducts only when its pair device nears triode at its conduction peak,
+and its average current pulls the bias node back, so the core current falls
+where the window is narrow and at no other time. MN's and MP's margins are
+balanced by the split of the fixed MIM between the tank nodes. The margin is
+read from replica devices in the benches, driven by copies of the core's node
+voltages, because an extracted core renumbers its devices. band prints the
+smallest Vds - Vdsat at each of its eight points and a project row holds it at
+zero or more.
+
+**Phase noise.** The tuning range is cut to what the band and the corner shift
+need, about 0.34 GHz a corner, and the bank is re-centred. The varactors are
+split into units whose gates sit at staggered biases from a resistor string
+fed by a copy of the reference current, which does not follow vdd, so the
+tuning curve is more linear and supply noise no longer tunes the tank. The
+varactor gate feeds become rhigh of several Mohm, whose noise corner sits near
+10 kHz, shorted by the start-up window so that the gates settle at enable.
+
+**Supply and disabled current.** en opens the vdd/2 reference of the
+common-mode loop and the buffer's input divider. startup prints the supply
+current before the enable edge, iref excluded, and disturb prints the supply
+pushing from a 10 mV vdd step at steady state.
+
+**Run time.** The band runs start from a settled operating point, the balance
+runs from a settled common mode, and the phase-noise tuning sweep takes fewer
+points. Each shortened bench is compared once with its long form outside CI.
