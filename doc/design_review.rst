@@ -4,8 +4,11 @@ Huskel design review
 The plan was reviewed before any design work by reviewers who had no part in it,
 working from the requirements and the plan alone. Each finding below was shown
 with a failing case, the plan was fixed, and the table names the test or run
-that now covers it. A second reading of the plan found the three cases at the
-end. Figures quoted here name their run in the design notes.
+that now covers it. A second reading of the plan found cases 9 to 11. The
+review of the first transistor-level cut found cases 12 to 22, and the plan
+that answers them (design notes, "Revision 2 plan") was read by one more
+reviewer with no part in it, from the specification and that plan alone,
+who found cases 23 to 31 by hand calculation and small decks of their own. Figures quoted here name their run in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +113,161 @@ end. Figures quoted here name their run in the design notes.
        also runs startup. The rule stands in the core layout's entry on the
        pending list.
      - None yet: the layout is on the pending list.
+   * - 12
+     - Start-up depends on what en did before: en low for 100 ns after
+       400 ns of oscillation left the tank at vdd 440 ns after the second
+       enable, because the 200 kohm and 1 pF delay that timed the filter
+       bypass was not reset by the disable.
+     - serious
+     - The bypass window is timed by a copy of IREF,N charging a MIM
+       timer, which an NMOS empties whenever en is low.
+     - sequence at every corner, row reenable_startup (amp90 after the
+       second enable, at most 300 ns).
+   * - 13
+     - Start-up depends on when the reference arrives: iref ramping in
+       100 to 300 ns after enable left nothing oscillating 940 ns after
+       enable, because the bypass closed before the bias existed.
+     - serious
+     - The timer is charged from the reference itself, so the window
+       cannot close before the bias is there.
+     - sequence at every corner, row late_reference_startup (amp90 from
+       the end of the reference ramp, at most 300 ns).
+   * - 14
+     - The bias loops ring without end with ff devices against wcs
+       passives at 1.32 V and -20 C, at 108 MHz, which the squeg count
+       cannot see.
+     - serious
+     - A series rppd with Cn and with Cp puts a damping zero below the
+       limit cycle, a small MIM straight on each bias node takes the f0
+       ripple, and vgn and vgp reach their pins through 20 kohm.
+     - startup at every corner, row envelope_ripple (at most 2%); the
+       crossing ff_wcs_cold run by make crossings, recorded in the design
+       notes.
+   * - 15
+     - The amplitude does not follow the swing window: 0.29 V per node at
+       ss_hot to 0.44 V at ff_cold, MN 12 mV into triode at ff_cold and
+       133 mV at the ff and wcs crossing.
+     - serious
+     - Triode-sensing units beside the pair (an MN unit from gn to tank_n,
+       an MP unit from gp to tank_p) pull their bias nodes back as the pair
+       nears triode.
+     - triode_margin on startup at every corner; the crossings.
+   * - 16
+     - A replica built from thresholds moves the core current the wrong
+       way, because ff at 85 C and 1.08 V needs about 30% less current
+       than ss there.
+     - serious
+     - No threshold replica is used; the sensing units see the pair's own
+       gate and drain voltages.
+     - As 15, and the crossing ff_hot_low.
+   * - 17
+     - Triode was judged at one band point, while Rp grows as f squared and
+       the swing is largest at code 0 and the top of the tuning range.
+     - serious
+     - band reads the margin at each of its eight points from bench
+       replicas of MN and MP driven by the core's own node voltages.
+     - band at every corner, row triode_margin_band (at least 0 mV).
+   * - 18
+     - Phase noise is set by bias FM: at ss_hot the white part was
+       -117.0 dBc/Hz and the FM terms summed to -109.1 dBc/Hz.
+     - serious
+     - Tuning range cut, PMOS varactor units at staggered gate biases from
+       a tap string fed by the reference, 5 Mohm rhigh gate feeds with a
+       start-up bypass. Recorded as the second attempt on the row.
+     - phase_noise at every corner with each term printed.
+   * - 19
+     - A bias loop slowed below 1 MHz to filter noise would squeg and miss
+       the 400 ns settling rows.
+     - serious
+     - The adaptive loops stay fast; the damping zero sits near 60 MHz.
+     - startup settling rows and envelope_ripple at every corner.
+   * - 20
+     - CI would run past its budget: 337 CPU minutes measured before the
+       sequence, model and extracted runs.
+     - serious
+     - Shorter simulated times and fewer points where a figure allows,
+       each checked once against its long form outside CI.
+     - The wall and CPU time of the final CI run on 8 cores and of a run
+       pinned to 2 cores, in the design notes.
+   * - 21
+     - The supply tunes the oscillator (-220 MHz/V at tt), because the
+       varactor gates were biased from vdd.
+     - minor
+     - The varactor gates are biased from a tap string fed by a copy of
+       the reference current.
+     - disturb prints pushing_mhz_per_v at every corner.
+   * - 22
+     - The disabled macro draws 47 uA; the 0.5 pF probe on vgn equals Cn;
+       tank_n swings 30 mV more than tank_p.
+     - minor
+     - en switches off the vdd/2 reference and the buffer's input divider;
+       20 kohm to each observation pin; the fixed MIM split balances the
+       two swings.
+     - startup prints disabled_ua, mn_margin_mv and mp_margin_mv.
+   * - 23
+     - The start-up timer measures charge, not the reference: a reference
+       ramp much longer than the window, or a dropout with en high, closes
+       or leaves the window closed before the bias is back.
+     - serious
+     - Not built: the datasheet states the start-up sequence that holds
+       (the reference within its ramp time of enable, and no dropout with
+       en high).
+     - sequence runs the 200 ns ramp at every corner. A slow ramp and a
+       dropout are not benched, and the limit is a datasheet condition.
+   * - 24
+     - Staggered NMOS varactor taps below vdd cannot reach the upper half
+       of the tuning range.
+     - serious
+     - PMOS varactor units, whose transitions sit near their tap plus
+       about 0.4 V, so taps of 0.06 to 0.48 V spread them over the range.
+     - band and the phase-noise tuning sweep at every corner.
+   * - 25
+     - Gate leakage into a Mohm feed, doubled by the swing, shifts the gate
+       bias slowly and adds shot noise.
+     - serious
+     - PMOS units leak least in their transition, where their tuning gain
+       is: 3.6 nA at ff, 85 C with the unit in transition, against 14 nA
+       fully on. The estimate counts the noisiest gate of each side.
+     - Hand runs of one unit at ff and 85 C in the design notes;
+       phase_noise at every corner.
+   * - 26
+     - A triode-sensing unit that switches on at the triode edge cannot
+       hold a positive margin unless its current is tiny.
+     - serious
+     - The units are longer than the pair's fingers, so they wake before
+       the pair reaches triode.
+     - triode_margin and triode_margin_band at every corner; the crossings.
+   * - 27
+     - The CI run time had no per-bench budget.
+     - serious
+     - Per-bench cuts, each checked against its long form (design notes,
+       run time).
+     - The 8-core CI run and the 2-core run, both recorded.
+   * - 28
+     - The varactor gates settle slowly through a weak transmission gate at
+       ss, 1.08 V and -20 C.
+     - minor
+     - NMOS bypass switches with 20 kohm in series, from a tap string
+       carrying half of IREF,N.
+     - sequence and band at every corner.
+   * - 29
+     - The 20 kohm and 0.5 pF on the observation pins still load the bias
+       node near the 108 MHz limit cycle.
+     - minor
+     - Kept at 20 kohm; the ripple row holds at every corner with the
+       bench's probe.
+     - envelope_ripple at every corner.
+   * - 30
+     - A supply step read within a few hundred ns misses the slow pushing
+       through the Mohm feeds.
+     - minor
+     - The disturb figure is stated as the fast pushing; the taps follow
+       the reference, so the slow part is the tap string's output
+       resistance alone.
+     - disturb pushing_mhz_per_v at every corner.
+   * - 31
+     - Tap tolerance (rppd within 10%) is missing from the range budget.
+     - minor
+     - The taps are rppd like the rest of the bias, so they track the
+       passive corner; band runs at wcs and bcs.
+     - band at every corner.
