@@ -21,8 +21,10 @@ proc setting {name} {
 # Bench settings
 set t_enable 1e-9
 set kick_start 15e-9
-# The envelope rings for a few hundred ns after start-up
-set settle_time 400e-9
+# The steady run starts from the operating point with en high, where the
+# bias already sits at its starting values, and the envelope settles within
+# about 150 ns of the kick.
+set settle_time 250e-9
 set settle_step 4e-12
 set steady_window 50e-9
 set steady_limit 0.01
@@ -30,7 +32,9 @@ set phases 16
 set charge_fraction 0.01
 set pulse_edge 1e-12
 set pulse_flat 4e-12
-set step_divider 1000
+# T/500 gave Gamma rms within 0.01% of T/1000 (design notes, phase-noise
+# step check), so the injections run at half the finest step.
+set step_divider 500
 set lead_cycles 1.5
 set delay_cycles 20
 set read_cycles 3.2
@@ -39,19 +43,19 @@ set noise_factor 2
 # The frequency slopes move with the step, more than f0 does, so the FM
 # runs take half the settling step and stay short.
 set fm_step 2e-12
-set fm_windows {iref_n {50e-9 100e-9} iref_p {50e-9 100e-9} vtune {30e-9 60e-9}
-    varactor_p {30e-9 60e-9} varactor_n {30e-9 60e-9}}
+set fm_windows {iref_n {40e-9 80e-9} iref_p {40e-9 80e-9} vtune {25e-9 50e-9}
+    varactor_p {25e-9 50e-9} varactor_n {25e-9 50e-9}}
 set parallel 1
 # 1% of the 50 uA reference
 set current_step 0.5e-6
 set voltage_step 10e-3
 # The tuning curve is read at seven points from 0.1 V to vdd - 0.1 V, each
-# settled for 50 ns from the restored state, and the FM terms of vtune and
+# settled for 35 ns from the restored state, and the FM terms of vtune and
 # the varactor gates are scaled to its steepest segment. Its points lie tens
 # of MHz apart, so they take the settling step, which keeps the bench inside
 # its time-out on a loaded machine.
 set tune_points 7
-set tune_window {50e-9 75e-9}
+set tune_window {35e-9 55e-9}
 
 # The step-cap check outside CI runs with --step-divider 500, and
 # --parallel 2 trades CPU time for wall time
@@ -171,7 +175,7 @@ if {[dict size $biases] != 2} {
     fail "found gate-bias resistors on [dict size $biases] of the two pair gate nets"
 }
 
-# Varactor gates: MOS with source and drain on vtune, named by the tank side
+# Varactor gates: MOS with source and drain on vtune, listed by the tank side
 # that their coupling capacitor reaches
 set varactors [dict create]
 foreach leaf $mos {
@@ -182,7 +186,9 @@ foreach leaf $mos {
             if {$gate in $nets} {
                 foreach tank $tanks side {p n} {
                     if {$tank in $nets} {
-                        dict set varactors $side $gate
+                        if {![dict exists $varactors $side] || $gate ni [dict get $varactors $side]} {
+                            dict lappend varactors $side $gate
+                        }
                     }
                 }
             }
@@ -341,7 +347,7 @@ cd $folder
 
 # Steady state
 # Nets that the fixtures and checks need, saved over the last part of the run
-set nets [lsort -unique [concat $tanks vtune [dict values $varactors] \
+set nets [lsort -unique [concat $tanks vtune {*}[dict values $varactors] \
     {*}[lmap leaf [concat {*}[dict values $pairs] {*}[dict values $feeds]] {dict get $leaf nets}]]]
 set nets [lsearch -all -inline -not -exact $nets 0]
 set vectors [concat [lmap net $nets {string cat v( $net )}] [list $inductor_current]]
@@ -349,10 +355,11 @@ set vectors [concat [lmap net $nets {string cat v( $net )}] [list $inductor_curr
 set stop $settle_time
 # A differential kick shortens the start from noise
 set body "IKICK xdut.tank_n xdut.tank_p pulse(0 1m $kick_start 50p 50p 400p)\n"
-append body ".control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+append body ".control\nset wr_singlescale\nset wr_vecnames\n"
+append body "alter @ven\[pwl\] = \[ 0 $vdd 1 $vdd \]\nsave $vectors\n"
 append body "tran $settle_step $stop [expr {$stop - $steady_window - 10e-9}] $settle_step\n"
 append body "wrdata steady.dat $vectors\nwrnodev steady.ic\n.endc\n"
-macro_deck steady "steady state from enable, band code 1, vtune at vdd/2" $body
+macro_deck steady "steady state from the operating point with en high, band code 1, vtune at vdd/2" $body
 simulate steady
 
 set data [measure::read_wrdata steady.dat]
@@ -526,8 +533,15 @@ foreach tank $tanks side {p n} {
 }
 append body "VNOISE noise_in 0 dc 0 ac 1\nRNOISE noise_in 0 1k noisy=0\n"
 append body ".control\nset wr_singlescale\nset wr_vecnames\n"
-set outputs [dict create iref_n v(sense_n) iref_p v(sense_p) vtune v(vtune) \
-    varactor_p v([dict get $varactors p]) varactor_n v([dict get $varactors n])]
+# Each varactor gate has its own feed, so each is read on its own
+set outputs [dict create iref_n v(sense_n) iref_p v(sense_p) vtune v(vtune)]
+dict for {side gate_nets} $varactors {
+    set index 0
+    foreach net $gate_nets {
+        dict set outputs varactor_${side}_$index v($net)
+        incr index
+    }
+}
 dict for {source output} $outputs {
     append body "noise $output vnoise lin 1 $offset $offset 1\nwrdata bias_$source.dat onoise_spectrum\n"
     if {[string match iref_* $source]} {
@@ -633,7 +647,9 @@ foreach k $runs {
 # gates are stepped through their .ic and relax through their bias resistor,
 # which is slow, so every run's frequency is corrected for the varactor gate
 # voltages that it reads, using the slopes of the varactor runs.
-set fm_vectors "v(xdut.tank_p) v(xdut.tank_n) v(vtune) v([dict get $varactors p]) v([dict get $varactors n])"
+set fm_vectors [join [lmap net [concat xdut.tank_p xdut.tank_n vtune {*}[dict values $varactors]] {
+    string cat v( $net )
+}]]
 set fm_runs {}
 foreach source {iref_n iref_p vtune varactor_p varactor_n} {
     foreach sign {1 -1} {
@@ -655,8 +671,10 @@ foreach source {iref_n iref_p vtune varactor_p varactor_n} {
                 set control "alter @vtune\[dc\] = [expr {$vdd / 2 + $sign * $voltage_step}]\n"
             }
             varactor_* {
-                set net [dict get $varactors [string index $source end]]
-                set overrides [dict create $net [expr {[dict get $state $net] + $sign * $voltage_step}]]
+                # every gate of one side together
+                foreach net [dict get $varactors [string index $source end]] {
+                    dict set overrides $net [expr {[dict get $state $net] + $sign * $voltage_step}]
+                }
             }
         }
         lassign [dict get $fm_windows $source] from length
@@ -800,8 +818,14 @@ proc fm_reading {name window} {
     set reading [dict create frequency [measure::frequency $time $difference $fm_settle $fm_stop]]
     set rises [measure::crossings {*}[measure::window $time $difference $fm_settle $fm_stop] 0 rise]
     set whole [list [lindex $rises 0] [lindex $rises end]]
-    foreach {key net} [list vtune vtune p [dict get $varactors p] n [dict get $varactors n]] {
-        dict set reading $key [dict get [lindex [measure::cycle_stats $time [measure::column $data v($net)] $whole] 0] mean]
+    dict set reading vtune [dict get [lindex [measure::cycle_stats $time [measure::column $data v(vtune)] $whole] 0] mean]
+    # a side's gates are read as their average
+    foreach side {p n} {
+        set sum 0.0
+        foreach net [dict get $varactors $side] {
+            set sum [expr {$sum + [dict get [lindex [measure::cycle_stats $time [measure::column $data v($net)] $whole] 0] mean]}]
+        }
+        dict set reading $side [expr {$sum / [llength [dict get $varactors $side]]}]
     }
     return $reading
 }
@@ -855,8 +879,20 @@ set sources [dict create]
 foreach source {iref_n iref_p vtune varactor_p varactor_n} {
     if {[string match iref_* $source]} {
         dict set sources $source [chain_density bias_$source.txt]
-    } else {
+    } elseif {$source eq "vtune"} {
         dict set sources $source [expr {[lindex [lindex [spectrum bias_$source.dat] 0] 0] ** 2}]
+    } else {
+        # A side's gates move the frequency with slopes of one sign, whose sum
+        # the stepped run gives. The sum of their squares is no larger than
+        # the square of that sum, so the side's term is bounded by its
+        # noisiest gate taken with the whole side's slope.
+        set side [string index $source end]
+        set worst 0.0
+        for {set index 0} {$index < [llength [dict get $varactors $side]]} {incr index} {
+            set density [expr {[lindex [lindex [spectrum bias_${source}_$index.dat] 0] 0] ** 2}]
+            set worst [expr {max($worst, $density)}]
+        }
+        dict set sources $source $worst
     }
 }
 set centre_density [measure::fm_density $slopes $sources]

@@ -1,6 +1,6 @@
 * Huskel NMOS adaptive bias: reference, IREF,N source, modified mirror at vgn, enable logic
 
-.subckt bias_n iref en nref vgn gn vdd vss
+.subckt bias_n iref en nref vgn gn pbias endb vdd vss
 
 * enable inverter
 XIEN enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,7 +31,7 @@ XCF pfilt vdd cap_cmim w=51u l=51u
 * fast settling: a transmission gate shorts the filter resistor until 120 to 180 ns
 * after enable, set by a 200 kohm and 1 pF delay, so the start-up is not slowed
 XRDL en endl vss rppd w=0.5u l=380u b=0
-XCDL endl vss cap_cmim w=26u l=26u
+XCDL endl vss cap_cmim w=37u l=37u
 XDIN endb endl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDIP endb endl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XDON end endb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,7 +1,7 @@
 * Huskel tank capacitance: fixed MIM, AC-coupled MOS varactors, two-bit switched MIM bank
 * band0 and band1 high switch their pairs in, so code 0 is the highest sub-band.
 
-.subckt tank tank_p tank_n vtune band0 band1 vdd vss
+.subckt tank tank_p tank_n vtune band0 band1 pbias fast vdd vss
 
 * fixed MIM, split unequally
 * tank_n carries MP's larger gate through its coupling cap, so it gets less.
@@ -9,16 +9,65 @@ XCFP tank_p vss cap_cmim w=34u l=34u
 XCFN tank_n vss cap_cmim w=31.5u l=31.5u
 
 * varactors
-* Gates sit at vdd through rppd and S/D follow vtune, so capacitance falls as vtune rises.
-* 240 um x 0.35 um swings 1.0 to 0.27 pF, about 0.45 pF at the node behind 2.4 pF.
-XCVP tank_p varp cap_cmim w=40u l=40u
-XCVN tank_n varn cap_cmim w=40u l=40u
-XVARP vtune varp vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
-XVARN vtune varn vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
-* 2.5 kohm: 20 kohm put 17 nV/rtHz on each gate at 1 MHz, -115 dBc/Hz of FM alone;
-* 2.5 kohm costs about 4% of the tank's Rp through the coupling divider (loaded Q 9.89 to 9.49)
-XRVP vdd varp vss rppd w=1u l=9.5u b=0
-XRVN vdd varn vss rppd w=1u l=9.5u b=0
+* Three PMOS units a side, gates AC coupled from the tank and biased from a
+* resistor string at staggered taps, so their C-V steps sit at different vtune
+* and the tuning gain is spread over the whole range. Source, drain and well sit
+* on vtune, so capacitance rises with vtune and the frequency falls.
+* 70 um x 0.35 um behind 21.5 um squares swing about 0.12 pF each at the node.
+XCV0P tank_p var0p cap_cmim w=21.5u l=21.5u
+XCV1P tank_p var1p cap_cmim w=21.5u l=21.5u
+XCV2P tank_p var2p cap_cmim w=21.5u l=21.5u
+XCV0N tank_n var0n cap_cmim w=21.5u l=21.5u
+XCV1N tank_n var1n cap_cmim w=21.5u l=21.5u
+XCV2N tank_n var2n cap_cmim w=21.5u l=21.5u
+XVAR0P vtune var0p vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
+XVAR1P vtune var1p vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
+XVAR2P vtune var2p vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
+XVAR0N vtune var0n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
+XVAR1N vtune var1n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
+XVAR2N vtune var2n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
+
+* gate feeds, 5 Mohm of rhigh
+* The feed's noise on the gate falls above R C, about 10 kHz with the gate and
+* coupling caps, so at 1 MHz it is 7 dB below a 2.5 kohm feed's.
+XRV0P tap0 var0p vss rhigh w=0.5u l=1700u b=0
+XRV1P tap1 var1p vss rhigh w=0.5u l=1700u b=0
+XRV2P tap2 var2p vss rhigh w=0.5u l=1700u b=0
+XRV0N tap0 var0n vss rhigh w=0.5u l=1700u b=0
+XRV1N tap1 var1n vss rhigh w=0.5u l=1700u b=0
+XRV2N tap2 var2n vss rhigh w=0.5u l=1700u b=0
+
+* feed bypass during the start-up window
+* The gates would otherwise take some 5 us to follow the tank's common-mode
+* step at enable. The 20 kohm in series swamps the switch's own resistance,
+* which the gate swing modulates, so the bypass rectifies little of that swing
+* into a gate offset that the feed would then have to remove.
+XSV0P tap0 fast byp0p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV1P tap1 fast byp1p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV2P tap2 fast byp2p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV0N tap0 fast byp0n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV1N tap1 fast byp1n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV2N tap2 fast byp2n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRS0P byp0p var0p vss rppd w=0.5u l=38u b=0
+XRS1P byp1p var1p vss rppd w=0.5u l=38u b=0
+XRS2P byp2p var2p vss rppd w=0.5u l=38u b=0
+XRS0N byp0n var0n vss rppd w=0.5u l=38u b=0
+XRS1N byp1n var1n vss rppd w=0.5u l=38u b=0
+XRS2N byp2n var2n vss rppd w=0.5u l=38u b=0
+
+* tap string
+* Half of IREF,N from the mirror gate into rppd gives taps that follow
+* the reference, not vdd: 0.06, 0.27 and 0.48 V at 46 uA. The current is
+* large, so that the taps take the charge of the tank's common-mode step at
+* enable and recover inside the start-up window.
+XRLS vdd lsrc vss rppd w=1u l=18.2u b=0
+XMLS tap2 pbias lsrc lsrc sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=1.9p ps=14.2u pd=11.9u
+XRT2 tap2 tap1 vss rppd w=1u l=17.2u b=0
+XRT1 tap1 tap0 vss rppd w=1u l=17.2u b=0
+XRT0 tap0 vss vss rppd w=1u l=4.6u b=0
+XCT2 tap2 vss cap_cmim w=18u l=18u
+XCT1 tap1 vss cap_cmim w=18u l=18u
+XCT0 tap0 vss cap_cmim w=18u l=18u
 
 * bank bit 0, 0.22 pF a side
 XCB0P tank_p sw0p cap_cmim w=12u l=12u
