@@ -19,15 +19,22 @@ set t_reference 450e-9
 set settled 30e-9
 set quiet_limit 0.25
 
+# supply step, as the deck wrote it
+# The figures of the two steps before it are read up to the supply step.
+set supply [measure::read_figures [file join $env(SIGNOFF_DIR) disturb_supply.txt]]
+set t_supply [measure::figure $supply supply_step_s]
+set supply_step [measure::figure $supply supply_step_v]
+set pushing_window {60e-9 30e-9 70e-9}
+
 set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) disturb.dat]]
 set t [measure::column $data time]
 set tank_p [measure::column $data v(xdut.tank_p)]
 set tank_n [measure::column $data v(xdut.tank_n)]
 set differential [lmap p $tank_p n $tank_n {expr {$p - $n}}]
 set common [lmap p $tank_p n $tank_n {expr {0.5 * ($p + $n)}}]
-set t_end [lindex $t end]
+set t_end $t_supply
 if {$t_end < $t_reference + 2 * $settled} {
-    error "run ends at $t_end s, too soon after the reference step at $t_reference s"
+    error "supply step at $t_end s, too soon after the reference step at $t_reference s"
 }
 
 # cycle means and envelope
@@ -57,7 +64,11 @@ set envelope_overshoot [measure::peak_excess $envelope_times $peaks $t_reference
 
 # squegging after both disturbances
 set first [lsearch -sorted -real -bisect $envelope_times $t_common]
-set squegs [measure::squegs [lrange $envelope $first+1 end] $envelope_final]
+set stop [lsearch -sorted -real -bisect $envelope_times $t_end]
+set squegs [measure::squegs [lrange $envelope $first+1 $stop] $envelope_final]
+
+# supply pushing, 30 ns to 100 ns after the supply step
+set pushing [measure::frequency_step $t $differential $t_supply {*}$pushing_window]
 
 # figures
 set common_end [measure::settled_mean $times $means [expr {$t_end - $settled}] $t_end]
@@ -67,6 +78,12 @@ measure::report cm_shift_mv [expr {($final - $before) * 1e3}]
 measure::report envelope_overshoot_pct $envelope_overshoot
 measure::report squegs $squegs
 measure::report cm_error_mv [expr {($common_end - $vdd / 2) * 1e3}]
+measure::report supply_shift_mhz [expr {[dict get $pushing shift] * 1e-6}]
+measure::report drift_mhz_per_us [expr {[dict get $pushing drift] * 1e-12}]
+if {$supply_step == 0} {
+    error "the supply step is zero, so the pushing has no value"
+}
+measure::report pushing_mhz_per_v [expr {[dict get $pushing shift] / $supply_step * 1e-6}]
 
 # The common mode must be quiet before the step, or start-up ringing passes
 # for overshoot. The figures above stay in the log, but the run fails.

@@ -12,9 +12,12 @@ let vgp_vgn_op = v(vgp) - v(vgn)
 echo "vgp_vgn_op_v = $&vgp_vgn_op" > startup_op.txt
 
 save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch
+save @iref[current] @rref[i] @cref[i]
 save @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
 tran 5p 1.22u 0 5p
-wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
+* what VDD sends into the iref pin, so that the macro's own current can be told apart
+let reference = @iref[current] + @rref[i] + @cref[i]
+wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) reference l.xdut.xind.l1#branch @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
 .endc
 .end

@@ -8,7 +8,8 @@ set data [measure::read_wrdata [file join $run startup.dat]]
 set op [measure::read_figures [file join $run startup_op.txt]]
 foreach {name column} {
     t time  tank_p v(xdut.tank_p)  tank_n v(xdut.tank_n)  vgn v(vgn)  vgp v(vgp)
-    en v(en)  clk_p v(clk_p)  clk_n v(clk_n)  supply i(vdd)  inductor l.xdut.xind.l1#branch
+    en v(en)  clk_p v(clk_p)  clk_n v(clk_n)  supply i(vdd)  reference reference
+    inductor l.xdut.xind.l1#branch
     mn_vds @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds]  mn_vdsat @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss]
     mp_vds @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds]  mp_vdsat @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
 } {
@@ -33,6 +34,10 @@ proc in_window {cycles from} {
 proc field {cycles key} {
     lmap cycle $cycles {dict get $cycle $key}
 }
+
+# disabled current, 5 ns to 1 ns before the enable edge, without the iref pin's own
+set macro_supply [lmap i $supply r $reference {expr {-$i - $r}}]
+set disabled [dict get [lindex [measure::cycle_stats $t $macro_supply [list 5e-9 [expr {$enable - 1e-9}]]] 0] mean]
 
 # envelope
 set envelope [measure::envelope $t $diff]
@@ -108,4 +113,5 @@ measure::report mn_margin_mv [expr {$margin_mn * 1e3}]
 measure::report mp_margin_mv [expr {$margin_mp * 1e3}]
 measure::report triode_margin_mv [expr {min($margin_mn, $margin_mp) * 1e3}]
 measure::report tank_cm_mv [expr {$common_mode * 1e3}]
+measure::report disabled_ua [expr {$disabled * 1e6}]
 measure::report cm_error_mv [expr {($common_mode - $vdd / 2) * 1e3}]

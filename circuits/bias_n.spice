@@ -1,6 +1,6 @@
 * Huskel NMOS adaptive bias: reference, IREF,N source, modified mirror at vgn, enable logic
 
-.subckt bias_n iref en nref vgn gn vdd vss
+.subckt bias_n iref en nref vgn gn fast fastb vdd vss
 
 * enable inverter
 XIEN enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,16 +28,21 @@ XMPS vgn pfilt sps sps sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u 
 XRF pbias pfilt vss rppd w=0.5u l=1900u b=0
 XCF pfilt vdd cap_cmim w=51u l=51u
 
-* fast settling: a transmission gate shorts the filter resistor until 120 to 180 ns
-* after enable, set by a 200 kohm and 1 pF delay, so the start-up is not slowed
-XRDL en endl vss rppd w=0.5u l=380u b=0
-XCDL endl vss cap_cmim w=26u l=26u
-XDIN endb endl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDIP endb endl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDON end endb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDOP end endb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XFSN pbias endb pfilt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XFSP pbias end pfilt vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
+* fast-settling window
+* A 1/20 copy of IREF,N charges the timer, so the window cannot close before the
+* reference flows, and XWE empties it while en is low, so every enable reopens it.
+* The first inverter crosses about 150 ns after the bias is up at tt.
+XWR vdd wsrc vss rppd w=0.5u l=91u b=0
+XWC timer pbias wsrc wsrc sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWT timer vss cap_cmim w=27u l=27u
+XWE timer enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* long first stage, because the timer ramps through its threshold for tens of ns
+XWIN fast timer vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWIP fast timer vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XWON fastb fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWOP fastb fast vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFSN pbias fast pfilt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFSP pbias fastb pfilt vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 
 * modified mirror
 * M4 is two of MN's 4 um fingers and senses the swing at gn, so its average current

@@ -16,9 +16,11 @@ XRSP tank_p cm vss rppd w=0.5u l=38u b=0
 XRSN tank_n cm vss rppd w=0.5u l=38u b=0
 XCCM cm vss cap_cmim w=12u l=12u
 
-* vdd/2 reference, 40 kohm halves
+* vdd/2 reference, 40 kohm halves, off while en is low
+* The switch's 60 ohm or so raises cmref by under 0.5 mV.
 XRRT vdd cmref vss rppd w=0.5u l=76u b=0
-XRRB cmref vss vss rppd w=0.5u l=76u b=0
+XRRB cmref refsw vss rppd w=0.5u l=76u b=0
+XRSW refsw en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * common-mode OTA, 25 uA tail, integrating on CINT
 * A high tank common mode pulls steer down, so XSTEER sources more into vgp, vgp rises

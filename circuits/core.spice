@@ -7,7 +7,7 @@
 .subckt core tank_p tank_n vtune band0 band1 iref en nref vgn vgp vdd vss
 Xpair tank_p tank_n gn gp vgn vgp vdd vss vco_pair
 Xtank tank_p tank_n vtune band0 band1 vdd vss tank
-Xbiasn iref en nref vgn gn vdd vss bias_n
+Xbiasn iref en nref vgn gn fast fastb vdd vss bias_n
 Xbiasp nref en vgp gp tank_p tank_n vdd vss bias_p
 
 * estimated wire loads
