@@ -24,7 +24,8 @@ echo "late_enable_s = $&late_enable" >> sequence_times.txt
 echo "ramp_start_s = $&ramp_start" >> sequence_times.txt
 echo "arrival_s = $&arrival" >> sequence_times.txt
 
-* en through its 50 ohm driver with 100 ps edges
+* en through its 50 ohm driver with 100 ps edges, low at the operating point
+alter @ven[dc] = 0
 let e1 = first + 100p
 let d1 = disable + 100p
 let e2 = reenable + 100p
@@ -37,8 +38,8 @@ alter @ven[pwl] = [ 0 0 $&first 0 $&e1 $&supply $&disable $&supply $&d1 0 $&reen
 let r1 = late_disable + 1n
 alter @iref[pwl] = [ 0 50u $&late_disable 50u $&r1 0 $&ramp_start 0 $&arrival 50u ]
 
-save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp)
+save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(xdut.xcore.fast)
 tran 5p $&finish 0 5p
-wrdata sequence.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp)
+wrdata sequence.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(xdut.xcore.fast)
 .endc
 .end

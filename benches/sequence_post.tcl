@@ -8,6 +8,7 @@ set data [measure::read_wrdata [file join $run sequence.dat]]
 set times [measure::read_figures [file join $run sequence_times.txt]]
 foreach {name column} {
     t time  en v(en)  tank_p v(xdut.tank_p)  tank_n v(xdut.tank_n)  vgn v(vgn)  vgp v(vgp)
+    fast v(xdut.xcore.fast)
 } {
     set $name [measure::column $data $column]
 }
@@ -48,7 +49,9 @@ set cases [list \
     reference [measure::figure $times arrival_s] [lindex $t end]]
 
 set envelope [measure::envelope $t $diff]
+set closes [measure::crossings $t $fast [expr {$vdd / 2}] fall]
 set bounds [measure::cycles $t $diff]
+set problems {}
 foreach {case from to} $cases {
     set final_from [expr {$to - 100e-9}]
     if {$final_from <= $from} {
@@ -58,6 +61,16 @@ foreach {case from to} $cases {
     set amplitude($case) [mean [lmap point [between $points $final_from $to] {lindex $point 1}]]
     set amp90($case) [expr {[measure::first_reach $points [expr {0.9 * $amplitude($case)}]] - $from}]
     set squegs($case) [measure::squegs $points $amplitude($case)]
+
+    # The window closes once after each enable; the late reference's may
+    # close before its arrival, which the figure shows as negative.
+    set edge [lindex $edges [lsearch -exact {first reenable reference} $case]]
+    set close [lmap time $closes {expr {$time > $edge && $time < $to ? $time : [continue]}}]
+    if {[llength $close] == 1} {
+        set window($case) [expr {[lindex $close 0] - $from}]
+    } else {
+        lappend problems "the start-up window closes [llength $close] times in the $case case"
+    }
 
     # bias nodes on the cycle mean
     set inside [lmap bound $bounds {expr {$bound >= $from && $bound <= $to ? $bound : [continue]}}]
@@ -76,6 +89,9 @@ foreach case {first reenable reference} {
     measure::report ${case}_vgn_settle_ns [expr {$settle($case,vgn) * 1e9}]
     measure::report ${case}_vgp_settle_ns [expr {$settle($case,vgp) * 1e9}]
     measure::report ${case}_squegs $squegs($case)
+    if {[info exists window($case)]} {
+        measure::report ${case}_window_ns [expr {$window($case) * 1e9}]
+    }
     measure::report ${case}_amplitude_v $amplitude($case)
     measure::report ${case}_vgn_final_v $final($case,vgn)
     measure::report ${case}_vgp_final_v $final($case,vgp)
@@ -84,13 +100,17 @@ foreach case {reenable reference} {
     measure::report ${case}_amplitude_ratio [expr {$amplitude($case) / $amplitude(first)}]
 }
 
-# A dead case fails the run, and its figures above stay in the log.
+# A dead case or a window that does not close once fails the run, and the
+# figures above stay in the log.
 if {$amplitude(first) < $dead_floor} {
-    error [format "the first start reaches only %.3f V differential, so the macro does not oscillate" $amplitude(first)]
+    lappend problems [format "the first start reaches only %.3f V differential, so the macro does not oscillate" $amplitude(first)]
 }
 foreach case {reenable reference} {
     if {$amplitude($case) < 0.5 * $amplitude(first)} {
-        error [format "the %s case ends at %.3f V differential against %.3f V after the first start, so it does not oscillate" \
+        lappend problems [format "the %s case ends at %.3f V differential against %.3f V after the first start, so it does not oscillate" \
             $case $amplitude($case) $amplitude(first)]
     }
+}
+if {[llength $problems]} {
+    error [join $problems \n]
 }

@@ -11,6 +11,10 @@ op
 let vgp_vgn_op = v(vgp) - v(vgn)
 echo "vgp_vgn_op_v = $&vgp_vgn_op" > startup_op.txt
 
+* The transient starts from the disabled operating point, because ngspice takes
+* a source's dc value there, which would leave the macro enabled until t = 0.
+alter @ven[dc] = 0
+
 save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch
 save @iref[current] @rref[i] @cref[i]
 save @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss]
