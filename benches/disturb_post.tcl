@@ -24,7 +24,9 @@ set quiet_limit 0.25
 set supply [measure::read_figures [file join $env(SIGNOFF_DIR) disturb_supply.txt]]
 set t_supply [measure::figure $supply supply_step_s]
 set supply_step [measure::figure $supply supply_step_v]
-set pushing_window {60e-9 30e-9 70e-9}
+# 30 ns before the step against 70 to 120 ns after it, once the envelope and
+# the common-mode loop have settled
+set pushing_window {30e-9 70e-9 50e-9}
 
 set data [measure::read_wrdata [file join $env(SIGNOFF_DIR) disturb.dat]]
 set t [measure::column $data time]
@@ -67,7 +69,7 @@ set first [lsearch -sorted -real -bisect $envelope_times $t_common]
 set stop [lsearch -sorted -real -bisect $envelope_times $t_end]
 set squegs [measure::squegs [lrange $envelope $first+1 $stop] $envelope_final]
 
-# supply pushing, 30 ns to 100 ns after the supply step
+# supply pushing
 set pushing [measure::frequency_step $t $differential $t_supply {*}$pushing_window]
 
 # figures
@@ -79,7 +81,6 @@ measure::report envelope_overshoot_pct $envelope_overshoot
 measure::report squegs $squegs
 measure::report cm_error_mv [expr {($common_end - $vdd / 2) * 1e3}]
 measure::report supply_shift_mhz [expr {[dict get $pushing shift] * 1e-6}]
-measure::report drift_mhz_per_us [expr {[dict get $pushing drift] * 1e-12}]
 if {$supply_step == 0} {
     error "the supply step is zero, so the pushing has no value"
 }

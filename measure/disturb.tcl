@@ -79,9 +79,17 @@ proc ::measure::peak_excess {times values t_step final} {
 }
 
 # Frequency shift across a step, from the rising zero crossings of a
-# differential signal. A line fitted to the cycle frequencies before the step
-# carries any slow drift across it, and the mean frequency of the window
-# after the step is compared with that line at the window's middle.
+# differential signal: the mean frequency of a window after the step, once
+# it has settled, less that of a window just before it. Any drift between
+# the two windows counts as shift, so the windows should sit close.
+proc ::measure::Mean_frequency {rises first last} {
+    set inside [lmap rise $rises {expr {$rise >= $first && $rise <= $last ? $rise : [continue]}}]
+    if {[llength $inside] < 3} {
+        Fail "[llength $inside] rising crossings between $first s and $last s, at least 3 are needed"
+    }
+    expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}
+}
+
 proc ::measure::frequency_step {t v t_step before settle after} {
     Trace $t $v
     set t_step [Number "step time" $t_step]
@@ -91,44 +99,12 @@ proc ::measure::frequency_step {t v t_step before settle after} {
     if {$settle < 0} {
         Fail "settling time must not be negative, got $settle"
     }
-    set rises [Crossings $t $v 0.0 rise]
-
-    # cycle frequencies before the step
-    set from [expr {$t_step - $before}]
-    set early [lmap rise $rises {expr {$rise >= $from && $rise <= $t_step ? $rise : [continue]}}]
-    if {[llength $early] < 4} {
-        Fail "[llength $early] rising crossings between $from s and $t_step s, at least 4 are needed"
-    }
-    set xs {}
-    set ys {}
-    foreach start [lrange $early 0 end-1] end [lrange $early 1 end] {
-        lappend xs [expr {0.5 * ($start + $end) - $t_step}]
-        lappend ys [expr {1.0 / ($end - $start)}]
-    }
-    set count [llength $xs]
-    set x_mean [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set y_mean [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
-        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
-    }
-    set slope [expr {$sxy / $sxx}]
-
-    # mean frequency after the step
-    set first [expr {$t_step + $settle}]
-    set last [expr {$first + $after}]
+    set last [expr {$t_step + $settle + $after}]
     if {[lindex $t end] < $last} {
         Fail "the signal ends at [lindex $t end] s, before the window after the step ends at $last s"
     }
-    set late [lmap rise $rises {expr {$rise >= $first && $rise <= $last ? $rise : [continue]}}]
-    if {[llength $late] < 3} {
-        Fail "[llength $late] rising crossings between $first s and $last s, at least 3 are needed"
-    }
-    set frequency [expr {([llength $late] - 1) / ([lindex $late end] - [lindex $late 0])}]
-    set middle [expr {0.5 * ([lindex $late 0] + [lindex $late end]) - $t_step}]
-    set expected [expr {$y_mean + $slope * ($middle - $x_mean)}]
-    return [dict create before $expected after $frequency shift [expr {$frequency - $expected}] \
-            drift $slope]
+    set rises [Crossings $t $v 0.0 rise]
+    set early [Mean_frequency $rises [expr {$t_step - $before}] $t_step]
+    set late [Mean_frequency $rises [expr {$t_step + $settle}] $last]
+    return [dict create before $early after $late shift [expr {$late - $early}]]
 }

@@ -127,8 +127,8 @@ test peak_excess-1.4 {a final value of zero fails} -body {
 cleanupTests
 
 # Frequency step
-# 100 MHz with a frequency step at 800 ns and a linear drift, as the
-# disturb bench's supply step sees it after the slow IREF,N filter.
+# 100 MHz with a frequency step at 800 ns, and a linear drift for the case
+# where the windows cannot shut it out
 proc chirp {times f0 drift step t_step} {
     global pi
     sampled $times {
@@ -144,35 +144,43 @@ proc shift {values args} {
     list [dict get $result shift] [dict get $result before] [dict get $result after]
 }
 
-test frequency_step-1.1 {a 1 MHz step up without drift} -body {
-    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 500e-9 100e-9 500e-9
+test frequency_step-1.1 {a 1 MHz step up} -body {
+    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 300e-9 100e-9 500e-9
 } -match within -result {{1e6 100e6 101e6} 5e3}
 
-test frequency_step-1.2 {a 1 MHz step down on a drift of 20 MHz/us, 12 MHz between the middles of the two windows} -body {
-    set result [measure::frequency_step $chirp_times [chirp $chirp_times 100e6 20e12 -1e6 800e-9] 800e-9 500e-9 100e-9 500e-9]
-    list [dict get $result shift] [expr {[dict get $result drift] * 1e-12}]
-} -match within -result {{-1e6 20} 5e3}
+test frequency_step-1.2 {a 1 MHz step down} -body {
+    shift [chirp $chirp_times 100e6 0 -1e6 800e-9] 300e-9 100e-9 500e-9
+} -match within -result {{-1e6 100e6 99e6} 5e3}
 
-test frequency_step-1.3 {no step gives no shift on a falling drift} -body {
-    lindex [shift [chirp $chirp_times 100e6 -20e12 0 800e-9] 500e-9 100e-9 500e-9] 0
-} -match within -result {0 5e3}
+test frequency_step-1.3 {a drift of 4 MHz/us adds its 2 MHz between the window middles, 0.5 us apart} -body {
+    shift [chirp $chirp_times 100e6 4e12 -1e6 800e-9] 300e-9 100e-9 500e-9
+} -match within -result {{1e6 102.6e6 103.6e6} 5e3}
 
-test frequency_step-1.4 {too short a window before the step fails} -body {
-    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 20e-9 100e-9 500e-9
-} -returnCodes error -match glob -result {measure: 2 rising crossings between * at least 4 are needed}
+test frequency_step-1.4 {the settling time keeps a transient out of the window after the step} -body {
+    # a 5 MHz excess that dies within 50 ns of the step
+    set values [sampled $chirp_times {
+        sin(2 * $pi * (100e6 * $time + ($time > 800e-9 ? 1e6 * ($time - 800e-9)
+            + ($time < 850e-9 ? 5e6 * ($time - 800e-9) : 5e6 * 50e-9) : 0.0)))
+    }]
+    dict get [measure::frequency_step $chirp_times $values 800e-9 300e-9 60e-9 500e-9] shift
+} -match within -result {1e6 5e3}
 
-test frequency_step-1.5 {a window after the step past the end of the signal fails} -body {
-    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 500e-9 100e-9 800e-9
+test frequency_step-1.5 {too short a window before the step fails} -body {
+    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 15e-9 100e-9 500e-9
+} -returnCodes error -match glob -result {measure: 2 rising crossings between * at least 3 are needed}
+
+test frequency_step-1.6 {a window after the step past the end of the signal fails} -body {
+    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 300e-9 100e-9 800e-9
 } -returnCodes error -match glob -result {measure: the signal ends at * before the window after the step ends at *}
 
-test frequency_step-1.6 {a negative settling time fails} -body {
-    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 500e-9 -10e-9 500e-9
+test frequency_step-1.7 {a negative settling time fails} -body {
+    shift [chirp $chirp_times 100e6 0 1e6 800e-9] 300e-9 -10e-9 500e-9
 } -returnCodes error -match glob -result {measure: settling time must not be negative, got -1e-*8}
 
-test frequency_step-1.7 {a garbled sample fails} -body {
+test frequency_step-1.8 {a garbled sample fails} -body {
     measure::frequency_step {0 1 2 3} {0 1 x 0} 2 1 0 1
 } -returnCodes error -match glob -result {measure: signal holds "x" at index 2*}
 
-test frequency_step-1.8 {a signal shorter than its times fails} -body {
+test frequency_step-1.9 {a signal shorter than its times fails} -body {
     measure::frequency_step {0 1 2 3} {0 1 0} 2 1 0 1
 } -returnCodes error -result {measure: time has 4 samples but the signal has 3}
