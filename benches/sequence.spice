@@ -39,7 +39,8 @@ let r1 = late_disable + 1n
 alter @iref[pwl] = [ 0 50u $&late_disable 50u $&r1 0 $&ramp_start 0 $&arrival 50u ]
 
 save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(xdut.xcore.fast)
-tran 5p $&finish 0 5p
+* 10 ps moved amp90 by about 1 ns against 5 ps at tt, for half the run time
+tran 10p $&finish 0 10p
 wrdata sequence.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(xdut.xcore.fast)
 .endc
 .end
