@@ -1,7 +1,7 @@
 * Huskel tank capacitance: fixed MIM, AC-coupled MOS varactors, two-bit switched MIM bank
 * band0 and band1 high switch their pairs in, so code 0 is the highest sub-band.
 
-.subckt tank tank_p tank_n vtune band0 band1 pbias fast vdd vss
+.subckt tank tank_p tank_n vtune band0 band1 pbias tfast vdd vss
 
 * fixed MIM, split unequally
 * tank_n carries MP's larger gate through its coupling cap, so it gets less.
@@ -42,12 +42,12 @@ XRV2N tap2 var2n vss rhigh w=0.5u l=1700u b=0
 * step at enable. The 20 kohm in series swamps the switch's own resistance,
 * which the gate swing modulates, so the bypass rectifies little of that swing
 * into a gate offset that the feed would then have to remove.
-XSV0P tap0 fast byp0p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV1P tap1 fast byp1p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV2P tap2 fast byp2p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV0N tap0 fast byp0n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV1N tap1 fast byp1n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV2N tap2 fast byp2n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV0P tap0 tfast byp0p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV1P tap1 tfast byp1p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV2P tap2 tfast byp2p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV0N tap0 tfast byp0n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV1N tap1 tfast byp1n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV2N tap2 tfast byp2n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRS0P byp0p var0p vss rppd w=0.5u l=38u b=0
 XRS1P byp1p var1p vss rppd w=0.5u l=38u b=0
 XRS2P byp2p var2p vss rppd w=0.5u l=38u b=0
