@@ -3,6 +3,7 @@
 .param t_enable=1n band1={floor(code/2)} band0={code-2*floor(code/2)} noise_scale=1
 .param vtune={0.1+tune_high*(vdd-0.2)}
 .include macro_bench.spice
+.include triode_probe.spice
 
 * start-up kick
 * The gate bias is up about 25 ns after enable, and a kick before that rings
@@ -21,8 +22,10 @@ foreach code 0 1 2 3
     alterparam tune_high=$tune_high
     reset
     save v(xdut.tank_p) v(xdut.tank_n)
+    save @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss]
+    save @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
     tran 5p 300n 240n 5p
-    wrdata band_{$code}_{$tune_high}.dat v(xdut.tank_p) v(xdut.tank_n)
+    wrdata band_{$code}_{$tune_high}.dat v(xdut.tank_p) v(xdut.tank_n) @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
     destroy all
   end
 end

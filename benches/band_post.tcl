@@ -15,6 +15,7 @@ set amplitude_limit 0.1
 
 set edges {}
 set worst_drift 0.0
+set worst_margin {}
 set unsettled {}
 foreach code {0 1 2 3} {
     set frequencies {}
@@ -47,6 +48,19 @@ foreach code {0 1 2 3} {
         set worst_drift [expr {max($worst_drift, $drift)}]
 
         measure::report f_code${code}_${end}_ghz [expr {$frequency / 1e9}]
+
+        # core devices out of triode over the saved window, from the bench's replicas
+        set margins {}
+        foreach device {mn mp} type {nmos pmos} {
+            set prefix @n.xprobe${device}.nsg13_lv_${type}
+            lappend margins [measure::triode_margin [measure::column $data $prefix\[vds\]] \
+                    [measure::column $data $prefix\[vdss\]]]
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        measure::report margin_code${code}_${end}_mv [expr {$margin * 1e3}]
+        if {$worst_margin eq "" || $margin < $worst_margin} {
+            set worst_margin $margin
+        }
         lappend frequencies $frequency
     }
     lappend edges [list $code {*}[lsort -real $frequencies]]
@@ -58,6 +72,7 @@ measure::report cover_low_ghz [expr {[dict get $coverage cover_low] / 1e9}]
 measure::report cover_high_ghz [expr {[dict get $coverage cover_high] / 1e9}]
 measure::report min_overlap_mhz [expr {[dict get $coverage min_overlap] / 1e6}]
 measure::report drift_ppm [expr {$worst_drift * 1e6}]
+measure::report triode_margin_mv [expr {$worst_margin * 1e3}]
 
 # Unsettled runs print their figures for the log, then fail.
 if {[llength $unsettled]} {

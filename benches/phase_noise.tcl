@@ -199,8 +199,14 @@ if {[lsort [dict keys $varactors]] ne {n p}} {
 # corrected by the loop into the core, 12 times larger. A gate-bias
 # resistor's slow noise is not, because the sensing device shares the gate
 # net with the core device, so the loop cancels it; its noise at f0 is in the
-# ISF part.
-set excluded [lmap leaf [concat {*}[dict values $pairs] {*}[dict values $feeds]] {dict get $leaf path}]
+# ISF part. A device between a tank node and a bias net (the triode sensing
+# units) drives the tank and the bias net alike, so it counts in both.
+set excluded [lmap leaf [concat {*}[dict values $pairs] {*}[dict values $feeds]] {
+    lassign [dict get $leaf nets] drain gate source
+    set sensing [expr {[dict get $leaf model] ne "rppd"
+        && ($drain in [dict values $biases] || $source in [dict values $biases])}]
+    expr {$sensing ? [continue] : [dict get $leaf path]}
+}]
 set chain {}
 foreach leaf [concat $mos $resistors] {
     set path [dict get $leaf path]

@@ -1,6 +1,7 @@
 * Huskel startup bench: 1.2 us from enable at band code 1, vtune at vdd/2
 .param t_enable=20n band1=0 band0=1 vtune={vdd/2} noise_scale=1
 .include macro_bench.spice
+.include triode_probe.spice
 
 .control
 set wr_singlescale
@@ -12,9 +13,9 @@ let vgp_vgn_op = v(vgp) - v(vgn)
 echo "vgp_vgn_op_v = $&vgp_vgn_op" > startup_op.txt
 
 save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch
-save @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
+save @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss]
+save @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
 tran 5p 1.22u 0 5p
-wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds] @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds] @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
+wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) l.xdut.xind.l1#branch @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
 .endc
 .end

@@ -9,8 +9,8 @@ set op [measure::read_figures [file join $run startup_op.txt]]
 foreach {name column} {
     t time  tank_p v(xdut.tank_p)  tank_n v(xdut.tank_n)  vgn v(vgn)  vgp v(vgp)
     en v(en)  clk_p v(clk_p)  clk_n v(clk_n)  supply i(vdd)  inductor l.xdut.xind.l1#branch
-    mn_vds @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vds]  mn_vdsat @n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss]
-    mp_vds @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vds]  mp_vdsat @n.xdut.xcore.xpair.xmp.nsg13_lv_pmos[vdss]
+    mn_vds @n.xprobemn.nsg13_lv_nmos[vds]  mn_vdsat @n.xprobemn.nsg13_lv_nmos[vdss]
+    mp_vds @n.xprobemp.nsg13_lv_pmos[vds]  mp_vdsat @n.xprobemp.nsg13_lv_pmos[vdss]
 } {
     set $name [measure::column $data $column]
 }
@@ -42,6 +42,7 @@ set final_peaks [lmap point $envelope {
 set amplitude [mean $final_peaks]
 set amp90 [expr {[measure::first_reach $envelope [expr {0.9 * $amplitude}]] - $enable}]
 set squegs [measure::squegs $envelope $amplitude]
+set ripple_envelope [measure::ripple $envelope $final_from]
 
 # bias nodes on the cycle mean
 set bounds [measure::cycles $t $diff]
@@ -72,13 +73,11 @@ foreach node {tank_p tank_n} {
 }
 set common_mode [expr {0.5 * ([mean [field $steady(tank_p) mean]] + [mean [field $steady(tank_n) mean]])}]
 
-# core devices out of triode, smallest Vds - Vdsat over the last 100 ns
-set margin_mn 1e9
-set margin_mp 1e9
-foreach time $t nv $mn_vds ns $mn_vdsat pv $mp_vds ps $mp_vdsat {
-    if {$time < $final_from} continue
-    set margin_mn [expr {min($margin_mn, abs($nv) - abs($ns))}]
-    set margin_mp [expr {min($margin_mp, abs($pv) - abs($ps))}]
+# core devices out of triode over the last 100 ns, read from the bench's replicas
+foreach device {mn mp} {
+    set vds [lindex [measure::window $t [set ${device}_vds] $final_from $end] 1]
+    set vdsat [lindex [measure::window $t [set ${device}_vdsat] $final_from $end] 1]
+    set margin_$device [measure::triode_margin $vds $vdsat]
 }
 
 # buffered clock
@@ -92,6 +91,7 @@ measure::report amp90_ns [expr {$amp90 * 1e9}]
 measure::report vgn_settle_ns [expr {$settle(vgn) * 1e9}]
 measure::report vgp_settle_ns [expr {$settle(vgp) * 1e9}]
 measure::report squegs $squegs
+measure::report ripple_pct $ripple_envelope
 measure::report adaptive_mv [expr {$adaptive * 1e3}]
 measure::report power_mw [expr {$vdd * $supply_current * 1e3}]
 measure::report clock_ghz [expr {$clock_frequency * 1e-9}]

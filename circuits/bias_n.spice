@@ -45,7 +45,11 @@ XFSP pbias end pfilt vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=0.76p ps=7.0
 XM1N vgn vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM4 vgn gn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * Cn of 0.5 pF: at 1 pF the envelope rang at 80 MHz at ss_cold and never settled
-XCN vgn vss cap_cmim w=18u l=18u
+* The series resistor puts a zero below the 108 MHz limit cycle of ff against wcs
+* passives, and the small MIM on vgn takes the f0 ripple.
+XRDN vgn dampn vss rppd w=1u l=23u b=0
+XCN dampn vss cap_cmim w=18u l=18u
+XCSN vgn vss cap_cmim w=8u l=8u
 
 * disabled state
 XOFF1 nref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

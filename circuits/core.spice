@@ -5,10 +5,15 @@
 .include bias_p.spice
 
 .subckt core tank_p tank_n vtune band0 band1 iref en nref vgn vgp vdd vss
-Xpair tank_p tank_n gn gp vgn vgp vdd vss vco_pair
+Xpair tank_p tank_n gn gp vgn_inner vgp_inner vdd vss vco_pair
 Xtank tank_p tank_n vtune band0 band1 vdd vss tank
-Xbiasn iref en nref vgn gn vdd vss bias_n
-Xbiasp nref en vgp gp tank_p tank_n vdd vss bias_p
+Xbiasn iref en nref vgn_inner gn vdd vss bias_n
+Xbiasp nref en vgp_inner gp tank_p tank_n vdd vss bias_p
+
+* observation pins
+* 20 kohm keeps a probe on the pins out of the bias loops.
+XROVN vgn_inner vgn vss rppd w=0.5u l=38u b=0
+XROVP vgp_inner vgp vss rppd w=0.5u l=38u b=0
 
 * estimated wire loads
 * Plain capacitors, because the PDK's cparasitic needs a parameter that no corner file sets.
@@ -17,8 +22,8 @@ CWTP tank_p vss 20f
 CWTN tank_n vss 20f
 CWGN gn vss 5f
 CWGP gp vss 5f
-CWVN vgn vss 5f
-CWVP vgp vss 5f
+CWVN vgn_inner vss 5f
+CWVP vgp_inner vss 5f
 CWNR nref vss 10f
 CWVT vtune vss 10f
 .ends core

@@ -16,4 +16,10 @@ XCCP tank_n gp cap_cmim w=20u l=20u
 * gate bias feeds, about 1.5 kohm
 XRBN vgn gn vss rppd w=1u l=5.5u b=0
 XRBP vgp gp vss rppd w=1u l=5.5u b=0
+
+* triode sensing
+* Each unit conducts only when its pair device's gate-drain voltage nears a
+* threshold at the conduction peak, and its mean current pulls the bias back.
+XMNT vgn gn tank_n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPT vgp gp tank_p vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 .ends vco_pair

@@ -87,3 +87,37 @@ proc ::measure::squegs {points final} {
     }
     return $count
 }
+
+# Peak-to-peak of the envelope from time "from" on, over its mean, in percent
+proc ::measure::ripple {points from} {
+    lassign [Envelope $points] times peaks
+    set from [Number "window start" $from]
+    set window {}
+    foreach time $times peak $peaks {
+        if {$time >= $from} {
+            lappend window $peak
+        }
+    }
+    if {[llength $window] < 2} {
+        Fail "envelope holds [llength $window] points from $from s on, at least 2 are needed"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
+    if {$mean <= 0} {
+        Fail "envelope mean from $from s on is $mean, not positive"
+    }
+    expr {100.0 * ([tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]) / $mean}
+}
+
+# Smallest Vds - Vdsat of a device, on magnitudes so that one rule serves
+# NMOS and PMOS
+proc ::measure::triode_margin {vds vdsat} {
+    Numbers vds $vds
+    Numbers vdsat $vdsat
+    if {[llength $vds] == 0} {
+        Fail "triode_margin needs at least one sample"
+    }
+    if {[llength $vds] != [llength $vdsat]} {
+        Fail "triode_margin got [llength $vds] values of Vds and [llength $vdsat] of Vdsat"
+    }
+    tcl::mathfunc::min {*}[lmap drain $vds saturation $vdsat {expr {abs($drain) - abs($saturation)}}]
+}

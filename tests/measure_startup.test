@@ -135,4 +135,64 @@ test squegs-1.7 {an empty envelope fails} -body {
     measure::squegs {} 1
 } -returnCodes error -match glob -result {measure: envelope is empty*}
 
+# Envelope ripple
+
+# A 2.44 GHz carrier whose amplitude swings 0.8 V +-2% at 108 MHz: 4% peak to
+# peak, read over whole modulation periods from 20 ns on
+test ripple-1.1 {a modulated envelope gives its peak-to-peak over its mean} -body {
+    set t [uneven_times 0 [expr {20e-9 + 10 / 108e6}] [expr {$period / 400}] 20]
+    set v [sampled $t {$final * (1 + 0.02 * sin(2 * $pi * 108e6 * $time)) * sin(2 * $pi * $f0 * $time)}]
+    measure::ripple [measure::envelope $t $v] 20e-9
+} -match within -result {4.0 0.05}
+
+test ripple-1.2 {a steady envelope has none} -body {
+    measure::ripple [lrange $clean end-20 end] 0
+} -match within -result {0.0 0.01}
+
+test ripple-1.3 {only points from the window start count} -body {
+    measure::ripple [pairs {0.2 0.5 0.95 1.05 1.0 1.0}] 3
+} -match within -result {10.0 1e-9}
+
+test ripple-1.4 {the same peaks in the other order give the same ripple} -body {
+    measure::ripple [pairs {0.2 0.5 1.05 0.95 1.0 1.0}] 3
+} -match within -result {10.0 1e-9}
+
+test ripple-1.5 {a window with one point fails} -body {
+    measure::ripple [pairs {0.5 1.0 1.0}] 3
+} -returnCodes error -match glob -result {measure: envelope holds 1 points from 3*}
+
+test ripple-1.6 {a garbled peak fails} -body {
+    measure::ripple {{1 0.9} {2 x} {3 1.0}} 0
+} -returnCodes error -match glob -result {measure: envelope peak is not a finite number*}
+
+test ripple-1.7 {a garbled window start fails} -body {
+    measure::ripple [pairs {0.9 1.0}] later
+} -returnCodes error -match glob -result {measure: window start is not a finite number*}
+
+# Triode margin
+
+test triode_margin-1.1 {the smallest Vds - Vdsat of an NMOS} -body {
+    measure::triode_margin {0.60 0.25 0.12 0.30} {0.10 0.11 0.13 0.12}
+} -match within -result {-0.01 1e-12}
+
+test triode_margin-1.2 {a PMOS's negative voltages count by magnitude} -body {
+    measure::triode_margin {-0.60 -0.25 -0.14 -0.30} {-0.10 -0.11 -0.12 -0.12}
+} -match within -result {0.02 1e-12}
+
+test triode_margin-1.3 {the worst sample is found in either order} -body {
+    list [measure::triode_margin {0.3 0.2} {0.1 0.15}] [measure::triode_margin {0.2 0.3} {0.15 0.1}]
+} -match within -result {{0.05 0.05} 1e-12}
+
+test triode_margin-1.4 {lists of unequal length fail} -body {
+    measure::triode_margin {0.3 0.2} {0.1}
+} -returnCodes error -result {measure: triode_margin got 2 values of Vds and 1 of Vdsat}
+
+test triode_margin-1.5 {empty lists fail} -body {
+    measure::triode_margin {} {}
+} -returnCodes error -result {measure: triode_margin needs at least one sample}
+
+test triode_margin-1.6 {a garbled value fails} -body {
+    measure::triode_margin {0.3 nan} {0.1 0.1}
+} -returnCodes error -match glob -result {measure: vds holds "nan" at index 1*}
+
 cleanupTests
