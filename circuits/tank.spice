@@ -3,10 +3,11 @@
 
 .subckt tank tank_p tank_n vtune band0 band1 vdd vss
 
-* fixed MIM, split unequally
-* tank_n carries MP's larger gate through its coupling cap, so it gets less.
-XCFP tank_p vss cap_cmim w=34u l=34u
-XCFN tank_n vss cap_cmim w=31.5u l=31.5u
+* fixed MIM, split for equal swings
+* With 34 um and 31.5 um tank_n swung 30 mV more than tank_p, and MN had 30 mV
+* less triode margin than MP.
+XCFP tank_p vss cap_cmim w=33u l=33u
+XCFN tank_n vss cap_cmim w=32.5u l=32.5u
 
 * varactors
 * Gates sit at vdd through rppd and S/D follow vtune, so capacitance falls as vtune rises.

@@ -18,8 +18,11 @@ XRBN vgn gn vss rppd w=1u l=5.5u b=0
 XRBP vgp gp vss rppd w=1u l=5.5u b=0
 
 * triode sensing
-* Each unit conducts only when its pair device's gate-drain voltage nears a
-* threshold at the conduction peak, and its mean current pulls the bias back.
-XMNT vgn gn tank_n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPT vgp gp tank_p vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* Each unit conducts when its pair device's gate-drain voltage nears a threshold
+* at the conduction peak, and its mean current pulls the bias back, so the core
+* current falls where the window is narrow. At 0.13 um the units woke up only
+* after MN was in triode. The kit's threshold falls with channel length (about
+* 120 mV lower at 0.35 um than at 0.13 um), which moves the onset ahead of it.
+XMNT vgn gn tank_n vss sg13_lv_nmos w=32u l=0.35u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XMPT vgp gp tank_p vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 .ends vco_pair
