@@ -128,6 +128,28 @@ and 200 ns was too short. The bench now runs 400 ns and reads the last 100 ns,
 and all 16 samples at tt then gave 1.65 to 2.86% (signoff sim balance at tt with
 16 samples, on the circuits of commit 1db2cbd).
 
+**Bias loops ringing at ff with wcs passives.** With ff devices against wcs
+passives at 1.32 V and -20 C, the envelope and both bias loops formed a limit
+cycle at 108 MHz: the differential amplitude swung between 0.48 V and 1.01 V and
+vgn between 0.373 V and 0.469 V without end, and MN went 133 mV into triode. The
+squeg count missed it, because the envelope never fell below half its mean. Cn
+and Cp each got a series rppd and a small MIM straight on the bias node, and vgn
+and vgp now reach their pins through 20 kohm (see "Damped bias loops" below).
+The same crossing then settled with 0.09% envelope ripple (signoff sim startup at
+ff_wcs_cold on the circuits of commit 6ab56a9).
+
+**Triode units at the pair's own length did nothing.** The first triode-sensing
+units used the pair's 0.13 um channel. At ff_cold, band code 0 and vtune at
+vdd - 0.1 V, where the swing is largest, 16 um of NMOS unit carried only 3.7 uA
+on average and MN stayed 37 mV into triode, and 48 um carried 4.9 uA and left
+MN 7 mV and MP 12 mV into triode (hand runs of 400 ns). The unit's threshold,
+raised further by its source sitting on the tank node, sat beyond the point
+where PSP's Vdsat meets MN's Vds, so it only woke once MN was already in
+triode. The kit's NMOS threshold falls with channel length (at ff, -20 C and a
+source 0.24 V above the substrate, 0.425 V at 0.13 um and 0.304 V at 0.35 um,
+from a hand operating-point run), so a longer unit moves the onset ahead of
+MN's triode edge. See "Triode margin" for the lengths tried.
+
 ## Swing budget against the schematic
 
 The passive tank, with the core disabled, showed 441 ohm differential at 2.437 GHz
@@ -236,8 +258,73 @@ at each corner). Two attempts are recorded:
 
 Tracking IREF with the supply, which the design review suggests for 1.08 V
 (finding 9), does not help here, because the miss is at 1.32 V, where the fast
-devices and the best-case tank give the largest swing. The row stays on the
+devices and the best-case tank give the largest swing. The row stayed on the
 pending list with -12.0 mV.
+
+The third attempt holds the amplitude by the devices' own approach to triode.
+An NMOS unit with its gate on gn, its source on tank_n and its drain on vgn
+conducts when gn - tank_n nears a threshold, which is MN's triode condition, and
+its mean current takes part of IREF,N away from M4, so the core current falls by
+12 times that current. A PMOS unit on gp, tank_p and vgp does the same for MP;
+at steady state the common-mode loop absorbs its current, so it acts mainly on
+fast excursions of MP. The fixed MIM also moved from 34 um and 31.5 um squares
+to 33 um and 32.5 um, because tank_n swung about 30 mV more than tank_p and MN
+had that much less margin than MP. At ff_cold, band code 1, the first units
+(4 um and 8 um at 0.13 um) with the old split left MN at -6.8 mV and MP at
++27.6 mV, and 16 um units with the MIM at two 32.75 um squares gave +12.6 mV and
++11.6 mV (hand runs of 500 ns), which is the split doing the work. The steps on
+the units, all at ff_cold, band code 0 and
+vtune at vdd - 0.1 V, where the swing is largest (hand runs of 350 to 400 ns):
+
+| NMOS unit | PMOS unit | MN margin | MP margin | NMOS unit current |
+|---|---|---|---|---|
+| 16 um, 0.13 um | 16 um, 0.13 um | -37.1 mV | -37.1 mV | 3.7 uA |
+| 48 um, 0.13 um | 48 um, 0.13 um | -7.4 mV | -11.9 mV | 4.9 uA |
+| 24 um, 0.18 um | 24 um, 0.18 um | -10.6 mV | -15.5 mV | 7.5 uA |
+| 16 um, 0.25 um | 16 um, 0.25 um | -7.1 mV | -13.1 mV | 9.1 uA |
+| 16 um, 0.5 um | 16 um, 0.25 um | 8.1 mV | -2.3 mV | 10.7 uA |
+| 32 um, 0.35 um | 16 um, 0.25 um | 26.5 mV | 11.7 mV | 12.3 uA |
+
+These ran with the fixed MIM at two 32.75 um squares. The last row is the cut we
+keep, with the MIM at 33 um and 32.5 um to bring MP's margin up to MN's.
+
+## Damped bias loops
+
+Each adaptive loop integrates the difference between its mirror current and the
+sensing device's rectified current on Cn (or Cp), and the envelope answers the
+bias with 2 Rp C = 1.25 ns. At ff against wcs passives the loop gain is highest
+and the two formed the 108 MHz limit cycle described above. We put a zero under
+it and keep the low-frequency capacitance, so the loop stays as fast as before:
+
+| Part | Value | Reason |
+|---|---|---|
+| XRDN, XRDP | 6 kohm rppd (1 um by 23 um) in series with the 0.5 pF Cn and Cp | zero at 53 MHz, an octave below the limit cycle |
+| XCSN, XCSP | 0.1 pF MIM (8 um square) straight on vgn and vgp | takes the f0 current pulses of M4, M3 and the triode units, and sets the pole at 320 MHz |
+| XROVN, XROVP | 20 kohm rppd from the inner bias nets to the vgn and vgp pins | the bench's 0.5 pF probe sits behind a 16 MHz pole and cannot move the loop |
+
+The lead of the zero and pole pair peaks near their geometric mean, 130 MHz,
+which is where the limit cycle sat. A loop slowed below 1 MHz instead would
+squeg (the review's finding 19), so the total capacitance stays 0.6 pF.
+
+## Triode margin from replicas
+
+The extracted core renumbers its devices, so the benches no longer read Vds and
+Vdsat from the pair itself. The startup and band decks include a replica of MN
+and one of MP (benches/triode_probe.spice), whose gate, drain and supply
+terminals are driven by voltage-controlled copies of gn, tank_n, gp, tank_p and
+vdd. The copies draw nothing from the core, and the replicas carry exactly the
+pair's model and sizes, which a tcltest checks against the pair's netlist.
+
+The replica and the pair's own operating point agree to the printed 0.01 mV:
+
+| Hand run (500 ns, band code 1, vtune at vdd/2) | MN, replica | MN, pair | MP, replica | MP, pair |
+|---|---|---|---|---|
+| tt, working copy with 16 um units at 0.13 um | 50.82 mV | 50.82 mV | 43.44 mV | 43.44 mV |
+| ff_cold, same working copy | 12.55 mV | 12.55 mV | 11.60 mV | 11.60 mV |
+| ff_cold, circuits of commit 6ab56a9 | -6.81 mV | -6.81 mV | 27.60 mV | 27.60 mV |
+
+Note that in a mismatch run the replicas take their own draws, so they would
+no longer copy the pair. No bench that reads them runs mismatch samples.
 
 ## Run time
 
