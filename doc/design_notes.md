@@ -240,6 +240,12 @@ swing to rectify. We keep the fix, because the phase-noise row is the radio's
 and the adaptive action is the means to it, and the row stays on the pending list
 with 87.1 mV.
 
+The triode units of revision 2 cost more: 113.4 mV at tt, 81.2 mV at ss_cold,
+62.5 mV at ss_hot and 159.4 mV at ff_cold (signoff sim startup at each corner
+on the circuits of commit 7335a72). They lower the amplitude wherever the window
+is wide (see "Triode margin"), and their gate area lowers the coupling ratio, so
+the gates rectify less swing. The row stays on the pending list.
+
 ## Triode margin
 
 The project's own row triode_margin gates the smallest Vds - Vdsat of MN and MP at
@@ -286,7 +292,31 @@ vtune at vdd - 0.1 V, where the swing is largest (hand runs of 350 to 400 ns):
 | 32 um, 0.35 um | 16 um, 0.25 um | 26.5 mV | 11.7 mV | 12.3 uA |
 
 These ran with the fixed MIM at two 32.75 um squares. The last row is the cut we
-keep, with the MIM at 33 um and 32.5 um to bring MP's margin up to MN's.
+keep, with the MIM at 33 um and 32.5 um to bring MP's margin up to MN's. On the
+circuits of commit 7335a72 (signoff sim startup at each corner, the crossings
+through benches/crossings.toml):
+
+| Corner | MN margin | MP margin | Core current | Amplitude per node (p, n) | Envelope ripple | Adaptive action |
+|---|---|---|---|---|---|---|
+| tt | 84.1 mV | 74.1 mV | 0.972 mA | 0.298, 0.301 V | 0.10% | 113.4 mV |
+| ss_cold | 120.6 mV | 119.1 mV | 0.793 mA | 0.230, 0.232 V | 0.11% | 81.2 mV |
+| ss_hot | 121.0 mV | 104.0 mV | 0.854 mA | 0.210, 0.212 V | 0.11% | 62.5 mV |
+| ff_cold | 57.1 mV | 51.7 mV | 1.100 mA | 0.382, 0.384 V | 0.10% | 159.4 mV |
+| ss_bcs_cold | @SSBCS@ |
+| ff_wcs_cold | 82.9 mV | 78.8 mV | 1.128 mA | 0.352, 0.356 V | 0.08% | 161.9 mV |
+| ff_hot_low | 41.7 mV | 23.2 mV | 0.971 mA | 0.273, 0.275 V | 0.11% | 87.9 mV |
+
+The row triode_margin now holds at every corner and crossing, and the two
+margins sit within 10 mV of each other. The price is amplitude where the window
+is wide. The unit senses gn - tank_n against its own threshold, while MN enters
+triode when its Vds meets PSP's Vdsat, which lies well below Vgs - Vth at the
+fast corners' large overdrive and close to it at the slow corners' small one.
+The 120 mV offset that the fast corners need therefore makes the unit act about
+100 mV before triode at ss_cold, where the core current falls to 0.79 mA and the
+amplitude to 0.23 V per node with 119 mV of margin left unused. The NMOS unit's 11 um^2 of gate on gn
+also lowers the coupling ratio. A sensing unit whose offset follows MN's
+overdrive would keep the slow corners' amplitude, and that is the next step for
+the adaptive-action and phase-noise rows.
 
 ## Damped bias loops
 
@@ -305,6 +335,22 @@ it and keep the low-frequency capacitance, so the loop stays as fast as before:
 The lead of the zero and pole pair peaks near their geometric mean, 130 MHz,
 which is where the limit cycle sat. A loop slowed below 1 MHz instead would
 squeg (the review's finding 19), so the total capacitance stays 0.6 pF.
+
+The damping was sized at the fastest crossing and checked at the slow corners,
+where the loops are slowest (signoff sim startup on the circuits of commit
+7335a72; ripple_pct is the peak-to-peak of the cycle-by-cycle differential
+amplitude over the last 100 ns, over its mean):
+
+| Corner | ripple_pct | vgn settled | vgp settled | Squegs |
+|---|---|---|---|---|
+| ff_wcs_cold | 0.083 | 139.7 ns | 94.9 ns | 0 |
+| ss_cold | 0.106 | 143.7 ns | 137.1 ns | 0 |
+| ss_hot | 0.111 | 139.2 ns | 138.8 ns | 0 |
+
+The crossing's first run with the damping (commit 6ab56a9) still had triode units
+at 0.13 um, which were shown above to do almost nothing, and it settled with
+0.092% ripple where the first cut rang at 108 MHz, so the damping alone removed
+the limit cycle. The final cut was not run with the series resistors shorted.
 
 ## Triode margin from replicas
 
