@@ -306,8 +306,26 @@ through benches/crossings.toml):
 | ff_wcs_cold | 82.9 mV | 78.8 mV | 1.128 mA | 0.352, 0.356 V | 0.08% | 161.9 mV |
 | ff_hot_low | 41.7 mV | 23.2 mV | 0.971 mA | 0.273, 0.275 V | 0.11% | 87.9 mV |
 
-The row triode_margin now holds at every corner and crossing, and the two
-margins sit within 10 mV of each other. The price is amplitude where the window
+The row triode_margin now holds at every corner and at the crossings that ran,
+and the two margins sit within 20 mV of each other.
+
+The band bench reads the same replicas at each of its eight points. At
+ff_hot_low it misses the row triode_margin_band at code 0 with vtune at
+vdd - 0.1 V, where the swing is largest (signoff sim band at ff_hot_low on the
+circuits of commit 7335a72):
+
+| Code | Margin, vtune 0.1 V | Margin, vtune vdd - 0.1 V |
+|---|---|---|
+| 0 | 6.5 mV | -16.5 mV |
+| 1 | 26.8 mV | 2.1 mV |
+| 2 | 56.5 mV | 28.0 mV |
+| 3 | 81.5 mV | 48.3 mV |
+
+At ff_cold the same point gave 26.5 mV (MN) and 11.7 mV (MP) in the last hand run
+of the table above. The band bench has not run at the four CI corners, nor at
+ss_bcs_cold and ff_wcs_cold, on this cut. The miss at ff_hot_low is listed
+here; a unit whose offset follows MN's overdrive, as below, would also give
+the narrow window more margin. The price is amplitude where the window
 is wide. The unit senses gn - tank_n against its own threshold, while MN enters
 triode when its Vds meets PSP's Vdsat, which lies well below Vgs - Vth at the
 fast corners' large overdrive and close to it at the slow corners' small one.
