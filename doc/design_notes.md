@@ -370,6 +370,14 @@ at 0.13 um, which were shown above to do almost nothing, and it settled with
 0.092% ripple where the first cut rang at 108 MHz, so the damping alone removed
 the limit cycle. The final cut was not run with the series resistors shorted.
 
+The phase-noise bench finds the triode units among the devices with a channel
+terminal on the tank, so their noise at each phase is counted into the tank
+like the pair's. Their drains sit on the bias nets, so they also count among
+the bias devices whose noise moves the core current, as M4 does. At the cycle
+means the NMOS unit is off, and its share of the IREF,N term is 0.012 pA/rtHz
+at 1 MHz against M4's 6.7 pA/rtHz (signoff sim phase_noise at tt on the
+circuits of commit 7335a72).
+
 ## Triode margin from replicas
 
 The extracted core renumbers its devices, so the benches no longer read Vds and
