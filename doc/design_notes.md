@@ -302,11 +302,11 @@ through benches/crossings.toml):
 | ss_cold | 120.6 mV | 119.1 mV | 0.793 mA | 0.230, 0.232 V | 0.11% | 81.2 mV |
 | ss_hot | 121.0 mV | 104.0 mV | 0.854 mA | 0.210, 0.212 V | 0.11% | 62.5 mV |
 | ff_cold | 57.1 mV | 51.7 mV | 1.100 mA | 0.382, 0.384 V | 0.10% | 159.4 mV |
-| ss_bcs_cold | @SSBCS@ |
+| ss_bcs_cold | 101.9 mV | 101.6 mV | 0.980 mA | 0.348, 0.351 V | 0.10% | 140.0 mV |
 | ff_wcs_cold | 82.9 mV | 78.8 mV | 1.128 mA | 0.352, 0.356 V | 0.08% | 161.9 mV |
 | ff_hot_low | 41.7 mV | 23.2 mV | 0.971 mA | 0.273, 0.275 V | 0.11% | 87.9 mV |
 
-The row triode_margin now holds at every corner and at the crossings that ran,
+The row triode_margin now holds at every corner and at all three crossings,
 and the two margins sit within 20 mV of each other.
 
 The band bench reads the same replicas at each of its eight points. At
@@ -323,7 +323,7 @@ circuits of commit 7335a72):
 
 At ff_cold the same point gave 26.5 mV (MN) and 11.7 mV (MP) in the last hand run
 of the table above. The band bench has not run at the four CI corners, nor at
-ss_bcs_cold and ff_wcs_cold, on this cut. The miss at ff_hot_low is listed
+ss_bcs_cold and ff_wcs_cold, on this cut, and its runs still start from enable. The miss at ff_hot_low is listed
 here; a unit whose offset follows MN's overdrive, as below, would also give
 the narrow window more margin. The price is amplitude where the window
 is wide. The unit senses gn - tank_n against its own threshold, while MN enters
@@ -373,7 +373,10 @@ the limit cycle. The final cut was not run with the series resistors shorted.
 The phase-noise bench finds the triode units among the devices with a channel
 terminal on the tank, so their noise at each phase is counted into the tank
 like the pair's. Their drains sit on the bias nets, so they also count among
-the bias devices whose noise moves the core current, as M4 does. At the cycle
+the bias devices whose noise moves the core current, as M4 does. The same run
+estimated -111.7 dBc/Hz at tt (-111.1 on the first cut), with a white part of
+-119.3 dBc/Hz (-120.1) and an IREF,N pushing term of -119.8 dBc/Hz (-115.9),
+because the IREF,N slope fell to 185 kHz/uA. At the cycle
 means the NMOS unit is off, and its share of the IREF,N term is 0.012 pA/rtHz
 at 1 MHz against M4's 6.7 pA/rtHz (signoff sim phase_noise at tt on the
 circuits of commit 7335a72).
