@@ -95,7 +95,7 @@ A whole sign-off run takes about 50 minutes of wall time and 340 CPU minutes on
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel |
-| benches/ | ngspice decks (startup, disturb, band, balance), their Tcl post scripts, the divider-load fixture, the bench harness and the phase-noise command bench |
+| benches/ | ngspice decks (startup, sequence, disturb, band, balance), their Tcl post scripts, the divider-load fixture, the bench harness and the phase-noise command bench |
 | measure/ | Tcl package huskel_measure of waveform measurements |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest suites, inputs made here (cases/), planted faults (faults/) |

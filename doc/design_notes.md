@@ -317,3 +317,116 @@ pushing from a 10 mV vdd step at steady state.
 **Run time.** The band runs start from a settled operating point, the balance
 runs from a settled common mode, and the phase-noise tuning sweep takes fewer
 points. Each shortened bench is compared once with its long form outside CI.
+
+## Start-up from any state
+
+**Start-up depended on what en did before.** On the circuits of commit ad55708
+the sequence bench below failed both of its cases at tt (signoff sim sequence at
+tt on commit 505178c, whose circuits are those of ad55708). After a 50 ns
+disable the tank ended at 29 uV differential, and with the reference ramped in
+late it ended at 27 uV, against 0.661 V after the first start. The filter bypass
+was timed by a 200 kohm and 1 pF delay from en. A 50 ns disable drained that
+delay only to about 0.7 V, so the window never reopened, and the filter node,
+pulled to vdd while en was low, relaxed with its 4 us constant. With the late
+reference the window had closed before the current came, with the same result.
+
+The window is now a timer. A 1/20 copy of the IREF,N diode (1 um by 0.5 um on a
+48 kohm rppd, the same 0.22 V of degeneration) charges a 1.1 pF MIM, and an NMOS
+on enb empties it within a few ns whenever en is low. Two inverters on the timer
+give the window, which drives the transmission gate across the filter resistor
+and leaves bias_n for the varactor feeds:
+
+| Net | Direction | Meaning |
+|---|---|---|
+| fast | bias_n output | High while the filter is bypassed, from en low until the timer trips |
+| fastb | bias_n output | Complement of fast |
+
+The timer charges only while the reference flows, so the window cannot close
+before the bias is there, and every disable rearms it. Note the limit of this
+scheme: a reference that arrives as a slow ramp charges the timer while it
+rises, and the window closes once the copy has delivered about 150 ns of full
+current. A linear ramp longer than about 300 ns therefore closes the window
+before its end, and the rest of the ramp reaches IREF,N through the 4 us filter.
+
+**Sequence bench.** One transient of 1.32 us per corner: a start from the
+disabled operating point at 20 ns, en low from 320 ns to 370 ns, en low again
+at 670 ns while the reference is removed, enable at 720 ns, and the reference
+ramping from 0 to 50 uA between 820 ns and 1020 ns (100 to 300 ns after that
+enable). The reference's arrival is the end of its ramp. Each case's final
+amplitude is the mean envelope over its last 100 ns, and a case that ends
+below half the first start's amplitude fails the run. The 50 ns disable is
+shorter than the old delay's discharge, so it catches that fault. Two project
+rows hold reenable_amp90_ns and reference_amp90_ns to 300 ns.
+
+Figures from the schematic, signoff sim sequence at each corner on commit
+1ca6d57 (window_ns is when fast falls, counted from the enable or the arrival):
+
+| Corner | reenable amp90 (ns) | reference amp90 (ns) | reenable vgn / vgp settle (ns) | reference vgn / vgp settle (ns) | window, first / reenable / reference (ns) | final amplitude over the first start's, reenable / reference |
+|---|---|---|---|---|---|---|
+| tt (see below) | 77.20 | 8.03 | 138.5 / 113.5 | 36.3 / 0.2 | 161.0 / 161.0 / 51.6 | 0.999 / 0.991 |
+| ss_hot | 116.86 | 27.51 | 171.3 / 149.9 | 73.7 / 45.1 | 183.7 / 183.6 / 75.9 | 0.996 / 0.997 |
+| ff_cold | 58.10 | 0.07 | 109.7 / 87.8 | 0.5 / 0.5 | 137.8 / 137.7 / 26.5 | 1.000 / 0.984 |
+SS_COLD_ROW
+
+With a late reference the oscillator is already near full swing before the
+ramp ends, so reference_amp90_ns is small, and the window closes 26 to 76 ns
+after the arrival. The window samples pbias while it still settles, which
+leaves the final amplitude up to 1.6% low (ff_cold) until the filter relaxes.
+The tt row comes from commit 12a68a3 with the step set to 10 ps, which is the
+deck and the circuits of commit 1ca6d57; the same deck at
+5 ps on commit c7bdcb8, which still began from the enabled operating point, gave
+76.37 ns and 6.72 ns, the window times alike and the amplitudes 2% higher. The
+figures move by about 1 ns against a 300 ns limit, and the run took 12.5
+minutes instead of 19 on the loaded machine, so the bench keeps 10 ps.
+
+CROSSINGS
+
+**The benches began enabled.** ngspice solves a transient's operating point
+with a source's dc value, and the bench harness gives en a dc value of vdd for
+the startup bench's operating point, so every transient started enabled and
+spent its first t_enable disabled. startup and sequence now set en's dc value
+to 0 before the transient, so they start from the disabled operating point.
+
+## Disabled current
+
+With en low the vdd/2 reference of the common-mode loop and the buffer's input
+divider drew 46.5 uA (hand run of a 30 ns disabled transient at tt on the
+circuits of commit ad55708, the supply current less what the iref pin takes).
+Each divider now has an NMOS of 8 um by 0.13 um on en at its foot, whose 60 ohm
+or so moves cmref and vbias by under 1 mV. The same hand run on commit 1ca6d57
+gives 0.22 uA. startup prints disabled_ua, the mean supply current from 5 ns to
+1 ns before the enable edge without the iref pin's current.
+
+STARTUP
+
+## Supply pushing
+
+disturb steps vdd by 10 mV at 600 ns, after its two existing steps, and runs to
+720 ns. The pushing is the mean frequency from 70 to 120 ns after the step less
+that of the 30 ns before it, over 10 mV. A first cut fitted a line to the
+frequency before the step and read 30 to 100 ns after it, which gave
+-120 MHz/V at tt: the frequency still rang after the reference step at 450 ns,
+and the line carried that ringing across (signoff sim disturb at tt on commit
+c7bdcb8). Read from the same run's waveform, the frequency settles within about
+70 ns of the supply step. The figures of the two earlier steps are read up to
+600 ns as before. At tt the bench gives -202 MHz/V (signoff sim disturb at tt
+on commit 1ca6d57), close to the -220 MHz/V of the first cut's hand run. The
+other corners are not run yet.
+
+Beside the supply step, the disturb figures at tt moved with the new window:
+cm_overshoot_pct 9.21 to 9.09, cm_error_mv 0.85 to 1.43 and
+envelope_overshoot_pct 4.42 to 5.51 (signoff sim disturb at tt on commits
+ad55708 and 1ca6d57). On ad55708 the 1 ns disable at the start of disturb never
+reopened the old window, so the filter kept its operating-point value; the
+window now opens and closes at each enable and samples pbias with its ripple.
+
+## Phase-noise bench and the new devices
+
+The phase-noise bench counts every MOS and rppd of the core that is neither a
+pair device nor a gate-bias feed as a bias device, so the timer's copy, its
+resistor, its reset NMOS, both window inverters and the cmref switch are all
+counted. None of them reaches vgn at the .noise operating point: the timer sits
+at vdd with its copy in triode at zero current, the inverters hold the gate
+off at the rails, and only capacitance couples them to the filter. The cmref
+switch adds about 1 nV/rtHz to cmref beside 18 nV/rtHz from the divider, into
+vgp through the common-mode loop. The bench has not been run on these circuits.
