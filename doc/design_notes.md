@@ -366,7 +366,7 @@ Figures from the schematic, signoff sim sequence at each corner on commit
 | tt (see below) | 77.20 | 8.03 | 138.5 / 113.5 | 36.3 / 0.2 | 161.0 / 161.0 / 51.6 | 0.999 / 0.991 |
 | ss_hot | 116.86 | 27.51 | 171.3 / 149.9 | 73.7 / 45.1 | 183.7 / 183.6 / 75.9 | 0.996 / 0.997 |
 | ff_cold | 58.10 | 0.07 | 109.7 / 87.8 | 0.5 / 0.5 | 137.8 / 137.7 / 26.5 | 1.000 / 0.984 |
-SS_COLD_ROW
+| ss_cold | 111.97 | 16.10 | 176.7 / 155.8 | 76.3 / 50.0 | 195.9 / 195.6 / 89.1 | 0.996 / 0.995 |
 
 With a late reference the oscillator is already near full swing before the
 ramp ends, so reference_amp90_ns is small, and the window closes 26 to 76 ns
