@@ -397,7 +397,13 @@ or so moves cmref and vbias by under 1 mV. The same hand run on commit 1ca6d57
 gives 0.22 uA. startup prints disabled_ua, the mean supply current from 5 ns to
 1 ns before the enable edge without the iref pin's current.
 
-STARTUP
+The enabled figures stay as they were. signoff sim startup at tt on commit
+1ca6d57 gives amp90 78.20 ns, adaptive action 146.45 mV, power 2.640 mW and a
+triode margin of 31.0 mV, against 77.38 ns, 146.3 mV, 2.639 mW and 30.7 mV in
+the CI run of commit 4abad87, whose circuits are those of ad55708, with
+disabled_ua at 0.199 uA. The amp90 difference is the start from the disabled
+operating point. The startup bench has not been run at a slow corner on these
+circuits yet.
 
 ## Supply pushing
 
