@@ -379,7 +379,14 @@ deck and the circuits of commit 1ca6d57; the same deck at
 figures move by about 1 ns against a 300 ns limit, and the run took 12.5
 minutes instead of 19 on the loaded machine, so the bench keeps 10 ps.
 
-CROSSINGS
+At the crossing corners (signoff sim benches/crossings.toml sequence on commit
+1ca6d57), ff_wcs_cold gives 66.09 ns after the re-enable and 0.88 ns after the
+late reference, with the window closing 170.1 ns after enable and 59.1 ns after
+the arrival, and the final amplitudes within 0.4% of the first start's. Its vgn
+and vgp never settle in any case (the settle times equal the end of each case),
+which is the bias loops' limit cycle at that crossing, still open until the
+loops are damped. FF_HOT_LOW
+ss_bcs_cold has not been run.
 
 **The benches began enabled.** ngspice solves a transient's operating point
 with a source's dc value, and the bench harness gives en a dc value of vdd for
