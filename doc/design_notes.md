@@ -385,7 +385,12 @@ late reference, with the window closing 170.1 ns after enable and 59.1 ns after
 the arrival, and the final amplitudes within 0.4% of the first start's. Its vgn
 and vgp never settle in any case (the settle times equal the end of each case),
 which is the bias loops' limit cycle at that crossing, still open until the
-loops are damped. FF_HOT_LOW
+loops are damped. ff_hot_low gives 71.83 ns and 0.08 ns, but its window closes
+only 15.2 ns after the late reference's arrival, before pbias has settled, and
+that case ends 4.8% below the first start's amplitude while the filter relaxes
+over microseconds. The timer is fastest there (window 126.7 ns after enable),
+so a larger timer MIM or a smaller copy, which would delay the close after a
+late reference, is the next step for that case.
 ss_bcs_cold has not been run.
 
 **The benches began enabled.** ngspice solves a transient's operating point
