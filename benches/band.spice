@@ -2,17 +2,17 @@
 .param code=0 tune_high=0
 .param t_enable=1n band1={floor(code/2)} band0={code-2*floor(code/2)} noise_scale=1
 .param vtune={0.1+tune_high*(vdd-0.2)}
+.csparam supply={vdd}
 .include macro_bench.spice
 .include triode_probe.spice
 
 * start-up kick
-* The gate bias is up about 25 ns after enable, and a kick before that rings
-* down before the core has gain.
-IKICK xdut.tank_n xdut.tank_p pwl(0 0 30n 0 30.02n 1m 30.2n 1m 30.22n 0)
+IKICK xdut.tank_n xdut.tank_p pwl(0 0 5n 0 5.02n 1m 5.2n 1m 5.22n 0)
 
-* The varactor gates follow the tank's common-mode drop at start-up and come
-* back through 20 kohm with about 70 ns, so each run lasts 300 ns and writes
-* only its last 60 ns.
+* Each run starts from the operating point with en high, where the bias and
+* the varactor gates already sit at their steady values, so it lasts 150 ns
+* and writes its last 50 ns. From enable, the tuning window alone keeps the
+* gates bypassed for about 300 ns.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -21,10 +21,11 @@ foreach code 0 1 2 3
     alterparam code=$code
     alterparam tune_high=$tune_high
     reset
+    alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
     save v(xdut.tank_p) v(xdut.tank_n)
     save @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss]
     save @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
-    tran 5p 300n 240n 5p
+    tran 5p 150n 100n 5p
     wrdata band_{$code}_{$tune_high}.dat v(xdut.tank_p) v(xdut.tank_n) @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
     destroy all
   end

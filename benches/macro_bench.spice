@@ -33,6 +33,8 @@ CPRN vgn 0 0.5p
 CPRP vgp 0 0.5p
 
 * tank thermal noise
-* A seeded Gaussian current at sqrt(4kT/Rp) = 6.1 pA/rtHz, 20 ps samples, so the
-* oscillator starts from noise rather than from rounding error.
-INOISE 0 xdut.tank_p dc 0 trrandom(2 20p 0 {noise_scale*6.1e-12/sqrt(40e-12)} 0)
+* A seeded Gaussian current at sqrt(4kT/Rp) = 6.1 pA/rtHz, so the oscillator
+* starts from noise rather than from rounding error. Samples are 100 ps apart,
+* because every sample is a breakpoint and 20 ps samples cost a third of the
+* run time; the level is raised by 1/0.9, the sample-and-hold's loss at f0.
+INOISE 0 xdut.tank_p dc 0 trrandom(2 100p 0 {noise_scale*6.1e-12/sqrt(200e-12)/0.9} 0)
