@@ -9,16 +9,20 @@ XMNP vgp nref vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u p
 * M3 is four of MP's 4 um fingers, so MP settles at 12 x IREF,P
 XM1P vgp vgp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3 vgp gp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XCP vgp vdd cap_cmim w=18u l=18u
+XRDP vgp dampp vss rppd w=1u l=23u b=0
+XCP dampp vdd cap_cmim w=18u l=18u
+XCSP vgp vdd cap_cmim w=8u l=8u
 
 * tank common-mode sense, 20 kohm a side
 XRSP tank_p cm vss rppd w=0.5u l=38u b=0
 XRSN tank_n cm vss rppd w=0.5u l=38u b=0
 XCCM cm vss cap_cmim w=12u l=12u
 
-* vdd/2 reference, 40 kohm halves
+* vdd/2 reference, 40 kohm halves, off while en is low
+* The switch's 60 ohm or so raises cmref by under 0.5 mV.
 XRRT vdd cmref vss rppd w=0.5u l=76u b=0
-XRRB cmref vss vss rppd w=0.5u l=76u b=0
+XRRB cmref refsw vss rppd w=0.5u l=76u b=0
+XRSW refsw en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * common-mode OTA, 25 uA tail, integrating on CINT
 * A high tank common mode pulls steer down, so XSTEER sources more into vgp, vgp rises
