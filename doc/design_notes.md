@@ -610,3 +610,66 @@ at vdd with its copy in triode at zero current, the inverters hold the gate
 off at the rails, and only capacitance couples them to the filter. The cmref
 switch adds about 1 nV/rtHz to cmref beside 18 nV/rtHz from the divider, into
 vgp through the common-mode loop. The bench has not been run on these circuits.
+
+## Tank: staggered PMOS varactors
+
+The first tank tuned with one inversion-mode NMOS varactor a side, its gate
+at vdd through 2.5 kohm. Its C-V step was abrupt and sat in the upper half of
+the tuning range, its gate followed vdd, and its feed's noise tuned the tank.
+The second attempt on the phase-noise row changes all three.
+
+Each side now carries three PMOS units (70 um by 0.35 um behind 21.5 um MIM
+squares) with source, drain and well on vtune. A PMOS unit's capacitance steps
+up where vtune passes its gate bias plus about 0.4 V, so gate biases of 0.06,
+0.27 and 0.48 V spread the three steps over the range. The NMOS units of the
+plan could not do this: their step sits about 0.4 V below the gate bias, and
+no tap below vdd reaches the upper half of the range. The capacitance now
+rises with vtune, so the frequency falls as vtune rises. The taps come from a
+rppd string fed with half of IREF,N by a PMOS on the IREF,N mirror's gate, so
+they follow the reference and not vdd. Each gate is fed through 5 Mohm of
+rhigh, whose noise falls above about 35 kHz on the 0.9 pF gate node.
+
+Large-signal C-V of one unit was read by hand runs that drive its coupling
+MIM with a 2.44 GHz sine of 0.33 V and take the fundamental current (tt). The
+tuning curve at code 1 then ran from 2.531 GHz at 0.1 V to 2.417 GHz at
+0.93 V, with segment slopes of -18, -107, -191, -206 and -163 MHz/V (hand
+runs from the operating point with en high, tt, on the circuits of the tank
+branch before the amplitude merge). The first tank's steepest segment was
+443 MHz/V on the same kind of run. The band edges came to 2.336 to 2.737 GHz
+at ff_cold with 44 to 53 MHz of overlap between codes, and 2.548 GHz at the
+top of code 0 at ss_cold, 58 MHz above the band (hand runs, same circuits).
+
+Three failures on the way:
+
+- **Taps pulled down at enable.** A first string of 9 uA could not hold its
+  taps while the bypass switches tied the gates to them: the tank's common
+  mode falls from about 1.2 V to 0.6 V over the first 100 ns, the coupling
+  MIMs pull the gates and taps down with it, and the taps were still 0.2 V
+  low when the window closed, so the gates stayed low for microseconds
+  (hand transient at tt, 250 ns, saving gates and taps). The string now
+  carries 46 uA, and the gates have a window of their own, tfast, from a
+  second timer with twice the first one's MIM, so they are released about
+  300 ns after the bias is up at tt.
+- **Bypass rectification.** A bypass switch alone, with the gate swinging
+  0.27 V, conducts unequally on the two half cycles and left the gate 65 mV
+  above its tap (hand run of one unit at tt). A 20 kohm rppd in series with
+  each switch swamps the switch's own resistance.
+- **A net name used twice.** The first bypass nodes were named sw0p and sw1p,
+  which the bank already uses, so the bank's switch plates were tied to the
+  varactor gates. The bypass nodes are now byp0p and so on.
+
+Gate leakage into the 5 Mohm feeds was read with the swing applied, at ff,
+85 C and 1.32 V: 14 nA (a 50 mV shift) for a unit fully inverted at
+vtune = 1.22 V, and 3.6 nA for a unit in its transition, where its tuning gain
+is (hand runs of one unit). The shift therefore lands where the unit's gain
+is near zero.
+
+**Phase noise, second attempt.** On these circuits with the start-up window
+merged but before the triode-sensing units, the estimate at ss_hot was
+-113.8 dBc/Hz against the row's -112 (signoff sim phase_noise at ss_hot,
+tank branch). The white part was -116.6 and the FM terms summed to -117.0:
+vtune -123.9, the varactor gates -123.7 and -122.1, IREF,P -123.0 and IREF,N
+-136.1 dBc/Hz. The steepest tuning segment at ss_hot was 1.13 times the
+centre slope. The bench reads each varactor gate's noise on its own and
+bounds each side's term by its noisiest gate taken with the whole side's
+slope, which overstates it, because the side's slopes share one sign.
