@@ -40,9 +40,9 @@ set delay_cycles 20
 set read_cycles 3.2
 set offset 1e6
 set noise_factor 2
-# The frequency slopes move with the step, more than f0 does, so the FM
-# runs take half the settling step and stay short.
-set fm_step 2e-12
+# The FM runs take the settling step: at tt a 2 ps step moved the estimate
+# by 0.02 dB and each FM term by under 0.2 dB (design notes, run time).
+set fm_step 4e-12
 set fm_windows {iref_n {40e-9 80e-9} iref_p {40e-9 80e-9} vtune {25e-9 50e-9}
     varactor_p {25e-9 50e-9} varactor_n {25e-9 50e-9}}
 set parallel 1
