@@ -26,7 +26,10 @@ XMPS vgn pfilt sps sps sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u 
 * A MIM, because 12 pF of PMOS gate leaked 14 to 28 nA, a 7 to 14 mV error across the
 * resistor, and slewed too slowly from vdd for the fast-settling window.
 XRF pbias pfilt vss rppd w=0.5u l=1900u b=0
-XCF pfilt vdd cap_cmim w=51u l=51u
+XCF1 pfilt vdd cap_cmim w=25.5u l=25.5u
+XCF2 pfilt vdd cap_cmim w=25.5u l=25.5u
+XCF3 pfilt vdd cap_cmim w=25.5u l=25.5u
+XCF4 pfilt vdd cap_cmim w=25.5u l=25.5u
 
 * fast settling: a transmission gate shorts the filter resistor until 120 to 180 ns
 * after enable, set by a 200 kohm and 1 pF delay, so the start-up is not slowed

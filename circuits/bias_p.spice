@@ -33,7 +33,10 @@ XOTA steer cm tail_a vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36
 XOTB diode cmref tail_b vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XOLA steer diode vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XOLB diode diode vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XCINT steer vdd cap_cmim w=45u l=45u
+XCINT1 steer vdd cap_cmim w=22.5u l=22.5u
+XCINT2 steer vdd cap_cmim w=22.5u l=22.5u
+XCINT3 steer vdd cap_cmim w=22.5u l=22.5u
+XCINT4 steer vdd cap_cmim w=22.5u l=22.5u
 * steering source, twice the OTA load, 0 to about 60 uA
 XSTEER vgp steer vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 

@@ -5,14 +5,26 @@
 
 * fixed MIM, split unequally
 * tank_n carries MP's larger gate through its coupling cap, so it gets less.
-XCFP tank_p vss cap_cmim w=34u l=34u
-XCFN tank_n vss cap_cmim w=31.5u l=31.5u
+XCFP1 tank_p vss cap_cmim w=17u l=17u
+XCFP2 tank_p vss cap_cmim w=17u l=17u
+XCFP3 tank_p vss cap_cmim w=17u l=17u
+XCFP4 tank_p vss cap_cmim w=17u l=17u
+XCFN1 tank_n vss cap_cmim w=15.75u l=15.75u
+XCFN2 tank_n vss cap_cmim w=15.75u l=15.75u
+XCFN3 tank_n vss cap_cmim w=15.75u l=15.75u
+XCFN4 tank_n vss cap_cmim w=15.75u l=15.75u
 
 * varactors
 * Gates sit at vdd through rppd and S/D follow vtune, so capacitance falls as vtune rises.
 * 240 um x 0.35 um swings 1.0 to 0.27 pF, about 0.45 pF at the node behind 2.4 pF.
-XCVP tank_p varp cap_cmim w=40u l=40u
-XCVN tank_n varn cap_cmim w=40u l=40u
+XCVP1 tank_p varp cap_cmim w=20u l=20u
+XCVP2 tank_p varp cap_cmim w=20u l=20u
+XCVP3 tank_p varp cap_cmim w=20u l=20u
+XCVP4 tank_p varp cap_cmim w=20u l=20u
+XCVN1 tank_n varn cap_cmim w=20u l=20u
+XCVN2 tank_n varn cap_cmim w=20u l=20u
+XCVN3 tank_n varn cap_cmim w=20u l=20u
+XCVN4 tank_n varn cap_cmim w=20u l=20u
 XVARP vtune varp vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
 XVARN vtune varn vtune vss sg13_lv_nmos w=240u l=0.35u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
 * 2.5 kohm: 20 kohm put 17 nV/rtHz on each gate at 1 MHz, -115 dBc/Hz of FM alone;
