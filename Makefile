@@ -2,9 +2,14 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/huskel.toml
 
-.PHONY: all sim test measure-test signoff pending crossings clean
+.PHONY: all layout sim test measure-test signoff pending crossings clean
 
-all: measure-test
+all: layout measure-test
+
+# Drawn core, into build/layout (never committed)
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt

@@ -1,0 +1,708 @@
+# Huskel core drawn from the SG13G2 device generators
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach file [glob -nocomplain *.mag *.gds] {file delete $file}
+
+# Drawing primitives, coordinates in um
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Horizontal or vertical segment between two points, ends covered
+proc segment {layer x1 y1 x2 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Geometry of a generated cell, read back from its .mag file
+proc shapes {cell} {
+    set scale 0.01
+    set layer ""
+    set result [dict create]
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend result $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    return $result
+}
+
+proc bbox {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc shift {r dx dy} {
+    lassign $r a b c d
+    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+}
+
+# Devices: one generated cell each, placed with its origin at x y
+
+# x given as +GAP places the device GAP right of the last one
+proc place {name device params x y} {
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $params]
+    save $name
+    set geometry [shapes $name]
+    set all {}
+    dict for {layer rects} $geometry {
+        if {$layer ni {checkpaint labels properties end}} {lappend all {*}$rects}
+    }
+    set local [bbox $all]
+    if {[string index $x 0] eq "+"} {
+        set x [grid [expr {$::cursor + [string range $x 1 end] - [lindex $local 0]}]]
+    }
+    set ::cursor [expr {$x + [lindex $local 2]}]
+    load core -silent
+    box values 0 0 0 0
+    box position [grid $x]um [grid $y]um
+    getcell $name child 0 0
+    set ::dev($name) [dict create geometry $geometry x $x y $y bbox [shift [bbox $all] $x $y]]
+}
+
+# S/D vias at 80%: at full height their Metal2 comes within 0.15 um of the gate
+# bar's on 0.5 um gates (M2.b)
+proc mos {device name params x y} {
+    set params [dict merge {guard 1 conn_gates 1} $params]
+    if {[dict get $params l] >= 0.42} {
+        set params [dict merge {viasrc 80 viadrn 80} $params]
+    }
+    place $name $device $params $x $y
+}
+proc nmos {name params x y} {mos sg13_lv_nmos $name $params $x $y}
+proc pmos {name params x y} {mos sg13_lv_pmos $name $params $x $y}
+proc rppd {name params x y} {place $name rppd [dict merge {bar 0 guard 0} $params] $x $y}
+
+# A MIM unit array: one bottom plate under all units, top plates strapped across columns
+proc mim {name params x y} {
+    place $name cap_cmim [dict merge {guard 0} $params] $x $y
+    set x [dict get $::dev($name) x]
+    set g [dict get $::dev($name) geometry]
+    set plates [bbox [dict get $g metal5]]
+    rect m5 {*}[shift $plates $x $y]
+    set top [bbox [dict get $g mimcapcontact]]
+    lassign [shift $top $x $y] x1 y1 x2 y2
+    # Columns joined by straps across the unit rows: TopMetal1 may cross a MIM edge
+    # but never run beside one (MIM.e).
+    set units [lmap u [dict get $g mimcapcontact] {shift $u $x $y}]
+    if {[llength $units] > 1} {
+        foreach row [lsort -unique -real [lmap u $units {expr {([lindex $u 1] + [lindex $u 3]) / 2}}]] {
+            segment m6 [expr {$x1 + 2.0}] $row [expr {$x2 - 2.0}] $row 1.64
+        }
+    }
+    dict set ::dev($name) top [list $x1 $y1 $x2 $y2]
+    dict set ::dev($name) plate [shift $plates $x $y]
+}
+
+proc rects {name layer} {
+    set d $::dev($name)
+    set result {}
+    foreach r [dict get $d geometry $layer] {
+        lappend result [shift $r [dict get $d x] [dict get $d y]]
+    }
+    return $result
+}
+
+# Source and drain columns of a MOS, left to right: {x y1 y2} of each m2 strip
+proc columns {name} {
+    set type [expr {[dict exists [dict get $::dev($name) geometry] ndiffc] ? "ndiffc" : "pdiffc"}]
+    set vias [rects $name via1]
+    set columns {}
+    foreach r [lsort -real -index 0 [rects $name $type]] {
+        lassign $r x1 - x2 -
+        set x [expr {($x1 + $x2) / 2}]
+        set strip {}
+        foreach v $vias {
+            if {abs(([lindex $v 0] + [lindex $v 2]) / 2 - $x) < 0.05} {lappend strip $v}
+        }
+        lassign [bbox $strip] - y1 - y2
+        lappend columns [list $x [expr {$y1 + 0.01}] [expr {$y2 - 0.01}]]
+    }
+    return $columns
+}
+
+# Terminals: a point on m3 (via3 goes on it) or on m4
+
+proc terminal {key x y layer {span {}}} {
+    if {$span eq ""} {set span [list $x $x]}
+    set ::term($key) [list $x $y $layer $span]
+}
+
+# Strap of S/D columns on m3: band of nbands across the strips, via2 on each listed column
+proc band {name net index nbands cols} {
+    set all [columns $name]
+    lassign [lindex $all 0] - bottom top
+    set gap [expr {$nbands == 3 ? 0.25 : 0.3}]
+    set height [expr {($top - $bottom - ($nbands - 1) * $gap) / $nbands}]
+    set yt [expr {$top - $index * ($height + $gap)}]
+    set yb [expr {$yt - $height}]
+    set xs {}
+    foreach c $cols {
+        set x [lindex $all $c 0]
+        lappend xs $x
+        rect via2 [expr {$x - 0.1}] [expr {$yb + 0.05}] [expr {$x + 0.1}] [expr {$yt - 0.05}]
+    }
+    # The band spans the whole device, so its drop can sit at either end
+    set x1 [expr {[lindex $all 0 0] - 0.1}]
+    set x2 [expr {[lindex $all end 0] + 0.1}]
+    if {[llength $all] == 2} {
+        # One finger: source pad out to the left, drain pad out to the right
+        set x [lindex $xs 0]
+        if {$x < [dict get $::dev($name) x]} {
+            set x1 [expr {$x - 0.5}]; set x2 [expr {$x + 0.15}]
+        } else {
+            set x1 [expr {$x - 0.15}]; set x2 [expr {$x + 0.5}]
+        }
+    }
+    rect m3 $x1 $yb $x2 $yt
+    dict set ::dev($name) band.$net [list $x1 $yb $x2 $yt]
+    terminal $name.$net [expr {($x1 + $x2) / 2}] [expr {($yb + $yt) / 2}] m3 \
+        [list [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]]
+}
+
+proc odd {from to {except {}}} {
+    set result {}
+    for {set i $from} {$i <= $to} {incr i} {
+        if {$i % 2 == 1 && $i ni $except} {lappend result $i}
+    }
+    return $result
+}
+proc even {from to} {
+    set result {}
+    for {set i $from} {$i <= $to} {incr i 2} {lappend result $i}
+    return $result
+}
+
+# Two-net device: drain on the odd columns (top band), source on the even ones
+proc sd {name drain source} {
+    set n [expr {[llength [columns $name]] - 1}]
+    set bands [expr {$n == 1 ? 1 : 2}]
+    band $name $drain 0 $bands [odd 0 $n]
+    band $name $source [expr {$bands - 1}] $bands [even 0 $n]
+}
+
+# Gate tap on the top or bottom poly contact nearest to dx from the device centre
+proc gate {name net side {dx 0} {exit right}} {
+    set x0 [expr {[dict get $::dev($name) x] + $dx}]
+    set y0 [dict get $::dev($name) y]
+    set best {}
+    foreach r [rects $name polycont] {
+        lassign $r x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]
+        set y [expr {($y1 + $y2) / 2}]
+        if {($side eq "top") != ($y > $y0)} continue
+        if {$best eq "" || abs($x - $x0) < abs([lindex $best 0] - $x0)} {set best [list $x $y]}
+    }
+    lassign $best x y
+    # A single finger has no gate bar, so both its via1 pads are grown away from the channel
+    if {[llength [rects $name polycont]] <= 2} {
+        foreach r [rects $name polycont] {
+            lassign $r px1 py1 px2 py2
+            set px [expr {($px1 + $px2) / 2}]
+            set py [expr {($py1 + $py2) / 2}]
+            set sign [expr {$py > $y0 ? 1 : -1}]
+            rect m2 [expr {$px - 0.2}] [expr {$py - 0.145 * $sign}] [expr {$px + 0.2}] [expr {$py + 0.25 * $sign}]
+        }
+    }
+    square via2 $x $y 0.2
+    # The gate's drop leaves beside the device, clear of the S/D drops
+    lassign [dict get $::dev($name) bbox] bx1 - bx2 -
+    set xe [expr {$exit eq "right" ? $bx2 + 0.6 : $bx1 - 0.6}]
+    segment m3 $x $y $xe $y 0.3
+    square m3 $xe $y 0.4
+    terminal $name.gate.$net $xe $y m3
+}
+
+# Guard ring tap on its left or right side, at the device's centre height
+proc ring {name net {side left}} {
+    set type [expr {[dict exists [dict get $::dev($name) geometry] psubdiffcont] ? "psubdiffcont" : "nsubdiffcont"}]
+    lassign [bbox [rects $name $type]] x1 - x2 -
+    set x [expr {$side eq "left" ? $x1 + 0.08 : $x2 - 0.08}]
+    set y [dict get $::dev($name) y]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    square via1 $x $y 0.2
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via2 $x $y 0.2
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    set xe [expr {$side eq "left" ? $x - 0.6 : $x + 0.6}]
+    segment m3 $x $y $xe $y 0.4
+    terminal $name.ring.$net $xe $y m3
+}
+
+# Resistor head: R1 is the top one
+proc head {name which net} {
+    set heads [lsort -real -index 1 [rects $name polycont]]
+    set r [lindex $heads [expr {$which eq "top" ? "end" : 0}]]
+    lassign $r x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {($y1 + $y2) / 2}]
+    square m2 $x $y 0.4
+    square via2 $x $y 0.2
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    terminal $name.$net $x $y m3
+}
+
+# Long rppd as series segments side by side, joined on m2 at alternate ends;
+# with an even count both terminals are at the top
+proc series {name params count pitch x y} {
+    rppd ${name}_0 $params $x $y
+    set x [dict get $::dev(${name}_0) x]
+    set names ${name}_0
+    for {set i 1} {$i < $count} {incr i} {
+        set segment ${name}_$i
+        rppd $segment $params [expr {$x + $i * $pitch}] $y
+        lappend names $segment
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? 0 : "end"}]
+        set a [lindex [lsort -real -index 1 [rects [lindex $names $i] polycont]] $end]
+        set b [lindex [lsort -real -index 1 [rects [lindex $names $i+1] polycont]] $end]
+        set y [expr {([lindex $a 1] + [lindex $a 3]) / 2}]
+        set ax [expr {([lindex $a 0] + [lindex $a 2]) / 2}]
+        set bx [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
+        segment m2 $ax $y $bx $y 0.4
+    }
+    return $names
+}
+
+# MIM taps: bottom plate by an m5 tab and via4, top plate by an m6 strap, via5 and via4.
+# Both leave through the north or south edge at dx from the centre, far enough from
+# the MIM for the via spacing rules.
+proc mim_bottom {name net side dx} {
+    lassign [dict get $::dev($name) plate] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2 + $dx}]
+    set sign [expr {$side eq "n" ? 1 : -1}]
+    set edge [expr {$side eq "n" ? $y2 : $y1}]
+    set y [expr {$edge + $sign * 1.8}]
+    segment m5 $x $edge $x [expr {$y + $sign * 0.2}] 1.0
+    square via4 $x $y 0.2
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    terminal $name.$net $x $y m4
+}
+
+proc mim_top {name net side dx} {
+    lassign [dict get $::dev($name) top] x1 y1 x2 y2
+    lassign [dict get $::dev($name) plate] - py1 - py2
+    set x [expr {($x1 + $x2) / 2 + $dx}]
+    set sign [expr {$side eq "n" ? 1 : -1}]
+    set inner [expr {$side eq "n" ? $y2 - 1.0 : $y1 + 1.0}]
+    set edge [expr {$side eq "n" ? $py2 : $py1}]
+    set y [expr {$edge + $sign * 3.0}]
+    segment m6 $x $inner $x $y 1.64
+    square m6 $x $y 1.64
+    square m5 $x $y 1.0
+    square via5 $x $y 0.62
+    square via4 $x $y 0.2
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    terminal $name.$net $x $y m4
+}
+
+# Stack from an m3 band up to m6, for the tank nets
+proc up6 {x y} {
+    square via3 $x $y 0.62
+    square m4 $x $y 0.72
+    square via4 $x $y 0.62
+    square m5 $x $y 1.0
+    square via5 $x $y 0.62
+    square m6 $x $y 1.64
+}
+
+# Channels: horizontal m3 tracks, one per net, taken in order of first use.
+# A terminal reaches its net's track by a vertical m4 drop.
+
+set pitch 0.7
+proc channel {name top slots} {
+    set ::channel($name) [dict create top $top slots $slots nets {}]
+}
+
+proc track {channel net} {
+    set nets [dict get $::channel($channel) nets]
+    set slot [lsearch $nets $net]
+    if {$slot < 0} {
+        set slot [llength $nets]
+        if {$slot >= [dict get $::channel($channel) slots]} {
+            error "channel $channel is full at $net"
+        }
+        dict lappend ::channel($channel) nets $net
+    }
+    return [expr {[dict get $::channel($channel) top] - $slot * $::pitch}]
+}
+
+proc tie {key channel {dx ""}} {
+    lassign $::term($key) x y layer span
+    set net [lindex [split $key .] end]
+    if {$dx ne ""} {
+        set x [expr {min(max($x + $dx, [lindex $span 0]), [lindex $span 1])}]
+    }
+    set yt [track $channel $net]
+    if {$layer eq "m3"} {square via3 $x $y 0.2}
+    square via3 $x $yt 0.2
+    segment m4 $x $y $x $yt 0.3
+    lappend ::reach($channel,$net) $x
+}
+
+# Tracks, and risers on the left edge for nets in more than one channel
+proc finish {left} {
+    set riser 0
+    foreach net [lsort -unique [lmap k [array names ::reach] {lindex [split $k ,] 1}]] {
+        set ys {}
+        foreach k [array names ::reach *,$net] {
+            lappend ys [track [lindex [split $k ,] 0] $net]
+        }
+        set xr ""
+        if {[llength $ys] > 1} {
+            set xr [expr {$left - $riser * $::pitch}]
+            incr riser
+            segment m4 $xr [expr {[tcl::mathfunc::min {*}$ys]}] $xr [expr {[tcl::mathfunc::max {*}$ys]}] 0.3
+            foreach y $ys {square via3 $xr $y 0.2}
+        }
+        foreach k [array names ::reach *,$net] {
+            set xs $::reach($k)
+            if {$xr ne ""} {lappend xs $xr}
+            set y [track [lindex [split $k ,] 0] $net]
+            segment m3 [expr {[tcl::mathfunc::min {*}$xs]}] $y [expr {[tcl::mathfunc::max {*}$xs]}] $y 0.4
+            set ::trackat($net) [list [expr {[tcl::mathfunc::min {*}$xs]}] $y]
+        }
+    }
+}
+
+proc pin {net layer x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $net c $layer
+    select area label
+    port make
+    select clear
+}
+
+load core -silent
+
+# Floorplan, y downwards from the top edge. The tank's axis is x = 0.
+
+channel CA  -51.0  8
+channel CB  -71.5  8
+channel CC -102.0 20
+channel CD -124.5 20
+channel CE -146.0 20
+channel CF -176.5 22
+channel CG -247.0 16
+
+set yA  -5.0
+set yV1 -60.0
+set yV2 -67.5
+set yB  -88.5
+set yP -120.0
+set yQ1 -142.0
+set yQ2 -168.0
+set yR -219.0
+set yM -262.0
+
+# Half height of a MIM of n by n units of side s
+proc half {s n} {expr {($n * ($s + 1.2) + ($n - 1) * 0.6) / 2.0}}
+
+# Tank MIMs, top plates on the tank nets
+mim xcfp {w 17 l 17 nx 2 ny 2}        -70.0  [expr {$yA - [half 17 2]}]
+mim xcvp {w 20 l 20 nx 2 ny 2}        -27.0  [expr {$yA - [half 20 2]}]
+mim xcvn {w 20 l 20 nx 2 ny 2}         27.0  [expr {$yA - [half 20 2]}]
+mim xcfn {w 15.75 l 15.75 nx 2 ny 2}   68.75 [expr {$yA - [half 15.75 2]}]
+mim_bottom xcfp vss  s 0
+mim_bottom xcvp varp s -15
+mim_bottom xcvn varn s 15
+mim_bottom xcfn vss  s 0
+tie xcfp.vss CA
+tie xcvp.varp CA
+tie xcvn.varn CA
+tie xcfn.vss CA
+
+# Varactors, a common-centroid quad of 30-finger halves
+nmos xvarp_a {w 4 l 0.35 nf 30} -13.0 $yV1
+nmos xvarn_a {w 4 l 0.35 nf 30}  13.0 $yV1
+nmos xvarn_b {w 4 l 0.35 nf 30} -13.0 $yV2
+nmos xvarp_b {w 4 l 0.35 nf 30}  13.0 $yV2
+foreach {name net side ch} {
+    xvarp_a varp top CA  xvarn_a varn top CA
+    xvarn_b varn bottom CB  xvarp_b varp bottom CB
+} {
+    band $name vtune 0 1 [even 0 30]
+    band $name vtune 0 1 [odd 0 30]
+    gate $name $net $side -3 [expr {[dict get $dev($name) x] < 0 ? "right" : "left"}]
+    ring $name vss [expr {[dict get $dev($name) x] < 0 ? "left" : "right"}]
+    tie $name.vtune $ch 3
+    tie $name.gate.$net $ch
+    tie $name.ring.vss $ch
+}
+rppd xrvp {w 1 l 9.5} -30.0 [expr {($yV1 + $yV2) / 2}]
+rppd xrvn {w 1 l 9.5}  30.0 [expr {($yV1 + $yV2) / 2}]
+head xrvp top vdd;    tie xrvp.vdd CA
+head xrvp bottom varp; tie xrvp.varp CB
+head xrvn top vdd;    tie xrvn.vdd CA
+head xrvn bottom varn; tie xrvn.varn CB
+
+# Bank and coupling MIMs, bank switch 0 on the axis
+mim xccn  {w 14 l 14} -58.5 $yB
+mim xcb1p {w 17 l 17} -37.9 $yB
+mim xcb0p {w 12 l 12} -16.1 $yB
+mim xcb0n {w 12 l 12}  16.1 $yB
+mim xcb1n {w 17 l 17}  37.9 $yB
+mim xccp  {w 20 l 20}  58.5 $yB
+foreach {name net} {xccn gn xcb1p sw1p xcb0p sw0p xcb0n sw0n xcb1n sw1n xccp gp} {
+    mim_bottom $name $net s 0
+    tie $name.$net CC
+}
+nmos xsw0 {w 2 l 0.13 nf 12} 0.0 $yB
+sd xsw0 sw0p sw0n
+gate xsw0 band0 bottom
+ring xsw0 vss
+tie xsw0.sw0p CC -1.5
+tie xsw0.sw0n CC 1.5
+tie xsw0.gate.band0 CC
+tie xsw0.ring.vss CC
+
+# Bank feeds and common-mode sense, two segments each
+foreach {name x a b l} {
+    xr0p -26.9 band0_b sw0p 9.5  xr1p -49.3 band1_b sw1p 9.5
+    xr0n  25.7 sw0n band0_b 9.5  xr1n  48.1 sw1n band1_b 9.5
+    xrsp -71.5  cm tank_p 19     xrsn  70.3 tank_n cm 19
+} {
+    series $name [list w 0.5 l $l] 2 1.2 $x $yB
+    head ${name}_0 top $a
+    head ${name}_1 top $b
+    tie ${name}_0.$a CC
+    tie ${name}_1.$b CC
+}
+
+# Core pair: M3 at the centroid of MP, M4 at the centroid of MN
+pmos xmp {w 4 l 0.13 nf 52} -42.0 $yP
+band xmp tank_p 0 3 [odd 0 52 {25 27}]
+band xmp vgp 1 3 {25 27}
+band xmp vdd 2 3 [even 0 52]
+gate xmp gp top 3
+ring xmp vdd
+tie xmp.ring.vdd CD
+tie xmp.tank_p CC -6
+tie xmp.gate.gp CC
+tie xmp.vgp CD
+tie xmp.vdd CD 6
+tie xmp.vdd CD -12
+
+nmos xmn {w 4 l 0.13 nf 26} 36.0 $yP
+band xmn tank_n 0 3 [odd 0 26 13]
+band xmn vgn 1 3 13
+band xmn vss 2 3 [even 0 26]
+gate xmn gn top 3
+ring xmn vss left
+tie xmn.tank_n CC -5
+tie xmn.gate.gn CC
+tie xmn.ring.vss CD
+tie xmn.vgn CD
+tie xmn.vss CD 4
+
+rppd xrbp {w 1 l 5.5} -60.0 $yP
+head xrbp top gp;     tie xrbp.gp CC
+head xrbp bottom vgp; tie xrbp.vgp CD
+rppd xrbn {w 1 l 5.5}  46.5 $yP
+head xrbn top gn;     tie xrbn.gn CC
+head xrbn bottom vgn; tie xrbn.vgn CD
+
+# Bank switch 1 and the bit inverters
+nmos xsw1 {w 2 l 0.13 nf 24} 0.0 $yP
+sd xsw1 sw1p sw1n
+gate xsw1 band1 top
+ring xsw1 vss
+tie xsw1.sw1p CC -3
+tie xsw1.sw1n CC 3
+tie xsw1.gate.band1 CC
+tie xsw1.ring.vss CD
+
+foreach {n p x bit} {xi0n xi0p -11.0 0  xi1n xi1p 11.0 1} {
+    set sign [expr {$x < 0 ? -1 : 1}]
+    nmos $n {w 1 l 0.13 nf 1} $x $yP
+    pmos $p {w 2 l 0.13 nf 1} [expr {$x + $sign * 4.0}] $yP
+    sd $n band${bit}_b vss
+    sd $p band${bit}_b vdd
+    foreach d [list $n $p] {
+        gate $d band$bit top
+        tie $d.gate.band$bit CC
+        tie $d.band${bit}_b CC
+    }
+    ring $n vss; tie $n.ring.vss CD
+    ring $p vdd; tie $p.ring.vdd CD
+    tie $n.vss CD
+    tie $p.vdd CD
+}
+
+# Tank nets on TopMetal1: pins on the top edge, straps down to every MIM and to the pair
+rect m6 -88.5 -3.0 -2.0 0.0
+rect m6 2.0 -3.0 88.5 0.0
+proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
+# Each strap enters its MIMs across their edges, at a unit's centre
+foreach {x name} {-79.4 xcfp  -60.6 xccn  -16.1 xcb0p  16.1 xcb0n  60.0 xccp  77.5 xcfn} {
+    strap $x [dict get $dev($name) y]
+}
+foreach x {-39.5 -33.5} {
+    set y [expr {([lindex [dict get $dev(xmp) band.tank_p] 1] + [lindex [dict get $dev(xmp) band.tank_p] 3]) / 2}]
+    up6 $x $y
+    strap $x $y
+}
+foreach x {33.5 39.5} {
+    set y [expr {([lindex [dict get $dev(xmn) band.tank_n] 1] + [lindex [dict get $dev(xmn) band.tank_n] 3]) / 2}]
+    up6 $x $y
+    strap $x $y
+}
+
+# Bias row 1: common-mode OTA and PMOS mirror on the left, NMOS bias on the right
+set cursor -97.0
+foreach {type name params d g s b gside} {
+    nmos xmnp   {w 2 l 0.5 nf 10} vgp    nref   vss  vss top
+    nmos xott   {w 2 l 0.5 nf 3}  tail   nref   vss  vss top
+    nmos xota   {w 2 l 0.5 nf 2}  steer  cm     tail_a vss top
+    nmos xotb   {w 2 l 0.5 nf 2}  diode  cmref  tail_b vss bottom
+    pmos xola   {w 2 l 0.5 nf 2}  steer  diode  vdd  vdd bottom
+    pmos xolb   {w 2 l 0.5 nf 2}  diode  diode  vdd  vdd bottom
+    pmos xsteer {w 2 l 0.5 nf 4}  vgp    steer  vdd  vdd bottom
+    pmos xm1p   {w 1 l 0.13 nf 1} vgp    vgp    vdd  vdd top
+    pmos xoff   {w 1 l 0.13 nf 1} vgp    en     vdd  vdd bottom
+    pmos xoffs  {w 1 l 0.13 nf 1} steer  en     vdd  vdd bottom
+} {
+    $type $name $params +2.5 $yQ1
+    sd $name $d $s
+    gate $name $g $gside -0.2
+    ring $name $b
+    tie $name.$d [expr {$d in {vgp} ? "CD" : "CE"}] 0.6
+    tie $name.gate.$g [expr {$gside eq "top" ? "CD" : "CE"}]
+    tie $name.$s CE -0.6
+    tie $name.ring.$b CE
+}
+set cursor 2.0
+foreach {type name params d g s b gside} {
+    nmos xmref  {w 2 l 0.5 nf 6}  iref   iref   vss  vss top
+    nmos xmns   {w 2 l 0.5 nf 11} pbias  nref   vss  vss top
+    nmos xm1n   {w 1 l 0.13 nf 1} vgn    vgn    vss  vss top
+    nmos xoff1  {w 1 l 0.13 nf 1} nref   enb    vss  vss bottom
+    nmos xoff2  {w 1 l 0.13 nf 1} vgn    enb    vss  vss bottom
+    pmos xmpd   {w 2 l 0.5 nf 10} pbias  pbias  spd  spd bottom
+    pmos xmps   {w 2 l 0.5 nf 10} vgn    pfilt  sps  sps bottom
+    pmos xoff3  {w 1 l 0.13 nf 1} pbias  en     vdd  vdd bottom
+    pmos xoff4  {w 1 l 0.13 nf 1} pfilt  en     vdd  vdd bottom
+} {
+    $type $name $params +3.0 $yQ1
+    sd $name $d $s
+    gate $name $g $gside -0.2
+    ring $name $b
+    tie $name.$d [expr {$d in {vgn iref nref} ? "CD" : "CE"}] 0.6
+    tie $name.gate.$g [expr {$gside eq "top" ? "CD" : "CE"}]
+    tie $name.$s CE -0.6
+    tie $name.ring.$b CE
+}
+
+# Bias row 2: short resistors, enable logic and the filter bypass
+set cursor -97.0
+foreach {name w l a b} {
+    xrda 0.5 5.5  tail_a tail
+    xrdb 0.5 5.5  tail_b tail
+    xrref 1  3.75 iref nref
+    xrsd 1   4.55 vdd spd
+    xrss 1   4.55 vdd sps
+} {
+    series $name [list w $w l $l] 2 [expr {$w + 1.2}] +2.5 $yQ2
+    head ${name}_0 top $a
+    head ${name}_1 top $b
+    tie ${name}_0.$a CE
+    tie ${name}_1.$b CE
+}
+set cursor 2.0
+foreach {type name params d g s b} {
+    nmos xien {w 1 l 0.13 nf 1} enb  en   vss   vss
+    pmos xiep {w 2 l 0.13 nf 1} enb  en   vdd   vdd
+    nmos xdin {w 1 l 0.13 nf 1} endb endl vss   vss
+    pmos xdip {w 2 l 0.13 nf 1} endb endl vdd   vdd
+    nmos xdon {w 1 l 0.13 nf 1} end  endb vss   vss
+    pmos xdop {w 2 l 0.13 nf 1} end  endb vdd   vdd
+    nmos xfsn {w 2 l 0.13 nf 1} pbias endb pfilt vss
+    pmos xfsp {w 2 l 0.13 nf 2} pbias end  pfilt vdd
+} {
+    $type $name $params +3.0 $yQ2
+    sd $name $d $s
+    gate $name $g bottom -0.2
+    ring $name $b
+    tie $name.$d CE 0.6
+    tie $name.gate.$g CF
+    tie $name.$s CF -0.6
+    tie $name.ring.$b CF
+}
+
+# Long resistors as 38 to 50 um segments
+set cursor -97.0
+foreach {name count l a b} {
+    xrrt 2  38   vdd cmref
+    xrrb 2  38   cmref vss
+    xrdl 8  47.5 en endl
+    xrf  38 50   pbias pfilt
+} {
+    set names [series $name [list w 0.5 l $l] $count 1.2 +2.5 $yR]
+    head [lindex $names 0] top $a
+    head [lindex $names end] top $b
+    tie [lindex $names 0].$a CF
+    tie [lindex $names end].$b CF
+}
+
+# Bias MIMs: Cint, Cp, Ccm, Cn, Cdl and Cf
+foreach {name side n x top bottom} {
+    xcint 22.5 2 -73.0 steer vdd
+    xcp   18   1 -37.0 vgp   vdd
+    xccm  12   1 -19.0 cm    vss
+    xcn   18   1   0.0 vgn   vss
+    xcdl  26   1  26.0 endl  vss
+    xcf   25.5 2  70.0 pfilt vdd
+} {
+    mim $name [list w $side l $side nx $n ny $n] $x [expr {$yM - [half $side $n]}]
+    set dx [expr {$n == 2 ? 8.0 : 4.0}]
+    mim_top $name $top n [expr {-$dx}]
+    mim_bottom $name $bottom n $dx
+    tie $name.$top CG
+    tie $name.$bottom CG
+}
+
+finish -100.0
+
+# Ports
+pin tank_p m6 -8.0 -1.5
+pin tank_n m6 8.0 -1.5
+foreach net {vtune band0 band1 iref en nref vgn vgp vdd vss} {
+    lassign $trackat($net) x y
+    pin $net m3 [expr {$x + 0.3}] $y
+}
+
+select top cell
+puts "core size: [box width] x [box height]"
+save core
+gds write core.gds
+quit -noprompt
