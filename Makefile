@@ -8,8 +8,11 @@ all: layout measure-test
 
 # Drawn core, into build/layout (never committed)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 layout:
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
