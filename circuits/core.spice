@@ -10,15 +10,4 @@ Xtank tank_p tank_n vtune band0 band1 vdd vss tank
 Xbiasn iref en nref vgn gn vdd vss bias_n
 Xbiasp nref en vgp gp tank_p tank_n vdd vss bias_p
 
-* estimated wire loads
-* Plain capacitors, because the PDK's cparasitic needs a parameter that no corner file sets.
-* Estimates for the schematic only, removed once the core is drawn and extracted.
-CWTP tank_p vss 20f
-CWTN tank_n vss 20f
-CWGN gn vss 5f
-CWGP gp vss 5f
-CWVN vgn vss 5f
-CWVP vgp vss 5f
-CWNR nref vss 10f
-CWVT vtune vss 10f
 .ends core
