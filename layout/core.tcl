@@ -178,15 +178,15 @@ proc band {name net index nbands cols} {
         # One finger: source pad out to the left, drain pad out to the right
         set x [lindex $xs 0]
         if {$x < [dict get $::dev($name) x]} {
-            set x1 [expr {$x - 0.5}]; set x2 [expr {$x + 0.15}]
+            set x1 [expr {$x - 0.16}]; set x2 [expr {$x + 0.1}]
         } else {
-            set x1 [expr {$x - 0.15}]; set x2 [expr {$x + 0.5}]
+            set x1 [expr {$x - 0.1}]; set x2 [expr {$x + 0.16}]
         }
     }
     rect m3 $x1 $yb $x2 $yt
     dict set ::dev($name) band.$net [list $x1 $yb $x2 $yt]
     terminal $name.$net [expr {($x1 + $x2) / 2}] [expr {($yb + $yt) / 2}] m3 \
-        [list [expr {$x1 + 0.1}] [expr {$x2 - 0.1}]]
+        [list [expr {$x1 + 0.11}] [expr {$x2 - 0.11}]]
 }
 
 proc odd {from to {except {}}} {
@@ -252,9 +252,10 @@ proc ring {name net {side left}} {
     square via1 $x $y 0.2
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     square via2 $x $y 0.2
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.3}] [expr {$x + 0.1}] [expr {$y + 0.3}]
     set xe [expr {$side eq "left" ? $x - 0.6 : $x + 0.6}]
-    segment m3 $x $y $xe $y 0.4
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    rect m3 $x [expr {$y - 0.2}] [expr {$xe + $sign * 0.2}] [expr {$y + 0.2}]
     terminal $name.ring.$net $xe $y m3
 }
 
@@ -368,6 +369,25 @@ proc tie {key channel {dx ""}} {
     square via3 $x $yt 0.2
     segment m4 $x $y $x $yt 0.3
     lappend ::reach($channel,$net) $x
+    lappend ::drops [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $net $key]
+}
+
+# Two drops of different nets that overlap or come closer than M4.b would short
+proc check_drops {} {
+    set clashes 0
+    set drops [lsort -real -index 0 $::drops]
+    for {set i 0} {$i < [llength $drops]} {incr i} {
+        lassign [lindex $drops $i] x y1 y2 net key
+        for {set j [expr {$i + 1}]} {$j < [llength $drops]} {incr j} {
+            lassign [lindex $drops $j] xo yo1 yo2 neto keyo
+            if {$xo - $x >= 0.51} break
+            if {$net ne $neto && $yo1 < $y2 + 0.5 && $y1 < $yo2 + 0.5} {
+                puts stderr "drop clash: $key at $x and $keyo at $xo"
+                incr clashes
+            }
+        }
+    }
+    if {$clashes} {error "$clashes drop clashes"}
 }
 
 # Tracks, and risers on the left edge for nets in more than one channel
@@ -488,8 +508,8 @@ tie xsw0.ring.vss CC
 
 # Bank feeds and common-mode sense, two segments each
 foreach {name x a b l} {
-    xr0p -26.9 band0_b sw0p 9.5  xr1p -49.3 band1_b sw1p 9.5
-    xr0n  25.7 sw0n band0_b 9.5  xr1n  48.1 sw1n band1_b 9.5
+    xr0p -25.2 band0_b sw0p 9.5  xr1p -49.3 band1_b sw1p 9.5
+    xr0n  24.0 sw0n band0_b 9.5  xr1n  48.1 sw1n band1_b 9.5
     xrsp -71.5  cm tank_p 19     xrsn  70.3 tank_n cm 19
 } {
     series $name [list w 0.5 l $l] 2 1.2 $x $yB
@@ -691,6 +711,7 @@ foreach {name side n x top bottom} {
     tie $name.$bottom CG
 }
 
+check_drops
 finish -100.0
 
 # Ports
