@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/huskel.toml
 
-.PHONY: all layout sim test measure-test signoff pending crossings clean
+.PHONY: all layout picture sim test measure-test signoff pending crossings clean
 
 all: layout measure-test
 
@@ -13,6 +13,10 @@ layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
+
+# Picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
