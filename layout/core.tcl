@@ -327,14 +327,15 @@ proc mim_top {name net side dx} {
     terminal $name.$net $x $y m4
 }
 
-# Stack from an m3 band up to m6, for the tank nets
-proc up6 {x y} {
-    square via3 $x $y 0.62
-    square m4 $x $y 0.72
-    square via4 $x $y 0.62
-    square m5 $x $y 1.0
-    square via5 $x $y 0.62
-    square m6 $x $y 1.64
+# Stack from an m3 band up to m6 for the tank nets: 2 x 3 Via3, 3 x 3 Via4
+# and 2 x 2 TopVia1 cuts
+proc up6 {x y height} {
+    rect via3 [expr {$x - 0.73}] [expr {$y - $height / 2}] [expr {$x + 0.73}] [expr {$y + $height / 2}]
+    square m4 $x $y 1.66
+    square via4 $x $y 1.46
+    square m5 $x $y 1.66
+    square via5 $x $y 1.46
+    square m6 $x $y 2.3
 }
 
 # Channels: horizontal m3 tracks, one per net, taken in order of first use.
@@ -449,18 +450,21 @@ set yM -262.0
 proc half {s n} {expr {($n * ($s + 1.2) + ($n - 1) * 0.6) / 2.0}}
 
 # Tank MIMs, top plates on the tank nets
-mim xcfp {w 17 l 17 nx 2 ny 2}        -70.0  [expr {$yA - [half 17 2]}]
-mim xcvp {w 20 l 20 nx 2 ny 2}        -27.0  [expr {$yA - [half 20 2]}]
-mim xcvn {w 20 l 20 nx 2 ny 2}         27.0  [expr {$yA - [half 20 2]}]
-mim xcfn {w 15.75 l 15.75 nx 2 ny 2}   68.75 [expr {$yA - [half 15.75 2]}]
+# The fixed MIMs sit on the axis with one bottom plate, so the differential
+# current between them never leaves Metal5
+mim xcvp {w 20 l 20 nx 2 ny 2}        -62.0  [expr {$yA - [half 20 2]}]
+mim xcfp {w 17 l 17 nx 2 ny 2}        -19.0  [expr {$yA - [half 17 2]}]
+mim xcfn {w 15.75 l 15.75 nx 2 ny 2}   17.75 [expr {$yA - [half 15.75 2]}]
+mim xcvn {w 20 l 20 nx 2 ny 2}         59.5  [expr {$yA - [half 20 2]}]
+lassign [dict get $dev(xcfp) plate] - - x1 top
+lassign [dict get $dev(xcfn) plate] x2 bottom - -
+rect m5 $x1 $bottom $x2 $top
 mim_bottom xcfp vss  s 0
-mim_bottom xcvp varp s -15
-mim_bottom xcvn varn s 15
-mim_bottom xcfn vss  s 0
+mim_bottom xcvp varp s 15
+mim_bottom xcvn varn s -15
 tie xcfp.vss CA
 tie xcvp.varp CA
 tie xcvn.varn CA
-tie xcfn.vss CA
 
 # Varactors, a common-centroid quad of 30-finger halves
 nmos xvarp_a {w 4 l 0.35 nf 30} -13.0 $yV1
@@ -473,8 +477,8 @@ foreach {name net side ch} {
 } {
     band $name vtune 0 1 [even 0 30]
     band $name vtune 0 1 [odd 0 30]
-    gate $name $net $side -3 [expr {[dict get $dev($name) x] < 0 ? "right" : "left"}]
-    ring $name vss [expr {[dict get $dev($name) x] < 0 ? "left" : "right"}]
+    gate $name $net $side -3 [expr {[dict get $dev($name) x] < 0 ? "left" : "right"}]
+    ring $name vss [expr {[dict get $dev($name) x] < 0 ? "right" : "left"}]
     tie $name.vtune $ch 3
     tie $name.gate.$net $ch
     tie $name.ring.vss $ch
@@ -533,7 +537,7 @@ tie xmp.vgp CD
 tie xmp.vdd CD 6
 tie xmp.vdd CD -12
 
-nmos xmn {w 4 l 0.13 nf 26} 36.0 $yP
+nmos xmn {w 4 l 0.13 nf 26} 34.0 $yP
 band xmn tank_n 0 3 [odd 0 26 13]
 band xmn vgn 1 3 13
 band xmn vss 2 3 [even 0 26]
@@ -584,19 +588,21 @@ rect m6 -88.5 -3.0 -2.0 0.0
 rect m6 2.0 -3.0 88.5 0.0
 proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
 # Each strap enters its MIMs across their edges, at a unit's centre
-foreach {x name} {-79.4 xcfp  -60.6 xccn  -16.1 xcb0p  16.1 xcb0n  60.0 xccp  77.5 xcfn} {
+foreach {x name} {-72.9 xcvp  -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp  70.4 xcvn} {
     strap $x [dict get $dev($name) y]
 }
-foreach x {-39.5 -33.5} {
-    set y [expr {([lindex [dict get $dev(xmp) band.tank_p] 1] + [lindex [dict get $dev(xmp) band.tank_p] 3]) / 2}]
-    up6 $x $y
-    strap $x $y
+
+# Drain straps of the pair: stacks along the band, a TopMetal1 bar over them,
+# and two straps up through the fixed MIM and the bank
+proc drain {name net stacks straps} {
+    lassign [dict get $::dev($name) band.$net] - y1 - y2
+    set y [expr {($y1 + $y2) / 2}]
+    foreach x $stacks {up6 $x $y [expr {$y2 - $y1 - 0.1}]}
+    segment m6 [lindex $stacks 0] $y [lindex $stacks end] $y 2.3
+    foreach x $straps {strap $x $y}
 }
-foreach x {33.5 39.5} {
-    set y [expr {([lindex [dict get $dev(xmn) band.tank_n] 1] + [lindex [dict get $dev(xmn) band.tank_n] 3]) / 2}]
-    up6 $x $y
-    strap $x $y
-}
+drain xmp tank_p {-53.0 -47.5 -41.0 -34.5 -29.5} {-34.5 -29.5}
+drain xmn tank_n {28.5 34.5 39.8} {28.5 34.5}
 
 # Bias row 1: common-mode OTA and PMOS mirror on the left, NMOS bias on the right
 set cursor -97.0
