@@ -12,6 +12,7 @@ PYTHON_EXE ?= python3
 layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@! grep -B5 "^Error parsing\|drop clash" build/layout.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
 
 # Picture of the drawn core for the documents

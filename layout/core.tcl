@@ -327,6 +327,59 @@ proc mim_top {name net side dx} {
     terminal $name.$net $x $y m4
 }
 
+# Part of an S/D band brought up to Metal5: Via3 and Via4 every 0.6 um under
+# Metal4 and Metal5 bars, which run on to x5
+proc band_up {name net x1 x2 x5 {avoid {}}} {
+    lassign [dict get $::dev($name) band.$net] bx1 y1 bx2 y2
+    set x1 [expr {max($x1, $bx1)}]
+    set x2 [expr {min($x2, $bx2)}]
+    set y [expr {($y1 + $y2) / 2}]
+    set h [expr {($y2 - $y1) / 2 - 0.05}]
+    rect m4 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    for {set x [expr {$x1 + 0.25}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.6}]} {
+        set near 0
+        foreach a $avoid {if {abs($a - $x) < 0.45} {set near 1}}
+        if {$near} continue
+        square via3 $x $y 0.2
+        square via4 $x $y 0.2
+    }
+    rect m5 [expr {min($x1, $x5)}] [expr {$y - $h}] [expr {max($x2, $x5)}] [expr {$y + $h}]
+    return $y
+}
+
+# Gate bar of a many-finger device brought up to Metal4: Via2 on every poly
+# contact of one side, Via3 and Via4 on every third, for a Metal5 bus above
+proc gate_bus {name side} {
+    set y0 [dict get $::dev($name) y]
+    set xs {}
+    foreach r [rects $name polycont] {
+        lassign $r x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2}]
+        if {($side eq "top") == ($y > $y0)} {lappend xs [expr {($x1 + $x2) / 2}]; set yg $y}
+    }
+    set xs [lsort -real $xs]
+    foreach x $xs {square via2 $x $yg 0.2}
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    rect m3 $x1 [expr {$yg - 0.15}] $x2 [expr {$yg + 0.15}]
+    rect m4 $x1 [expr {$yg - 0.15}] $x2 [expr {$yg + 0.15}]
+    set i 0
+    foreach x $xs {
+        if {$i % 3 == 1} {square via3 $x $yg 0.2; square via4 $x $yg 0.2}
+        incr i
+    }
+    dict set ::dev($name) gatebar $yg
+}
+
+# Via2 to Via4 stack on a Metal2 pad, for a resistor head under a Metal5 bus
+proc lift {x y} {
+    square via2 $x $y 0.2
+    square m3 $x $y 0.4
+    square via3 $x $y 0.2
+    square m4 $x $y 0.4
+    square via4 $x $y 0.2
+}
+
 # Stack from an m3 band up to m6 for the tank nets: 2 x 3 Via3, 3 x 3 Via4
 # and 2 x 2 TopVia1 cuts
 proc up6 {x y height} {
@@ -437,8 +490,7 @@ channel CF -176.5 22
 channel CG -247.0 16
 
 set yA  -5.0
-set yV1 -60.0
-set yV2 -67.5
+set yV  -63.0
 set yB  -88.5
 set yP -120.0
 set yQ1 -142.0
@@ -460,35 +512,49 @@ lassign [dict get $dev(xcfp) plate] - - x1 top
 lassign [dict get $dev(xcfn) plate] x2 bottom - -
 rect m5 $x1 $bottom $x2 $top
 mim_bottom xcfp vss  s 0
-mim_bottom xcvp varp s 15
-mim_bottom xcvn varn s -15
 tie xcfp.vss CA
-tie xcvp.varp CA
-tie xcvn.varn CA
 
-# Varactors, a common-centroid quad of 30-finger halves
-nmos xvarp_a {w 4 l 0.35 nf 30} -13.0 $yV1
-nmos xvarn_a {w 4 l 0.35 nf 30}  13.0 $yV1
-nmos xvarn_b {w 4 l 0.35 nf 30} -13.0 $yV2
-nmos xvarp_b {w 4 l 0.35 nf 30}  13.0 $yV2
-foreach {name net side ch} {
-    xvarp_a varp top CA  xvarn_a varn top CA
-    xvarn_b varn bottom CB  xvarp_b varp bottom CB
-} {
-    band $name vtune 0 1 [even 0 30]
-    band $name vtune 0 1 [odd 0 30]
-    gate $name $net $side -3 [expr {[dict get $dev($name) x] < 0 ? "left" : "right"}]
-    ring $name vss [expr {[dict get $dev($name) x] < 0 ? "right" : "left"}]
-    tie $name.vtune $ch 3
-    tie $name.gate.$net $ch
-    tie $name.ring.vss $ch
+# Varactors: four 30-finger quarters in a row, P N N P about the axis. Metal5
+# buses from the MIM plates reach every gate contact: varp the outer quarters'
+# top gate bars, varn the inner quarters' bottom ones.
+set quarters {xvarp_a -37.5 top  xvarn_a -12.5 bottom  xvarn_b 12.5 bottom  xvarp_b 37.5 top}
+foreach {name x side} $quarters {
+    nmos $name {w 4 l 0.35 nf 30} $x $yV
+    band $name vtune 0 1 [concat [even 0 30] [odd 0 30]]
+    gate_bus $name $side
 }
-rppd xrvp {w 1 l 9.5} -30.0 [expr {($yV1 + $yV2) / 2}]
-rppd xrvn {w 1 l 9.5}  30.0 [expr {($yV1 + $yV2) / 2}]
-head xrvp top vdd;    tie xrvp.vdd CA
-head xrvp bottom varp; tie xrvp.varp CB
+foreach {a b} {xvarp_a xvarn_a  xvarn_a xvarn_b  xvarn_b xvarp_b} {
+    lassign [dict get $dev($a) band.vtune] - y1 x1 y2
+    lassign [dict get $dev($b) band.vtune] x2 - - -
+    rect m3 $x1 [expr {$yV - 0.5}] $x2 [expr {$yV + 0.5}]
+    lassign [bbox [rects $a psubdiffcont]] - - x1 -
+    lassign [bbox [rects $b psubdiffcont]] x2 - - -
+    rect m1 [expr {$x1 - 0.08}] [expr {$yV + 0.8}] [expr {$x2 + 0.08}] [expr {$yV + 1.1}]
+}
+ring xvarp_a vss left;  tie xvarp_a.ring.vss CB
+ring xvarp_b vss right; tie xvarp_b.ring.vss CB
+tie xvarp_a.vtune CB -8
+tie xvarp_b.vtune CB 8
+
+rppd xrvp {w 1 l 9.5} -52.0 [expr {$yV - 2.0}]
+rppd xrvn {w 1 l 9.5}  51.5 [expr {$yV + 2.0}]
+head xrvp bottom vdd; tie xrvp.vdd CB
 head xrvn top vdd;    tie xrvn.vdd CA
-head xrvn bottom varn; tie xrvn.varn CB
+lassign [lindex [lsort -real -index 1 [rects xrvp polycont]] end] x1 y1 x2 y2
+lift [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+lassign [lindex [lsort -real -index 1 [rects xrvn polycont]] 0] x1 y1 x2 y2
+lift [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+
+# varp bus over the outer quarters, varn bus under the inner ones, each with a
+# strap up into its MIM's bottom plate
+set bar [dict get $dev(xvarp_a) gatebar]
+rect m5 -53.0 [expr {$bar - 0.3}] [expr {[lindex [dict get $dev(xvarp_b) bbox] 2] - 0.5}] [expr {$bar + 1.7}]
+lassign [dict get $dev(xcvp) plate] - y1 - -
+rect m5 -45.0 [expr {$y1 + 1.0}] -41.0 [expr {$bar + 1.0}]
+set bar [dict get $dev(xvarn_a) gatebar]
+rect m5 [expr {[lindex [dict get $dev(xvarn_a) bbox] 0] + 0.5}] [expr {$bar - 1.7}] 57.0 [expr {$bar + 0.3}]
+lassign [dict get $dev(xcvn) plate] - y1 - -
+rect m5 53.0 [expr {$y1 + 1.0}] 57.0 [expr {$bar - 1.0}]
 
 # Bank and coupling MIMs, bank switch 0 on the axis
 mim xccn  {w 14 l 14} -58.5 $yB
@@ -509,6 +575,11 @@ tie xsw0.sw0p CC -1.5
 tie xsw0.sw0n CC 1.5
 tie xsw0.gate.band0 CC
 tie xsw0.ring.vss CC
+
+# Bank 0 on Metal5 from each switch band to its MIM plate, clear of the
+# other band's drop
+band_up xsw0 sw0p -10.0 10.0 [lindex [dict get $dev(xcb0p) plate] 2] -1.5
+band_up xsw0 sw0n -1.0 10.0 [lindex [dict get $dev(xcb0n) plate] 0] 1.5
 
 # Bank feeds and common-mode sense, two segments each
 foreach {name x a b l} {
@@ -565,6 +636,14 @@ tie xsw1.sw1p CC -3
 tie xsw1.sw1n CC 3
 tie xsw1.gate.band1 CC
 tie xsw1.ring.vss CD
+
+# Bank 1 on Metal5: down beside the bank 0 MIMs, then along each switch band
+set y [band_up xsw1 sw1p -10.0 2.5 -26.0 -3.0]
+rect m5 -26.0 $y -24.0 [expr {$yB - 1.0}]
+rect m5 [expr {[lindex [dict get $dev(xcb1p) plate] 2] - 0.2}] [expr {$yB - 1.0}] -24.0 [expr {$yB + 1.0}]
+set y [band_up xsw1 sw1n -10.0 10.0 26.0 3.0]
+rect m5 24.0 $y 26.0 [expr {$yB - 1.0}]
+rect m5 24.0 [expr {$yB - 1.0}] [expr {[lindex [dict get $dev(xcb1n) plate] 0] + 0.2}] [expr {$yB + 1.0}]
 
 foreach {n p x bit} {xi0n xi0p -11.0 0  xi1n xi1p 11.0 1} {
     set sign [expr {$x < 0 ? -1 : 1}]
