@@ -548,11 +548,11 @@ lift [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 # varp bus over the outer quarters, varn bus under the inner ones, each with a
 # strap up into its MIM's bottom plate
 set bar [dict get $dev(xvarp_a) gatebar]
-rect m5 -53.0 [expr {$bar - 0.3}] [expr {[lindex [dict get $dev(xvarp_b) bbox] 2] - 0.5}] [expr {$bar + 1.7}]
+rect m5 -53.0 [expr {$bar - 0.3}] [expr {[lindex [dict get $dev(xvarp_b) bbox] 2] - 0.5}] [expr {$bar + 7.7}]
 lassign [dict get $dev(xcvp) plate] - y1 - -
 rect m5 -45.0 [expr {$y1 + 1.0}] -41.0 [expr {$bar + 1.0}]
 set bar [dict get $dev(xvarn_a) gatebar]
-rect m5 [expr {[lindex [dict get $dev(xvarn_a) bbox] 0] + 0.5}] [expr {$bar - 1.7}] 57.0 [expr {$bar + 0.3}]
+rect m5 [expr {[lindex [dict get $dev(xvarn_a) bbox] 0] + 0.5}] [expr {$bar - 7.7}] 57.0 [expr {$bar + 0.3}]
 lassign [dict get $dev(xcvn) plate] - y1 - -
 rect m5 53.0 [expr {$y1 + 1.0}] 57.0 [expr {$bar - 1.0}]
 
@@ -578,8 +578,10 @@ tie xsw0.ring.vss CC
 
 # Bank 0 on Metal5 from each switch band to its MIM plate, clear of the
 # other band's drop
-band_up xsw0 sw0p -10.0 10.0 [lindex [dict get $dev(xcb0p) plate] 2] -1.5
-band_up xsw0 sw0n -1.0 10.0 [lindex [dict get $dev(xcb0n) plate] 0] 1.5
+set y [band_up xsw0 sw0p -10.0 10.0 [lindex [dict get $dev(xcb0p) plate] 2] -1.5]
+rect m5 [lindex [dict get $dev(xcb0p) plate] 2] [expr {$y - 0.28}] -4.3 [expr {$y + 2.7}]
+set y [band_up xsw0 sw0n -1.0 10.0 [lindex [dict get $dev(xcb0n) plate] 0] 1.5]
+rect m5 4.3 [expr {$y - 2.7}] [lindex [dict get $dev(xcb0n) plate] 0] [expr {$y + 0.28}]
 
 # Bank feeds and common-mode sense, two segments each
 foreach {name x a b l} {
@@ -639,11 +641,13 @@ tie xsw1.ring.vss CD
 
 # Bank 1 on Metal5: down beside the bank 0 MIMs, then along each switch band
 set y [band_up xsw1 sw1p -10.0 2.5 -26.0 -3.0]
-rect m5 -26.0 $y -24.0 [expr {$yB - 1.0}]
-rect m5 [expr {[lindex [dict get $dev(xcb1p) plate] 2] - 0.2}] [expr {$yB - 1.0}] -24.0 [expr {$yB + 1.0}]
+rect m5 -27.2 [expr {$y - 0.28}] -7.4 [expr {$y + 2.7}]
+rect m5 -27.2 $y -24.0 [expr {$yB - 1.0}]
+rect m5 [expr {[lindex [dict get $dev(xcb1p) plate] 2] - 0.2}] [expr {$yB - 3.0}] -24.0 [expr {$yB + 1.0}]
 set y [band_up xsw1 sw1n -10.0 10.0 26.0 3.0]
-rect m5 24.0 $y 26.0 [expr {$yB - 1.0}]
-rect m5 24.0 [expr {$yB - 1.0}] [expr {[lindex [dict get $dev(xcb1n) plate] 0] + 0.2}] [expr {$yB + 1.0}]
+rect m5 7.4 [expr {$y - 2.7}] 27.2 [expr {$y + 0.28}]
+rect m5 24.0 $y 27.2 [expr {$yB - 1.0}]
+rect m5 24.0 [expr {$yB - 3.0}] [expr {[lindex [dict get $dev(xcb1n) plate] 0] + 0.2}] [expr {$yB + 1.0}]
 
 foreach {n p x bit} {xi0n xi0p -11.0 0  xi1n xi1p 11.0 1} {
     set sign [expr {$x < 0 ? -1 : 1}]
