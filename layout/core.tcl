@@ -671,7 +671,7 @@ rect m6 -88.5 -3.0 -2.0 0.0
 rect m6 2.0 -3.0 88.5 0.0
 proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
 # Each strap enters its MIMs across their edges, at a unit's centre
-foreach {x name} {-72.9 xcvp  -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp  70.4 xcvn} {
+foreach {x name} {-72.9 xcvp  -51.1 xcvp  -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp  48.6 xcvn  70.4 xcvn} {
     strap $x [dict get $dev($name) y]
 }
 
