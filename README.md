@@ -23,7 +23,7 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
  vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴──► clk_p, clk_n
  band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     │
          └───────────────────────┘      └────────────────┘
-   core = vco_pair + tank + bias_n + bias_p   (to be drawn; inductor and buffer are not)
+   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor and buffer are not)
 ```
 
 ## Ports
@@ -67,6 +67,19 @@ steepest tuning point. The model row has no model yet.
 | Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 |  | % |  |  |  | not measured |
 | Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | -12.001 | mV | ff_cold | -12.001 | 85.194 | missed on the schematic |
 
+## Layout
+
+The core is drawn by layout/core.tcl from the kit's device generators
+(`make layout`, into build/layout/core.gds, never committed). The configuration
+signoff/core.toml judges its DRC, LVS and extraction, with one row on the core
+alone (the tank's resonance at code 1 with the pair held off) and one planted
+layout fault; `signoff run signoff/core.toml` on commit 1a6ad68 ended SIGNOFF
+PASS. The core measures 207 x 316.3 um (65,474 um^2). The specification rows
+above still run on the schematic; the design notes ("Layout of the core") give
+the extracted tank's shift and the hand-computed resistance of the tank routes.
+
+![Drawn core](doc/core_layout.png)
+
 ## Tools
 
 The project needs these tools, which the chip machine image provides:
@@ -76,6 +89,7 @@ The project needs these tools, which the chip machine image provides:
   signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI models).
 - tclsh 8.6 with its tcltest package, for the measurements and their tests.
+- Magic 8.3 and KLayout's Python module ($PYTHON_EXE), for the layout.
 
 `.ci/run` installs the Debian packages it needs (tcl, make, patch)
 and then runs `make test`.
@@ -84,6 +98,8 @@ and then runs `make test`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the core into build/layout/core.gds |
+| `make picture` | Redraws doc/core_layout.png from the layout |
 | `make sim` | Runs the startup bench at the typical corner and prints its figures |
 | `make test` | Runs the tcltest suites, then `signoff run signoff/huskel.toml` whole, then prints signoff/pending |
 
@@ -97,7 +113,8 @@ A whole sign-off run takes about 50 minutes of wall time and 340 CPU minutes on
 | circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel |
 | benches/ | ngspice decks (startup, disturb, band, balance), their Tcl post scripts, the divider-load fixture, the bench harness and the phase-noise command bench |
 | measure/ | Tcl package huskel_measure of waveform measurements |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic script of the core, the EXTBlock and picture scripts |
+| signoff/ | The sign-off configurations (macro and drawn core), the locked limits and the pending list |
 | tests/ | tcltest suites, inputs made here (cases/), planted faults (faults/) |
 | doc/ | Design notes and the design review table |
 

@@ -317,3 +317,138 @@ pushing from a 10 mV vdd step at steady state.
 **Run time.** The band runs start from a settled operating point, the balance
 runs from a settled common mode, and the phase-noise tuning sweep takes fewer
 points. Each shortened bench is compared once with its long form outside CI.
+
+## Layout of the core
+
+The core is drawn by a Magic script, layout/core.tcl, which `make layout` runs in
+batch. Every device comes from the kit's generators, one cell per device, placed
+by its own line of the script. Wires follow one pattern: each terminal is brought
+to Metal3 (an S/D band across a MOS, a gate bar, a guard ring or a resistor head)
+and drops on Metal4 to a Metal3 track of its net in the channel next to its row.
+A net with tracks in more than one channel gets a Metal4 riser on the left edge.
+The RF paths leave this pattern: the tank nets run on TopMetal1, and the
+varactor gates and bank switches reach their MIM plates on Metal5. The script
+stops with an error when two drops of different nets come closer than the
+Metal4 spacing, so a moved device cannot short through a channel unnoticed.
+layout/extblock.py then adds EXTBlock over every rppd, which Magic leaves out of
+its GDS, and layout/picture.py draws doc/core_layout.png.
+
+From the top edge down: the tank_p and tank_n pins and buses on TopMetal1; the
+varactor MIMs outside and the fixed MIMs on the axis, sharing one bottom plate;
+the four varactor quarters in one row (P N N P); the bank and coupling MIMs with
+bank switch 0 on the axis; the pair, with MP (M3 at its four centre fingers) left
+of switch 1 and the bit inverters, and MN (M4 at its two centre fingers) right of
+them; then bias_p on the left and bias_n on the right, the long resistors as 38
+to 50 um segments, and the bias MIMs at the bottom. MIMs larger than 30 um a side
+are 2 x 2 arrays of units, and circuits/ carries the same split.
+
+| Figure | Value | Run |
+|---|---|---|
+| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit 1a6ad68 |
+| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commit 1a6ad68 |
+| Tank resonance, pair off, code 1, vtune = vdd/2 | 2.349 (tt), 2.292 (ss_cold), 2.290 (ss_hot), 2.421 (ff_cold) GHz | `signoff sim signoff/core.toml tank`, extracted, commit 735a942 |
+| The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim ... --schematic`, commit 735a942 |
+| Wiring capacitance on tank_p | 142 fF, 58 fF of it to vdd and 43 fF to vss | extracted netlist of `signoff sim signoff/core.toml tank --corner tt`, commit 438db7f |
+
+The area is 1.6 times the 0.04 mm^2 goal. The bias region takes half of it,
+mostly the channels and the 1900 um filter resistor, so that is where a second
+pass should start.
+
+The extracted tank resonates 4.3% below the schematic at every corner, which
+is 0.13 pF of differential capacitance, against the 20 fF per node that the
+schematic's wire loads assumed. On the oscillating macro this would move the
+clock at code 1 from 2.44 GHz to about 2.34 GHz at tt, below the clock_centre
+row, so the fixed MIMs need re-centring by about 0.26 pF a node once the
+extracted core is simulated. The tank_resonance row of signoff/core.toml
+(2.25 to 2.46 GHz) is set on the extracted values with 30 to 40 MHz of margin,
+less than half of the 95 MHz bank step, so a lost bank branch or fixed MIM
+leaves the window at one corner at least. It must move with any re-centring.
+
+### Resistance of the tank nets
+
+The extraction is capacitance only (see the failures below), so the series
+resistance of the tank routes is computed by hand from the drawn geometry with
+the kit's typical values (the SG13G2 parasitic technology file, sg13g2_typ.itf):
+TopMetal1 0.018 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, Metal1 0.110 ohm/sq,
+Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm a cut, contacts 17 ohm (active) and
+15 ohm (poly). A via array's cut count follows Magic's cut rule (0.19 um cuts at
+0.41 um pitch, 0.42 um TopVia1 cuts at 0.84 um pitch). Each path runs from the
+pin on the top edge to the device terminal, and parallel routes are combined.
+For example, the pin-to-MP path is 8 squares of bus (0.13 ohm), two 117 um
+straps of 3 um in parallel (0.35 ohm), five stacks of 4 TopVia1, 16 Via4 and
+8 Via3 cuts in parallel (0.45 ohm) and 48 Via2 cuts on the drain strips
+(0.19 ohm), with about 0.2 ohm more in the band, Via1 and contacts.
+
+| Path, per side | tank_p | tank_n |
+|---|---|---|
+| Pin to the pair's drains | 1.3 ohm | 1.9 ohm |
+| Fixed MIM, top plate and half of the shared bottom plate | 0.15 ohm | 0.15 ohm |
+| Varactor branch: strap, Metal5 bus, gate stacks, poly contacts, vtune return | 2.3 ohm | 2.5 ohm |
+| Bank bit 0 to the switch's strips (channel excluded) | 5.5 ohm | 5.5 ohm |
+| Bank bit 1 to the switch's strips (channel excluded) | 4.6 ohm | 4.6 ohm |
+| Coupling MIM to the opposite pair gate (Metal3 track of 86 to 101 um, single vias) | 76 ohm | 72 ohm |
+
+A series resistance R behind a branch capacitance C costs a parallel loss of
+1/(w^2 C^2 R) at the node. At 2.44 GHz, code 1, this gives 8.9 kohm for the
+fixed MIM, 9.1 kohm for the varactors (0.45 pF at the node), 15 kohm for bank
+bit 0 and 4.1 kohm for the coupling path (Cc in series with about 0.19 pF of
+gate), together 1.9 kohm per side, or 3.8 kohm differential across a tank of
+about 440 ohm: about 10% of the loaded Q. The coupling path carries half of
+this loss, so its route is the next layout change: Metal5 from each coupling
+MIM's plate to the pair's gate bar, as the bank now has, in place of the
+channel track and its single vias.
+
+In simulation the loss enters as a series resistance at the inductor,
+(w L)^2 / R_p = 46^2 / 3800 = 0.56 ohm differential, so 0.28 ohm in series with
+each tank pin between the core and the inductor in circuits/huskel.spice (or
+0.56 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
+code 1 only: the bank and varactor parts change with the band code and vtune,
+and the path to the pair's drains (1.3 and 1.9 ohm) is in series with the
+drain current rather than with a capacitance, which the lumped form does not
+represent.
+
+### Layout failures
+
+- **Cells placed twice.** A second run of the script loaded the device cells
+  and the core from the first run's .mag files and stopped with "Can't place a
+  cell on an exact copy of itself" 131 times. The script now deletes the
+  .mag and .gds files in build/layout before it starts.
+- **Twelve DRC rules on the first core.** `signoff run signoff/core.toml --only
+  drc,lvs` on commit 89af1c5 failed M2.a, M2.b, M2.d, M3.b, M3.d, M4.b, V1.c,
+  V1.c1, V3.c1, MIM.e, TM1.a and TM1.b. The series-resistor jumpers used the
+  0.045 um Metal2 slivers that Magic writes beside a via as their height; ring
+  taps put Via1 beside the ring's Metal1; single-finger gate pads were too small
+  for Via2; the TopMetal1 straps that joined the columns of a 2 x 2 MIM ran
+  along the 1.8 um gap between units, 0.08 um from the MIM (MIM.e). Jumpers are
+  now drawn from contact centre to contact centre, ring taps carry their own
+  Metal1, single-finger gate pads are grown away from the channel, and MIM
+  columns are joined across the unit rows, where TopMetal1 crosses the MIM edge
+  instead of running beside it.
+- **Gate bars of 0.5 um gates.** At full height, the generator's S/D Via1 strips
+  on 0.5 um gates come within 0.145 um of its own gate-bar Metal2 (M2.b). The
+  script asks for 80% S/D via coverage on gates of 0.42 um or longer.
+- **Terminals overwritten.** A device whose ring and source share a net had its
+  source band replaced by its ring tap, and the ring was left untied. Ring and
+  gate terminals now have their own names, and every ring is tied.
+- **rppd not recognised.** LVS found no resistor after EXTBlock was added to the
+  top cell, because Magic looks for it in the resistor's own cell, and the first
+  EXTBlock covered only the heads: Magic writes the resistor body as PolyRes
+  (128/0), not GatPoly. layout/extblock.py now covers GatPoly and PolyRes of every
+  rppd, in its own cell.
+- **Ideal capacitors in the schematic.** LVS refused the estimated wire loads in
+  circuits/core.spice, which the extraction now replaces; they were removed in a
+  commit of their own (943066d).
+- **Shorts found by LVS.** gp was shorted to band0_b where MP's gate drop and a
+  bank resistor's drop met at the same x in channel CC; this is what the drop
+  check now catches. pfilt was shorted to vss where the ring tap of a 2 um
+  single-finger NMOS touched the source pad grown towards it; single-finger
+  pads now grow by 0.06 um only. The bank's Metal5 strap to switch 1 touched
+  the Metal5 of MN's drain stacks and shorted sw1n to tank_n; the strap now
+  stops 0.47 um short.
+- **Resistance extraction.** With parasitics = "rc" (`signoff run
+  signoff/core.toml --only pex,lvs,spec`, commit 13825d5 with the rc key), pex and
+  LVS passed in 10 s and the four tank runs took 104 s, but the tank resonated at
+  2.92 to 2.98 GHz instead of 2.29 to 2.42 GHz. Magic's resistance network left
+  the head of every rppd floating (76 nodes tied to ground through 1e15 ohm), so
+  the varactor gates lost their bias feed and every series resistor was open.
+  The core stays on "c", and the tank resistance above is computed by hand.
