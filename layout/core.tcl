@@ -347,6 +347,43 @@ proc band_up {name net x1 x2 x5 {avoid {}}} {
     return $y
 }
 
+# Bottom gate bar of the pair on Metal5: Via2 on every poly contact, Metal3
+# and Metal4 bars, Via3 and Via4 wherever no S/D drop passes down through the bar
+proc gate_m5 {name avoid} {
+    set y0 [dict get $::dev($name) y]
+    set xs {}
+    foreach r [rects $name polycont] {
+        lassign $r x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2}]
+        if {$y < $y0} {lappend xs [expr {($x1 + $x2) / 2}]; set yg $y}
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    rect m3 $x1 [expr {$yg - 0.15}] $x2 [expr {$yg + 0.15}]
+    set start $x1
+    foreach a [lsort -real $avoid] {
+        rect m4 $start [expr {$yg - 0.15}] [expr {$a - 0.5}] [expr {$yg + 0.15}]
+        set start [expr {$a + 0.5}]
+    }
+    rect m4 $start [expr {$yg - 0.15}] $x2 [expr {$yg + 0.15}]
+    foreach x $xs {
+        square via2 $x $yg 0.2
+        set near 0
+        foreach a $avoid {if {abs($a - $x) < 0.8} {set near 1}}
+        if {!$near} {square via3 $x $yg 0.2; square via4 $x $yg 0.2}
+    }
+    rect m5 $x1 [expr {$yg - 2.3}] $x2 [expr {$yg + 0.3}]
+    return [list $x1 $x2 [expr {$yg - 2.3}]]
+}
+
+# TopVia1 stack between Metal5 and TopMetal1
+proc via5 {x y} {
+    square m5 $x $y 1.66
+    square via5 $x $y 1.46
+    square m6 $x $y 2.3
+}
+
 # Gate bar of a many-finger device brought up to Metal4: Via2 on every poly
 # contact of one side, Via3 and Via4 on every third, for a Metal5 bus above
 proc gate_bus {name side} {
@@ -645,8 +682,8 @@ rect m5 -27.2 [expr {$y - 0.28}] -7.4 [expr {$y + 2.7}]
 rect m5 -27.2 $y -24.0 [expr {$yB - 1.0}]
 rect m5 [expr {[lindex [dict get $dev(xcb1p) plate] 2] - 0.2}] [expr {$yB - 3.0}] -24.0 [expr {$yB + 1.0}]
 set y [band_up xsw1 sw1n -10.0 10.0 26.0 3.0]
-rect m5 7.4 [expr {$y - 2.7}] 27.2 [expr {$y + 0.28}]
-rect m5 24.0 $y 27.2 [expr {$yB - 1.0}]
+rect m5 7.4 [expr {$y - 2.7}] 26.6 [expr {$y + 0.28}]
+rect m5 24.0 $y 26.6 [expr {$yB - 1.0}]
 rect m5 24.0 [expr {$yB - 3.0}] [expr {[lindex [dict get $dev(xcb1n) plate] 0] + 0.2}] [expr {$yB + 1.0}]
 
 foreach {n p x bit} {xi0n xi0p -11.0 0  xi1n xi1p 11.0 1} {
@@ -686,6 +723,21 @@ proc drain {name net stacks straps} {
 }
 drain xmp tank_p {-53.0 -47.5 -41.0 -34.5 -29.5} {-34.5 -29.5}
 drain xmn tank_n {28.5 34.5 39.8} {28.5 34.5}
+
+# Coupling MIMs to the pair's bottom gate bars on Metal5, 4 um wide under the
+# pair. gp crosses gn on TopMetal1 beside MP.
+lassign [gate_m5 xmn {34.0 38.0}] - mx2 bus
+lassign [dict get $dev(xccn) plate] - py1 - -
+rect m5 -64.0 [expr {$py1 + 1.0}] -61.0 -126.0
+rect m5 -64.0 -130.0 $mx2 -126.0
+rect m5 [expr {$mx2 - 2.0}] -130.0 $mx2 [expr {$bus + 0.5}]
+lassign [gate_m5 xmp {-54.0 -42.0 -36.0}] - px2 bus
+lassign [dict get $dev(xccp) plate] - py1 - -
+rect m5 62.0 [expr {$py1 + 1.0}] 65.0 -132.0
+rect m5 -31.5 -136.0 65.0 -132.0
+via5 -30.0 -134.0
+via5 -30.0 [expr {$bus + 1.0}]
+segment m6 -30.0 -134.0 -30.0 [expr {$bus + 1.0}] 2.3
 
 # Bias row 1: common-mode OTA and PMOS mirror on the left, NMOS bias on the right
 set cursor -97.0
