@@ -327,7 +327,8 @@ to Metal3 (an S/D band across a MOS, a gate bar, a guard ring or a resistor head
 and drops on Metal4 to a Metal3 track of its net in the channel next to its row.
 A net with tracks in more than one channel gets a Metal4 riser on the left edge.
 The RF paths leave this pattern: the tank nets run on TopMetal1, and the
-varactor gates and bank switches reach their MIM plates on Metal5. The script
+varactor gates, the bank switches and the pair's bottom gate bars reach their
+MIM plates on Metal5. The script
 stops with an error when two drops of different nets come closer than the
 Metal4 spacing, so a moved device cannot short through a channel unnoticed.
 layout/extblock.py then adds EXTBlock over every rppd, which Magic leaves out of
@@ -344,23 +345,24 @@ are 2 x 2 arrays of units, and circuits/ carries the same split.
 
 | Figure | Value | Run |
 |---|---|---|
-| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit 1a6ad68 |
-| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commit 1a6ad68 |
-| Tank resonance, pair off, code 1, vtune = vdd/2 | 2.349 (tt), 2.292 (ss_cold), 2.290 (ss_hot), 2.421 (ff_cold) GHz | `signoff sim signoff/core.toml tank`, extracted, commit 735a942 |
-| The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim ... --schematic`, commit 735a942 |
+| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit d317e8f |
+| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commit d317e8f |
+| Tank resonance, pair off, code 1, vtune = vdd/2 | 2.344 (tt), 2.287 (ss_cold), 2.284 (ss_hot), 2.416 (ff_cold) GHz | `signoff run signoff/core.toml`, extracted, commit d317e8f |
+| The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 735a942 |
+| Run time of the whole configuration | 38 s wall, 82 s CPU, fault included | `signoff run signoff/core.toml`, commit d317e8f |
 | Wiring capacitance on tank_p | 142 fF, 58 fF of it to vdd and 43 fF to vss | extracted netlist of `signoff sim signoff/core.toml tank --corner tt`, commit 438db7f |
 
 The area is 1.6 times the 0.04 mm^2 goal. The bias region takes half of it,
 mostly the channels and the 1900 um filter resistor, so that is where a second
 pass should start.
 
-The extracted tank resonates 4.3% below the schematic at every corner, which
-is 0.13 pF of differential capacitance, against the 20 fF per node that the
+The extracted tank resonates 4.5% below the schematic at every corner, which
+is 0.14 pF of differential capacitance, against the 20 fF per node that the
 schematic's wire loads assumed. On the oscillating macro this would move the
 clock at code 1 from 2.44 GHz to about 2.34 GHz at tt, below the clock_centre
-row, so the fixed MIMs need re-centring by about 0.26 pF a node once the
+row, so the fixed MIMs need re-centring by about 0.27 pF a node once the
 extracted core is simulated. The tank_resonance row of signoff/core.toml
-(2.25 to 2.46 GHz) is set on the extracted values with 30 to 40 MHz of margin,
+(2.25 to 2.46 GHz) is set on the extracted values with 34 to 44 MHz of margin,
 less than half of the 95 MHz bank step, so a lost bank branch or fixed MIM
 leaves the window at one corner at least. It must move with any re-centring.
 
@@ -386,22 +388,23 @@ straps of 3 um in parallel (0.35 ohm), five stacks of 4 TopVia1, 16 Via4 and
 | Varactor branch: strap, Metal5 bus, gate stacks, poly contacts, vtune return | 2.3 ohm | 2.5 ohm |
 | Bank bit 0 to the switch's strips (channel excluded) | 5.5 ohm | 5.5 ohm |
 | Bank bit 1 to the switch's strips (channel excluded) | 4.6 ohm | 4.6 ohm |
-| Coupling MIM to the opposite pair gate (Metal3 track of 86 to 101 um, single vias) | 76 ohm | 72 ohm |
+| Coupling MIM to the opposite pair gate (Metal5, TopMetal1 crossing for gp) | 6.2 ohm | 6.4 ohm |
 
 A series resistance R behind a branch capacitance C costs a parallel loss of
 1/(w^2 C^2 R) at the node. At 2.44 GHz, code 1, this gives 8.9 kohm for the
 fixed MIM, 9.1 kohm for the varactors (0.45 pF at the node), 15 kohm for bank
-bit 0 and 4.1 kohm for the coupling path (Cc in series with about 0.19 pF of
-gate), together 1.9 kohm per side, or 3.8 kohm differential across a tank of
-about 440 ohm: about 10% of the loaded Q. The coupling path carries half of
-this loss, so its route is the next layout change: Metal5 from each coupling
-MIM's plate to the pair's gate bar, as the bank now has, in place of the
-channel track and its single vias.
+bit 0 and 50 kohm for the coupling path (Cc in series with about 0.19 pF of
+gate), together 3.3 kohm per side, or 6.5 kohm differential across a tank of
+about 440 ohm: about 6% of the loaded Q. Before the coupling MIMs had their
+Metal5 routes (commit 1a6ad68) they reached the gates over 86 to 101 um of
+0.4 um Metal3 track and single vias, 72 to 76 ohm and a 4.1 kohm loss, which
+doubled the total. The varactors' gate stacks (1.05 ohm a side) and the Metal5
+bus to the far quarter are now the largest terms that the layout controls.
 
 In simulation the loss enters as a series resistance at the inductor,
-(w L)^2 / R_p = 46^2 / 3800 = 0.56 ohm differential, so 0.28 ohm in series with
+(w L)^2 / R_p = 46^2 / 6500 = 0.33 ohm differential, so 0.16 ohm in series with
 each tank pin between the core and the inductor in circuits/huskel.spice (or
-0.56 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
+0.33 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
 code 1 only: the bank and varactor parts change with the band code and vtune,
 and the path to the pair's drains (1.3 and 1.9 ohm) is in series with the
 drain current rather than with a capacitance, which the lumped form does not
@@ -452,3 +455,42 @@ represent.
   the head of every rppd floating (76 nodes tied to ground through 1e15 ohm), so
   the varactor gates lost their bias feed and every series resistor was open.
   The core stays on "c", and the tank resistance above is computed by hand.
+
+### The specification benches on the extracted core
+
+As a trial, the core's cell in signoff/huskel.toml was given its layout key
+(not committed) and `signoff sim signoff/huskel.toml startup --corner tt` and
+`signoff sim signoff/huskel.toml balance --corner tt --samples 0` were run on
+the extracted core (layouts of commits 438db7f and 0300cce).
+
+- Neither finished: startup stopped at its 30-minute time-out and balance at its
+  20-minute one. A 100 ns cut of the startup deck, run by hand at tt on one
+  thread, took 497 s of CPU on the extracted core against 43 s on the schematic.
+  The extracted core has 438 devices, one instance per finger and per resistor
+  segment (317 MOS against about 45), and 901 wiring capacitors. At that rate a
+  startup run needs about 100 CPU minutes a corner, so the time-outs and the CI
+  budget must be settled before the rows move to the extracted core.
+- Without `--samples 0`, `signoff sim ... balance --corner tt` also starts the 16
+  mismatch samples of the balance_mismatch row at once.
+- In the 100 ns cut, the extracted core started later: 0.048 V differential
+  peak-to-peak at 94 ns against 1.42 V on the schematic, vgn at 0.26 V against
+  0.34 V at 60 ns, and 2.32 GHz against 2.45 GHz once oscillating.
+- The probes of MN's and MP's internals (@n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss])
+  do not exist in the extracted netlist.
+
+The extracted netlist is flat. The core keeps its port names, devices are X0
+to X437, nets inside a block keep their schematic name behind the instance
+name (xtank_varp, xbiasn_pfilt, xbiasp_cm), nets of the core itself keep theirs
+(gn, gp), and the midpoints of series resistor segments are named by their
+coordinates (net_n25_45_n93_25). Fingers are written with drain and source in
+either order.
+
+The phase-noise bench's device search, run by hand on that netlist with its own
+netlist package, still finds what it needs: the pair as four groups (24 + 24
+PMOS and 12 + 12 NMOS fingers, one group for each order of drain and source),
+the gate nets gn and gp, the two gate-bias resistors, which are single segments,
+and the varactors (120 fingers on xtank_varp and xtank_varn, coupled to tank_p
+and tank_n). The bias chain grows from about 45 devices to 319. Two cases will
+break it: a gate-bias resistor drawn as two segments would map the gate to the
+segments' midpoint instead of vgn or vgp, and the triode-sensing fingers, with
+a source on a tank node, will be counted as pair fingers (on the schematic too).
