@@ -64,9 +64,8 @@ proc shift {r dx dy} {
     return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
 }
 
-# Devices: one generated cell each, placed with its origin at x y
-
-# x given as +GAP places the device GAP right of the last one
+# Devices: one generated cell each, with its origin at x y, or GAP right of the
+# last device when x is +GAP
 proc place {name device params x y} {
     load $name -silent
     box values 0 0 0 0
