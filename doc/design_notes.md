@@ -365,6 +365,11 @@ extracted core is simulated. The tank_resonance row of signoff/core.toml
 (2.25 to 2.46 GHz) is set on the extracted values with 34 to 44 MHz of margin,
 less than half of the 95 MHz bank step, so a lost bank branch or fixed MIM
 leaves the window at one corner at least. It must move with any re-centring.
+With one MIM removed from the extracted netlist of the ff_cold run (hand runs
+of signoff's deck, commit d317e8f), the resonance moved from 2.416 GHz to
+2.503 GHz without one fixed unit (tank_p) and to 2.490 GHz without bank bit 0's
+tank_p MIM, both outside the window, but only to 2.433 GHz without bank bit 1's,
+whose switch is off at code 1, so the row does not see a lost bit-1 branch.
 
 ### Resistance of the tank nets
 
