@@ -383,8 +383,8 @@ proc via5 {x y} {
     square m6 $x $y 2.3
 }
 
-# Gate bar of a many-finger device brought up to Metal4: Via2 on every poly
-# contact of one side, Via3 and Via4 on every third, for a Metal5 bus above
+# Gate bar of a many-finger device brought up to Metal5 through Via2, Via3 and
+# Via4 on every poly contact of one side, for a Metal5 bus above
 proc gate_bus {name side} {
     set y0 [dict get $::dev($name) y]
     set xs {}
@@ -399,10 +399,9 @@ proc gate_bus {name side} {
     set x2 [expr {[lindex $xs end] + 0.15}]
     rect m3 $x1 [expr {$yg - 0.15}] $x2 [expr {$yg + 0.15}]
     rect m4 $x1 [expr {$yg - 0.15}] $x2 [expr {$yg + 0.15}]
-    set i 0
     foreach x $xs {
-        if {$i % 3 == 1} {square via3 $x $yg 0.2; square via4 $x $yg 0.2}
-        incr i
+        square via3 $x $yg 0.2
+        square via4 $x $yg 0.2
     }
     dict set ::dev($name) gatebar $yg
 }
