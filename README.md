@@ -73,7 +73,7 @@ The core is drawn by layout/core.tcl from the kit's device generators
 (`make layout`, into build/layout/core.gds, never committed). The configuration
 signoff/core.toml judges its DRC, LVS and extraction, with one row on the core
 alone (the tank's resonance at code 1 with the pair held off) and one planted
-layout fault; `signoff run signoff/core.toml` on commit d317e8f ended SIGNOFF
+layout fault; `signoff run signoff/core.toml` on commit b47a6dd ended SIGNOFF
 PASS. The core measures 207 x 316.3 um (65,474 um^2). The specification rows
 above still run on the schematic; the design notes ("Layout of the core") give
 the extracted tank's shift and the hand-computed resistance of the tank routes.

@@ -345,11 +345,11 @@ are 2 x 2 arrays of units, and circuits/ carries the same split.
 
 | Figure | Value | Run |
 |---|---|---|
-| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit d317e8f |
-| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commit d317e8f |
-| Tank resonance, pair off, code 1, vtune = vdd/2 | 2.344 (tt), 2.287 (ss_cold), 2.284 (ss_hot), 2.416 (ff_cold) GHz | `signoff run signoff/core.toml`, extracted, commit d317e8f |
+| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit d317e8f and later |
+| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
+| Tank resonance, pair off, code 1, vtune = vdd/2 | 2.344 (tt), 2.287 (ss_cold), 2.284 (ss_hot), 2.416 (ff_cold) GHz | `signoff run signoff/core.toml`, extracted, commits d317e8f and b47a6dd |
 | The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 735a942 |
-| Run time of the whole configuration | 38 s wall, 82 s CPU, fault included | `signoff run signoff/core.toml`, commit d317e8f |
+| Run time of the whole configuration | 35 to 38 s wall, 82 s CPU, fault included | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
 | Wiring capacitance on tank_p | 142 fF, 58 fF of it to vdd and 43 fF to vss | extracted netlist of `signoff sim signoff/core.toml tank --corner tt`, commit 438db7f |
 
 The area is 1.6 times the 0.04 mm^2 goal. The bias region takes half of it,
@@ -390,26 +390,27 @@ straps of 3 um in parallel (0.35 ohm), five stacks of 4 TopVia1, 16 Via4 and
 |---|---|---|
 | Pin to the pair's drains | 1.3 ohm | 1.9 ohm |
 | Fixed MIM, top plate and half of the shared bottom plate | 0.15 ohm | 0.15 ohm |
-| Varactor branch: strap, Metal5 bus, gate stacks, poly contacts, vtune return | 2.3 ohm | 2.5 ohm |
+| Varactor branch: strap, Metal5 bus, gate stacks, poly contacts, vtune return | 1.7 ohm | 1.9 ohm |
 | Bank bit 0 to the switch's strips (channel excluded) | 5.5 ohm | 5.5 ohm |
 | Bank bit 1 to the switch's strips (channel excluded) | 4.6 ohm | 4.6 ohm |
 | Coupling MIM to the opposite pair gate (Metal5, TopMetal1 crossing for gp) | 6.2 ohm | 6.4 ohm |
 
 A series resistance R behind a branch capacitance C costs a parallel loss of
 1/(w^2 C^2 R) at the node. At 2.44 GHz, code 1, this gives 8.9 kohm for the
-fixed MIM, 9.1 kohm for the varactors (0.45 pF at the node), 15 kohm for bank
+fixed MIM, 12 kohm for the varactors (0.45 pF at the node), 15 kohm for bank
 bit 0 and 50 kohm for the coupling path (Cc in series with about 0.19 pF of
-gate), together 3.3 kohm per side, or 6.5 kohm differential across a tank of
+gate), together 3.6 kohm per side, or 7.1 kohm differential across a tank of
 about 440 ohm: about 6% of the loaded Q. Before the coupling MIMs had their
 Metal5 routes (commit 1a6ad68) they reached the gates over 86 to 101 um of
 0.4 um Metal3 track and single vias, 72 to 76 ohm and a 4.1 kohm loss, which
-doubled the total. The varactors' gate stacks (1.05 ohm a side) and the Metal5
-bus to the far quarter are now the largest terms that the layout controls.
+doubled the total. The fixed MIM now costs most for its 0.15 ohm, because it
+carries the largest current, most of it along the TopMetal1 bus between the
+pins and the straps.
 
 In simulation the loss enters as a series resistance at the inductor,
-(w L)^2 / R_p = 46^2 / 6500 = 0.33 ohm differential, so 0.16 ohm in series with
+(w L)^2 / R_p = 46^2 / 7100 = 0.30 ohm differential, so 0.15 ohm in series with
 each tank pin between the core and the inductor in circuits/huskel.spice (or
-0.33 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
+0.30 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
 code 1 only: the bank and varactor parts change with the band code and vtune,
 and the path to the pair's drains (1.3 and 1.9 ohm) is in series with the
 drain current rather than with a capacitance, which the lumped form does not
