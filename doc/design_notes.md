@@ -328,9 +328,9 @@ and drops on Metal4 to a Metal3 track of its net in the channel next to its row.
 A net with tracks in more than one channel gets a Metal4 riser on the left edge.
 The RF paths leave this pattern: the tank nets run on TopMetal1, and the
 varactor gates, the bank switches and the pair's bottom gate bars reach their
-MIM plates on Metal5. The script
-stops with an error when two drops of different nets come closer than the
-Metal4 spacing, so a moved device cannot short through a channel unnoticed.
+MIM plates on Metal5. The script stops with an error when two drops of
+different nets come closer than the Metal4 spacing, so a moved device cannot
+short through a channel unnoticed.
 layout/extblock.py then adds EXTBlock over every rppd, which Magic leaves out of
 its GDS, and layout/picture.py draws doc/core_layout.png.
 
@@ -363,7 +363,7 @@ clock at code 1 from 2.44 GHz to about 2.34 GHz at tt, below the clock_centre
 row, so the fixed MIMs need re-centring by about 0.27 pF a node once the
 extracted core is simulated. The tank_resonance row of signoff/core.toml
 (2.25 to 2.46 GHz) is set on the extracted values with 34 to 44 MHz of margin,
-less than half of the 95 MHz bank step, so a lost bank branch or fixed MIM
+less than half of the 95 MHz bank step, so a lost fixed MIM or bank bit 0
 leaves the window at one corner at least. It must move with any re-centring.
 With one MIM removed from the extracted netlist of the ff_cold run (hand runs
 of signoff's deck, commit d317e8f), the resonance moved from 2.416 GHz to
