@@ -2,9 +2,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/huskel.toml
 
-.PHONY: all layout picture sim test measure-test signoff pending crossings clean
+.PHONY: all layout extracted picture sim test measure-test signoff pending crossings clean
 
-all: layout measure-test
+all: extracted measure-test
 
 # Drawn core, into build/layout (never committed)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -14,6 +14,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@! grep -B5 "^Error parsing\|drop clash" build/layout.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
+
+# Magic's netlist of the core with fingers and segments merged, which the
+# core's checks simulate
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml core -D merged=
+	tclsh layout/merge.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
 # Picture of the drawn core for the documents
 picture: layout

@@ -73,9 +73,11 @@ The core is drawn by layout/core.tcl from the kit's device generators
 (`make layout`, into build/layout/core.gds, never committed). The configuration
 signoff/core.toml judges its DRC, LVS and extraction, with one row on the core
 alone (the tank's resonance at code 1 with the pair held off) and one planted
-layout fault; `signoff run signoff/core.toml` on commit b47a6dd ended SIGNOFF
-PASS. The core measures 207 x 316.3 um (65,474 um^2). The specification rows
-above still run on the schematic; the design notes ("Layout of the core") give
+layout fault. Its checks simulate the project's own netlist of the core,
+build/extracted/core_merged.spice, which `make extracted` makes from Magic's by
+merging parallel fingers and series resistor segments (layout/merge.tcl); signoff
+matches it against the schematic as well. The core measures 207 x 316.3 um
+(65,474 um^2). The specification rows above still run on the schematic; the design notes ("Layout of the core") give
 the extracted tank's shift and the hand-computed resistance of the tank routes.
 
 ![Drawn core](doc/core_layout.png)
@@ -99,6 +101,7 @@ and then runs `make test`.
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the core into build/layout/core.gds |
+| `make extracted` | Draws the core, extracts it and writes the merged netlist that signoff/core.toml simulates |
 | `make picture` | Redraws doc/core_layout.png from the layout |
 | `make sim` | Runs the startup bench at the typical corner and prints its figures |
 | `make test` | Runs the tcltest suites, then `signoff run signoff/huskel.toml` whole, then prints signoff/pending |
@@ -113,7 +116,7 @@ A whole sign-off run takes about 50 minutes of wall time and 340 CPU minutes on
 | circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel |
 | benches/ | ngspice decks (startup, disturb, band, balance), their Tcl post scripts, the divider-load fixture, the bench harness and the phase-noise command bench |
 | measure/ | Tcl package huskel_measure of waveform measurements |
-| layout/ | Magic script of the core, the EXTBlock and picture scripts |
+| layout/ | Magic script of the core, the EXTBlock, netlist merging and picture scripts |
 | signoff/ | The sign-off configurations (macro and drawn core), the locked limits and the pending list |
 | tests/ | tcltest suites, inputs made here (cases/), planted faults (faults/) |
 | doc/ | Design notes and the design review table |
