@@ -76,7 +76,8 @@ alone (the tank's resonance at code 1 with the pair held off) and one planted
 layout fault. Its checks simulate the project's own netlist of the core,
 build/extracted/core_merged.spice, which `make extracted` makes from Magic's by
 merging parallel fingers and series resistor segments (layout/merge.tcl); signoff
-matches it against the schematic as well. The core measures 207 x 316.3 um
+matches it against the schematic as well. `signoff run signoff/core.toml` on
+commit c94ec29 ended SIGNOFF PASS. The core measures 207 x 316.3 um
 (65,474 um^2). The specification rows above still run on the schematic; the design notes ("Layout of the core") give
 the extracted tank's shift and the hand-computed resistance of the tank routes.
 

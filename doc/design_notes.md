@@ -346,30 +346,84 @@ are 2 x 2 arrays of units, and circuits/ carries the same split.
 | Figure | Value | Run |
 |---|---|---|
 | Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit d317e8f and later |
-| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
-| Tank resonance, pair off, code 1, vtune = vdd/2 | 2.344 (tt), 2.287 (ss_cold), 2.284 (ss_hot), 2.416 (ff_cold) GHz | `signoff run signoff/core.toml`, extracted, commits d317e8f and b47a6dd |
+| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commits d317e8f, b47a6dd and c94ec29 |
+| Tank resonance, pair off, code 1, vtune = vdd/2, merged netlist | 2.388 (tt), 2.331 (ss_cold), 2.328 (ss_hot), 2.461 (ff_cold) GHz | `signoff run signoff/core.toml`, commit c94ec29 |
+| The same on Magic's netlist, one device a finger | 2.344, 2.287, 2.284, 2.416 GHz | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
 | The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 735a942 |
-| Run time of the whole configuration | 35 to 38 s wall, 82 s CPU, fault included | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
+| Run time of the whole configuration | 35 to 43 s wall, 67 to 82 s CPU, fault included | `signoff run signoff/core.toml`, commits d317e8f, b47a6dd and c94ec29 |
 | Wiring capacitance on tank_p | 142 fF, 58 fF of it to vdd and 43 fF to vss | extracted netlist of `signoff sim signoff/core.toml tank --corner tt`, commit 438db7f |
 
 The area is 1.6 times the 0.04 mm^2 goal. The bias region takes half of it,
 mostly the channels and the 1900 um filter resistor, so that is where a second
 pass should start.
 
-The extracted tank resonates 4.5% below the schematic at every corner, which
-is 0.14 pF of differential capacitance, against the 20 fF per node that the
-schematic's wire loads assumed. On the oscillating macro this would move the
-clock at code 1 from 2.44 GHz to about 2.34 GHz at tt, below the clock_centre
-row, so the fixed MIMs need re-centring by about 0.27 pF a node once the
-extracted core is simulated. The tank_resonance row of signoff/core.toml
-(2.25 to 2.46 GHz) is set on the extracted values with 34 to 44 MHz of margin,
-less than half of the 95 MHz bank step, so a lost fixed MIM or bank bit 0
-leaves the window at one corner at least. It must move with any re-centring.
-With one MIM removed from the extracted netlist of the ff_cold run (hand runs
-of signoff's deck, commit d317e8f), the resonance moved from 2.416 GHz to
-2.503 GHz without one fixed unit (tank_p) and to 2.490 GHz without bank bit 0's
-tank_p MIM, both outside the window, but only to 2.433 GHz without bank bit 1's,
-whose switch is off at code 1, so the row does not see a lost bit-1 branch.
+The extracted tank (merged netlist) resonates 2.7% below the schematic at every
+corner, which is 0.08 pF of differential capacitance, against the 20 fF per
+node that the schematic's wire loads assumed. On the oscillating macro this
+would move the clock at code 1 from 2.44 GHz to about 2.37 GHz at tt, so the
+fixed MIMs need re-centring by about 0.17 pF a node once the extracted core is
+simulated. The tank_resonance row of signoff/core.toml (2.29 to 2.50 GHz) is set
+on the merged netlist's values with 38 MHz of margin at ss_hot and 39 MHz at
+ff_cold, less than half of the 95 MHz bank step, so a lost fixed MIM or bank
+bit 0 leaves the window at one corner at least. It must move with any
+re-centring. With one MIM removed from the merged netlist of the ff_cold run
+(hand runs of signoff's deck, commit c94ec29), the resonance moved from
+2.461 GHz to 2.553 GHz without one fixed unit (tank_p) and to 2.539 GHz without
+bank bit 0's tank_p MIM, both outside the window, but only to 2.477 GHz without
+bank bit 1's, whose switch is off at code 1, so the row does not see a lost
+bit-1 branch.
+
+### Merged netlist
+
+Magic writes one MOS per finger and one resistor per drawn segment, 427 devices
+for the core, which made the extracted core about eight times slower to
+simulate than the schematic. signoff/core.toml therefore simulates a netlist of
+our own, build/extracted/core_merged.spice, which `make extracted` writes from
+Magic's with layout/merge.tcl:
+
+- MOS fingers with the same model, gate, bulk, l and other parameters, and the
+  same drain and source in either order, become one device with w, ng, as, ad,
+  ps and pd summed. A finger written the other way round counts its source area
+  and perimeter as drain.
+- rppd and rhigh segments in series become one with l summed, where their
+  midpoint is no port and joins exactly two segments of one model, width and
+  bulk and no other device. The midpoint's capacitors move to the two ends in
+  proportion to the length on the far side, as for a uniform line, and a part
+  that would land between an end and itself is dropped.
+- Parallel capacitors between the same two nets are summed.
+
+On the layout of commit c94ec29 this gives 92 devices (39 MOS, 19 resistors and
+the 34 MIM units) and 689 capacitors from 427 devices and 910 capacitors, and
+keeps 2143 of Magic's 2145 fF. signoff matches it against the schematic
+(92 devices and 12 ports) and accepts its capacitance.
+
+The merged tank resonates 44 MHz higher than Magic's netlist at every corner.
+The resistor merging moves it by 0.3 MHz; the fingers move it. The kit's
+sg13_lv_nmos and sg13_lv_pmos pass ng to PSP as its finger count, and PSP counts
+a bias-independent part of the gate capacitance once per device, so sixty
+single fingers carry it sixty times. At 2.4 GHz one varactor side measured
+0.732 pF as sixty single fingers of 4 x 0.35 um and 0.637 pF as one device of
+w = 240 um and ng = 60 with its gate at 1.0 V, and 0.375 against 0.281 pF at
+0.2 V, a constant 94 fF (hand runs at tt). Merging the varactors alone moved the
+tank by 19 MHz, the pair alone by 10 MHz and the bank switches by 2.5 MHz. The
+schematic gives every multi-finger device its ng, so the merged netlist is the
+one that agrees with it.
+
+| 100 ns of the startup deck at tt, one thread | CPU | Differential peak-to-peak, 90 to 100 ns | vgn at 60 ns | Frequency, 80 to 100 ns |
+|---|---|---|---|---|
+| Schematic | 50 s | 1.42 V | 0.34 V | 2.44 GHz |
+| Merged netlist | 157 s | 0.68 V | 0.26 V | 2.37 GHz |
+| Magic's netlist | 395 s | 0.02 V | 0.26 V | 2.30 GHz |
+
+These are hand runs of the startup deck cut to 100 ns with the MN and MP probes
+left out, on the circuits and layout of commit c94ec29, all three on a shared
+machine within 15 minutes. Merging saves a factor of 2.5, but the extracted core
+still runs 3.1 times slower than the schematic. A startup run of 1.22 us would
+take about 32 CPU minutes a corner, and the specification's benches on the
+merged core would need about three times the schematic's 255 to 337 CPU minutes,
+so the 190-minute CI budget still needs shorter benches or fewer corners in CI.
+The merged core also starts faster than Magic's, because the pair's gates carry
+less capacitance in the same way as the varactors.
 
 ### Resistance of the tank nets
 
@@ -475,7 +529,8 @@ the extracted core (layouts of commits 438db7f and 0300cce).
   The extracted core has 438 devices, one instance per finger and per resistor
   segment (317 MOS against about 45), and 901 wiring capacitors. At that rate a
   startup run needs about 100 CPU minutes a corner, so the time-outs and the CI
-  budget must be settled before the rows move to the extracted core.
+  budget must be settled before the rows move to the extracted core. The merged
+  netlist (above) cuts this by a factor of 2.5.
 - Without `--samples 0`, `signoff sim ... balance --corner tt` also starts the 16
   mismatch samples of the balance_mismatch row at once.
 - In the 100 ns cut, the extracted core started later: 0.048 V differential
