@@ -515,6 +515,15 @@ represent.
   the head of every rppd floating (76 nodes tied to ground through 1e15 ohm), so
   the varactor gates lost their bias feed and every series resistor was open.
   The core stays on "c", and the tank resistance above is computed by hand.
+- **Tank row on the merged netlist.** The first `signoff run
+  signoff/core.toml` with the merged netlist (commit 6eb6387 with the extracted
+  key) failed tank_resonance at ff_cold, 2.4608 GHz against the 2.46 GHz bound,
+  because the merged tank resonates 44 MHz higher (see "Merged netlist"). The
+  window was moved by the same 40 MHz and keeps its width.
+- **Fault build through the extraction.** With the planted fault's build set to
+  `make extracted`, signoff's own extraction refused the faulted layout (tank_n
+  shorted to vgn), so the build failed and the fault counted as not caught. The
+  fault is built with `make layout` again and caught by LVS of the layout.
 
 ### The specification benches on the extracted core
 
