@@ -77,3 +77,34 @@ proc ::measure::peak_excess {times values t_step final} {
     set peak [tcl::mathfunc::max {*}$values]
     return [expr {100.0 * max(0.0, $peak - $final) / $final}]
 }
+
+# Frequency shift across a step, from the rising zero crossings of a
+# differential signal: the mean frequency of a window after the step, once
+# it has settled, less that of a window just before it. Any drift between
+# the two windows counts as shift, so the windows should sit close.
+proc ::measure::Mean_frequency {rises first last} {
+    set inside [lmap rise $rises {expr {$rise >= $first && $rise <= $last ? $rise : [continue]}}]
+    if {[llength $inside] < 3} {
+        Fail "[llength $inside] rising crossings between $first s and $last s, at least 3 are needed"
+    }
+    expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}
+}
+
+proc ::measure::frequency_step {t v t_step before settle after} {
+    Trace $t $v
+    set t_step [Number "step time" $t_step]
+    set before [Positive "window before the step" $before]
+    set settle [Number "settling time" $settle]
+    set after [Positive "window after the step" $after]
+    if {$settle < 0} {
+        Fail "settling time must not be negative, got $settle"
+    }
+    set last [expr {$t_step + $settle + $after}]
+    if {[lindex $t end] < $last} {
+        Fail "the signal ends at [lindex $t end] s, before the window after the step ends at $last s"
+    }
+    set rises [Crossings $t $v 0.0 rise]
+    set early [Mean_frequency $rises [expr {$t_step - $before}] $t_step]
+    set late [Mean_frequency $rises [expr {$t_step + $settle}] $last]
+    return [dict create before $early after $late shift [expr {$late - $early}]]
+}

@@ -128,6 +128,28 @@ and 200 ns was too short. The bench now runs 400 ns and reads the last 100 ns,
 and all 16 samples at tt then gave 1.65 to 2.86% (signoff sim balance at tt with
 16 samples, on the circuits of commit 1db2cbd).
 
+**Bias loops ringing at ff with wcs passives.** With ff devices against wcs
+passives at 1.32 V and -20 C, the envelope and both bias loops formed a limit
+cycle at 108 MHz: the differential amplitude swung between 0.48 V and 1.01 V and
+vgn between 0.373 V and 0.469 V without end, and MN went 133 mV into triode. The
+squeg count missed it, because the envelope never fell below half its mean. Cn
+and Cp each got a series rppd and a small MIM straight on the bias node, and vgn
+and vgp now reach their pins through 20 kohm (see "Damped bias loops" below).
+The same crossing then settled with 0.09% envelope ripple (signoff sim startup at
+ff_wcs_cold on the circuits of commit 6ab56a9).
+
+**Triode units at the pair's own length did nothing.** The first triode-sensing
+units used the pair's 0.13 um channel. At ff_cold, band code 0 and vtune at
+vdd - 0.1 V, where the swing is largest, 16 um of NMOS unit carried only 3.7 uA
+on average and MN stayed 37 mV into triode, and 48 um carried 4.9 uA and left
+MN 7 mV and MP 12 mV into triode (hand runs of 400 ns). The unit's threshold,
+raised further by its source sitting on the tank node, sat beyond the point
+where PSP's Vdsat meets MN's Vds, so it only woke once MN was already in
+triode. The kit's NMOS threshold falls with channel length (at ff, -20 C and a
+source 0.24 V above the substrate, 0.425 V at 0.13 um and 0.304 V at 0.35 um,
+from a hand operating-point run), so a longer unit moves the onset ahead of
+MN's triode edge. See "Triode margin" for the lengths tried.
+
 ## Swing budget against the schematic
 
 The passive tank, with the core disabled, showed 441 ohm differential at 2.437 GHz
@@ -218,6 +240,12 @@ swing to rectify. We keep the fix, because the phase-noise row is the radio's
 and the adaptive action is the means to it, and the row stays on the pending list
 with 87.1 mV.
 
+The triode units of revision 2 cost more: 113.4 mV at tt, 81.2 mV at ss_cold,
+62.5 mV at ss_hot and 159.4 mV at ff_cold (signoff sim startup at each corner
+on the circuits of commit 7335a72). They lower the amplitude wherever the window
+is wide (see "Triode margin"), and their gate area lowers the coupling ratio, so
+the gates rectify less swing. The row stays on the pending list.
+
 ## Triode margin
 
 The project's own row triode_margin gates the smallest Vds - Vdsat of MN and MP at
@@ -236,8 +264,142 @@ at each corner). Two attempts are recorded:
 
 Tracking IREF with the supply, which the design review suggests for 1.08 V
 (finding 9), does not help here, because the miss is at 1.32 V, where the fast
-devices and the best-case tank give the largest swing. The row stays on the
+devices and the best-case tank give the largest swing. The row stayed on the
 pending list with -12.0 mV.
+
+The third attempt holds the amplitude by the devices' own approach to triode.
+An NMOS unit with its gate on gn, its source on tank_n and its drain on vgn
+conducts when gn - tank_n nears a threshold, which is MN's triode condition, and
+its mean current takes part of IREF,N away from M4, so the core current falls by
+12 times that current. A PMOS unit on gp, tank_p and vgp does the same for MP;
+at steady state the common-mode loop absorbs its current, so it acts mainly on
+fast excursions of MP. The fixed MIM also moved from 34 um and 31.5 um squares
+to 33 um and 32.5 um, because tank_n swung about 30 mV more than tank_p and MN
+had that much less margin than MP. At ff_cold, band code 1, the first units
+(4 um and 8 um at 0.13 um) with the old split left MN at -6.8 mV and MP at
++27.6 mV, and 16 um units with the MIM at two 32.75 um squares gave +12.6 mV and
++11.6 mV (hand runs of 500 ns), which is the split doing the work. The steps on
+the units, all at ff_cold, band code 0 and
+vtune at vdd - 0.1 V, where the swing is largest (hand runs of 350 to 400 ns):
+
+| NMOS unit | PMOS unit | MN margin | MP margin | NMOS unit current |
+|---|---|---|---|---|
+| 16 um, 0.13 um | 16 um, 0.13 um | -37.1 mV | -37.1 mV | 3.7 uA |
+| 48 um, 0.13 um | 48 um, 0.13 um | -7.4 mV | -11.9 mV | 4.9 uA |
+| 24 um, 0.18 um | 24 um, 0.18 um | -10.6 mV | -15.5 mV | 7.5 uA |
+| 16 um, 0.25 um | 16 um, 0.25 um | -7.1 mV | -13.1 mV | 9.1 uA |
+| 16 um, 0.5 um | 16 um, 0.25 um | 8.1 mV | -2.3 mV | 10.7 uA |
+| 32 um, 0.35 um | 16 um, 0.25 um | 26.5 mV | 11.7 mV | 12.3 uA |
+
+These ran with the fixed MIM at two 32.75 um squares. The last row is the cut we
+keep, with the MIM at 33 um and 32.5 um to bring MP's margin up to MN's. On the
+circuits of commit 7335a72 (signoff sim startup at each corner, the crossings
+through benches/crossings.toml):
+
+| Corner | MN margin | MP margin | Core current | Amplitude per node (p, n) | Envelope ripple | Adaptive action |
+|---|---|---|---|---|---|---|
+| tt | 84.1 mV | 74.1 mV | 0.972 mA | 0.298, 0.301 V | 0.10% | 113.4 mV |
+| ss_cold | 120.6 mV | 119.1 mV | 0.793 mA | 0.230, 0.232 V | 0.11% | 81.2 mV |
+| ss_hot | 121.0 mV | 104.0 mV | 0.854 mA | 0.210, 0.212 V | 0.11% | 62.5 mV |
+| ff_cold | 57.1 mV | 51.7 mV | 1.100 mA | 0.382, 0.384 V | 0.10% | 159.4 mV |
+| ss_bcs_cold | 101.9 mV | 101.6 mV | 0.980 mA | 0.348, 0.351 V | 0.10% | 140.0 mV |
+| ff_wcs_cold | 82.9 mV | 78.8 mV | 1.128 mA | 0.352, 0.356 V | 0.08% | 161.9 mV |
+| ff_hot_low | 41.7 mV | 23.2 mV | 0.971 mA | 0.273, 0.275 V | 0.11% | 87.9 mV |
+
+The row triode_margin now holds at every corner and at all three crossings,
+and the two margins sit within 20 mV of each other.
+
+The band bench reads the same replicas at each of its eight points. At
+ff_hot_low it misses the row triode_margin_band at code 0 with vtune at
+vdd - 0.1 V, where the swing is largest (signoff sim band at ff_hot_low on the
+circuits of commit 7335a72):
+
+| Code | Margin, vtune 0.1 V | Margin, vtune vdd - 0.1 V |
+|---|---|---|
+| 0 | 6.5 mV | -16.5 mV |
+| 1 | 26.8 mV | 2.1 mV |
+| 2 | 56.5 mV | 28.0 mV |
+| 3 | 81.5 mV | 48.3 mV |
+
+At ff_cold the same point gave 26.5 mV (MN) and 11.7 mV (MP) in the last hand run
+of the table above. The band bench has not run at the four CI corners, nor at
+ss_bcs_cold and ff_wcs_cold, on this cut, and its runs still start from enable. The miss at ff_hot_low is listed
+here; a unit whose offset follows MN's overdrive, as below, would also give
+the narrow window more margin. The price is amplitude where the window
+is wide. The unit senses gn - tank_n against its own threshold, while MN enters
+triode when its Vds meets PSP's Vdsat, which lies well below Vgs - Vth at the
+fast corners' large overdrive and close to it at the slow corners' small one.
+The 120 mV offset that the fast corners need therefore makes the unit act about
+100 mV before triode at ss_cold, where the core current falls to 0.79 mA and the
+amplitude to 0.23 V per node with 119 mV of margin left unused. The NMOS unit's 11 um^2 of gate on gn
+also lowers the coupling ratio. A sensing unit whose offset follows MN's
+overdrive would keep the slow corners' amplitude, and that is the next step for
+the adaptive-action and phase-noise rows.
+
+## Damped bias loops
+
+Each adaptive loop integrates the difference between its mirror current and the
+sensing device's rectified current on Cn (or Cp), and the envelope answers the
+bias with 2 Rp C = 1.25 ns. At ff against wcs passives the loop gain is highest
+and the two formed the 108 MHz limit cycle described above. We put a zero under
+it and keep the low-frequency capacitance, so the loop stays as fast as before:
+
+| Part | Value | Reason |
+|---|---|---|
+| XRDN, XRDP | 6 kohm rppd (1 um by 23 um) in series with the 0.5 pF Cn and Cp | zero at 53 MHz, an octave below the limit cycle |
+| XCSN, XCSP | 0.1 pF MIM (8 um square) straight on vgn and vgp | takes the f0 current pulses of M4, M3 and the triode units, and sets the pole at 320 MHz |
+| XROVN, XROVP | 20 kohm rppd from the inner bias nets to the vgn and vgp pins | the bench's 0.5 pF probe sits behind a 16 MHz pole and cannot move the loop |
+
+The lead of the zero and pole pair peaks near their geometric mean, 130 MHz,
+which is where the limit cycle sat. A loop slowed below 1 MHz instead would
+squeg (the review's finding 19), so the total capacitance stays 0.6 pF.
+
+The damping was sized at the fastest crossing and checked at the slow corners,
+where the loops are slowest (signoff sim startup on the circuits of commit
+7335a72; ripple_pct is the peak-to-peak of the cycle-by-cycle differential
+amplitude over the last 100 ns, over its mean):
+
+| Corner | ripple_pct | vgn settled | vgp settled | Squegs |
+|---|---|---|---|---|
+| ff_wcs_cold | 0.083 | 139.7 ns | 94.9 ns | 0 |
+| ss_cold | 0.106 | 143.7 ns | 137.1 ns | 0 |
+| ss_hot | 0.111 | 139.2 ns | 138.8 ns | 0 |
+
+The crossing's first run with the damping (commit 6ab56a9) still had triode units
+at 0.13 um, which were shown above to do almost nothing, and it settled with
+0.092% ripple where the first cut rang at 108 MHz, so the damping alone removed
+the limit cycle. The final cut was not run with the series resistors shorted.
+
+The phase-noise bench finds the triode units among the devices with a channel
+terminal on the tank, so their noise at each phase is counted into the tank
+like the pair's. Their drains sit on the bias nets, so they also count among
+the bias devices whose noise moves the core current, as M4 does. The same run
+estimated -111.7 dBc/Hz at tt (-111.1 on the first cut), with a white part of
+-119.3 dBc/Hz (-120.1) and an IREF,N pushing term of -119.8 dBc/Hz (-115.9),
+because the IREF,N slope fell to 185 kHz/uA. At the cycle
+means the NMOS unit is off, and its share of the IREF,N term is 0.012 pA/rtHz
+at 1 MHz against M4's 6.7 pA/rtHz (signoff sim phase_noise at tt on the
+circuits of commit 7335a72).
+
+## Triode margin from replicas
+
+The extracted core renumbers its devices, so the benches no longer read Vds and
+Vdsat from the pair itself. The startup and band decks include a replica of MN
+and one of MP (benches/triode_probe.spice), whose gate, drain and supply
+terminals are driven by voltage-controlled copies of gn, tank_n, gp, tank_p and
+vdd. The copies draw nothing from the core, and the replicas carry exactly the
+pair's model and sizes, which a tcltest checks against the pair's netlist.
+
+The replica and the pair's own operating point agree to the printed 0.01 mV:
+
+| Hand run (500 ns, band code 1, vtune at vdd/2) | MN, replica | MN, pair | MP, replica | MP, pair |
+|---|---|---|---|---|
+| tt, working copy with 16 um units at 0.13 um | 50.82 mV | 50.82 mV | 43.44 mV | 43.44 mV |
+| ff_cold, same working copy | 12.55 mV | 12.55 mV | 11.60 mV | 11.60 mV |
+| ff_cold, circuits of commit 6ab56a9 | -6.81 mV | -6.81 mV | 27.60 mV | 27.60 mV |
+
+Note that in a mismatch run the replicas take their own draws, so they would
+no longer copy the pair. No bench that reads them runs mismatch samples.
 
 ## Run time
 
@@ -317,6 +479,137 @@ pushing from a 10 mV vdd step at steady state.
 **Run time.** The band runs start from a settled operating point, the balance
 runs from a settled common mode, and the phase-noise tuning sweep takes fewer
 points. Each shortened bench is compared once with its long form outside CI.
+
+## Start-up from any state
+
+**Start-up depended on what en did before.** On the circuits of commit ad55708
+the sequence bench below failed both of its cases at tt (signoff sim sequence at
+tt on commit 505178c, whose circuits are those of ad55708). After a 50 ns
+disable the tank ended at 29 uV differential, and with the reference ramped in
+late it ended at 27 uV, against 0.661 V after the first start. The filter bypass
+was timed by a 200 kohm and 1 pF delay from en. A 50 ns disable drained that
+delay only to about 0.7 V, so the window never reopened, and the filter node,
+pulled to vdd while en was low, relaxed with its 4 us constant. With the late
+reference the window had closed before the current came, with the same result.
+
+The window is now a timer. A 1/20 copy of the IREF,N diode (1 um by 0.5 um on a
+48 kohm rppd, the same 0.22 V of degeneration) charges a 1.1 pF MIM, and an NMOS
+on enb empties it within a few ns whenever en is low. Two inverters on the timer
+give the window, which drives the transmission gate across the filter resistor
+and leaves bias_n for the varactor feeds:
+
+| Net | Direction | Meaning |
+|---|---|---|
+| fast | bias_n output | High while the filter is bypassed, from en low until the timer trips |
+| fastb | bias_n output | Complement of fast |
+
+The timer charges only while the reference flows, so the window cannot close
+before the bias is there, and every disable rearms it. Note the limit of this
+scheme: a reference that arrives as a slow ramp charges the timer while it
+rises, and the window closes once the copy has delivered about 150 ns of full
+current. A linear ramp longer than about 300 ns therefore closes the window
+before its end, and the rest of the ramp reaches IREF,N through the 4 us filter.
+
+**Sequence bench.** One transient of 1.32 us per corner: a start from the
+disabled operating point at 20 ns, en low from 320 ns to 370 ns, en low again
+at 670 ns while the reference is removed, enable at 720 ns, and the reference
+ramping from 0 to 50 uA between 820 ns and 1020 ns (100 to 300 ns after that
+enable). The reference's arrival is the end of its ramp. Each case's final
+amplitude is the mean envelope over its last 100 ns, and a case that ends
+below half the first start's amplitude fails the run. The 50 ns disable is
+shorter than the old delay's discharge, so it catches that fault. Two project
+rows hold reenable_amp90_ns and reference_amp90_ns to 300 ns.
+
+Figures from the schematic, signoff sim sequence at each corner on commit
+1ca6d57 (window_ns is when fast falls, counted from the enable or the arrival):
+
+| Corner | reenable amp90 (ns) | reference amp90 (ns) | reenable vgn / vgp settle (ns) | reference vgn / vgp settle (ns) | window, first / reenable / reference (ns) | final amplitude over the first start's, reenable / reference |
+|---|---|---|---|---|---|---|
+| tt (see below) | 77.20 | 8.03 | 138.5 / 113.5 | 36.3 / 0.2 | 161.0 / 161.0 / 51.6 | 0.999 / 0.991 |
+| ss_hot | 116.86 | 27.51 | 171.3 / 149.9 | 73.7 / 45.1 | 183.7 / 183.6 / 75.9 | 0.996 / 0.997 |
+| ff_cold | 58.10 | 0.07 | 109.7 / 87.8 | 0.5 / 0.5 | 137.8 / 137.7 / 26.5 | 1.000 / 0.984 |
+| ss_cold | 111.97 | 16.10 | 176.7 / 155.8 | 76.3 / 50.0 | 195.9 / 195.6 / 89.1 | 0.996 / 0.995 |
+
+With a late reference the oscillator is already near full swing before the
+ramp ends, so reference_amp90_ns is small, and the window closes 26 to 76 ns
+after the arrival. The window samples pbias while it still settles, which
+leaves the final amplitude up to 1.6% low (ff_cold) until the filter relaxes.
+The tt row comes from commit 12a68a3 with the step set to 10 ps, which is the
+deck and the circuits of commit 1ca6d57; the same deck at
+5 ps on commit c7bdcb8, which still began from the enabled operating point, gave
+76.37 ns and 6.72 ns, the window times alike and the amplitudes 2% higher. The
+figures move by about 1 ns against a 300 ns limit, and the run took 12.5
+minutes instead of 19 on the loaded machine, so the bench keeps 10 ps.
+
+At the crossing corners (signoff sim benches/crossings.toml sequence on commit
+1ca6d57), ff_wcs_cold gives 66.09 ns after the re-enable and 0.88 ns after the
+late reference, with the window closing 170.1 ns after enable and 59.1 ns after
+the arrival, and the final amplitudes within 0.4% of the first start's. Its vgn
+and vgp never settle in any case (the settle times equal the end of each case),
+which is the bias loops' limit cycle at that crossing, still open until the
+loops are damped. ff_hot_low gives 71.83 ns and 0.08 ns, but its window closes
+only 15.2 ns after the late reference's arrival, before pbias has settled, and
+that case ends 4.8% below the first start's amplitude while the filter relaxes
+over microseconds. The timer is fastest there (window 126.7 ns after enable),
+so a larger timer MIM or a smaller copy, which would delay the close after a
+late reference, is the next step for that case.
+ss_bcs_cold has not been run.
+
+**The benches began enabled.** ngspice solves a transient's operating point
+with a source's dc value, and the bench harness gives en a dc value of vdd for
+the startup bench's operating point, so every transient started enabled and
+spent its first t_enable disabled. startup and sequence now set en's dc value
+to 0 before the transient, so they start from the disabled operating point.
+
+## Disabled current
+
+With en low the vdd/2 reference of the common-mode loop and the buffer's input
+divider drew 46.5 uA (hand run of a 30 ns disabled transient at tt on the
+circuits of commit ad55708, the supply current less what the iref pin takes).
+Each divider now has an NMOS of 8 um by 0.13 um on en at its foot, whose 60 ohm
+or so moves cmref and vbias by under 1 mV. The same hand run on commit 1ca6d57
+gives 0.22 uA. startup prints disabled_ua, the mean supply current from 5 ns to
+1 ns before the enable edge without the iref pin's current.
+
+The enabled figures stay as they were. signoff sim startup at tt on commit
+1ca6d57 gives amp90 78.20 ns, adaptive action 146.45 mV, power 2.640 mW and a
+triode margin of 31.0 mV, against 77.38 ns, 146.3 mV, 2.639 mW and 30.7 mV in
+the CI run of commit 4abad87, whose circuits are those of ad55708, with
+disabled_ua at 0.199 uA. The amp90 difference is the start from the disabled
+operating point. The startup bench has not been run at a slow corner on these
+circuits yet.
+
+## Supply pushing
+
+disturb steps vdd by 10 mV at 600 ns, after its two existing steps, and runs to
+720 ns. The pushing is the mean frequency from 70 to 120 ns after the step less
+that of the 30 ns before it, over 10 mV. A first cut fitted a line to the
+frequency before the step and read 30 to 100 ns after it, which gave
+-120 MHz/V at tt: the frequency still rang after the reference step at 450 ns,
+and the line carried that ringing across (signoff sim disturb at tt on commit
+c7bdcb8). Read from the same run's waveform, the frequency settles within about
+70 ns of the supply step. The figures of the two earlier steps are read up to
+600 ns as before. At tt the bench gives -202 MHz/V (signoff sim disturb at tt
+on commit 1ca6d57), close to the -220 MHz/V of the first cut's hand run. The
+other corners are not run yet.
+
+Beside the supply step, the disturb figures at tt moved with the new window:
+cm_overshoot_pct 9.21 to 9.09, cm_error_mv 0.85 to 1.43 and
+envelope_overshoot_pct 4.42 to 5.51 (signoff sim disturb at tt on commits
+ad55708 and 1ca6d57). On ad55708 the 1 ns disable at the start of disturb never
+reopened the old window, so the filter kept its operating-point value; the
+window now opens and closes at each enable and samples pbias with its ripple.
+
+## Phase-noise bench and the new devices
+
+The phase-noise bench counts every MOS and rppd of the core that is neither a
+pair device nor a gate-bias feed as a bias device, so the timer's copy, its
+resistor, its reset NMOS, both window inverters and the cmref switch are all
+counted. None of them reaches vgn at the .noise operating point: the timer sits
+at vdd with its copy in triode at zero current, the inverters hold the gate
+off at the rails, and only capacitance couples them to the filter. The cmref
+switch adds about 1 nV/rtHz to cmref beside 18 nV/rtHz from the divider, into
+vgp through the common-mode loop. The bench has not been run on these circuits.
 
 ## Layout of the core
 
