@@ -6,8 +6,14 @@
 * fixed MIM, split for equal swings
 * With 34 um and 31.5 um tank_n swung 30 mV more than tank_p, and MN had 30 mV
 * less triode margin than MP.
-XCFP tank_p vss cap_cmim w=33u l=33u
-XCFN tank_n vss cap_cmim w=32.5u l=32.5u
+XCFP1 tank_p vss cap_cmim w=16.5u l=16.5u
+XCFP2 tank_p vss cap_cmim w=16.5u l=16.5u
+XCFP3 tank_p vss cap_cmim w=16.5u l=16.5u
+XCFP4 tank_p vss cap_cmim w=16.5u l=16.5u
+XCFN1 tank_n vss cap_cmim w=16.25u l=16.25u
+XCFN2 tank_n vss cap_cmim w=16.25u l=16.25u
+XCFN3 tank_n vss cap_cmim w=16.25u l=16.25u
+XCFN4 tank_n vss cap_cmim w=16.25u l=16.25u
 
 * varactors
 * Three PMOS units a side, gates AC coupled from the tank and biased from a
