@@ -673,3 +673,250 @@ vtune -123.9, the varactor gates -123.7 and -122.1, IREF,P -123.0 and IREF,N
 centre slope. The bench reads each varactor gate's noise on its own and
 bounds each side's term by its noisiest gate taken with the whole side's
 slope, which overstates it, because the side's slopes share one sign.
+
+## Layout of the core
+
+The core is drawn by a Magic script, layout/core.tcl, which `make layout` runs in
+batch. Every device comes from the kit's generators, one cell per device, placed
+by its own line of the script. Wires follow one pattern: each terminal is brought
+to Metal3 (an S/D band across a MOS, a gate bar, a guard ring or a resistor head)
+and drops on Metal4 to a Metal3 track of its net in the channel next to its row.
+A net with tracks in more than one channel gets a Metal4 riser on the left edge.
+The RF paths leave this pattern: the tank nets run on TopMetal1, and the
+varactor gates, the bank switches and the pair's bottom gate bars reach their
+MIM plates on Metal5. The script stops with an error when two drops of
+different nets come closer than the Metal4 spacing, so a moved device cannot
+short through a channel unnoticed.
+layout/extblock.py then adds EXTBlock over every rppd, which Magic leaves out of
+its GDS, and layout/picture.py draws doc/core_layout.png.
+
+From the top edge down: the tank_p and tank_n pins and buses on TopMetal1; the
+varactor MIMs outside and the fixed MIMs on the axis, sharing one bottom plate;
+the four varactor quarters in one row (P N N P); the bank and coupling MIMs with
+bank switch 0 on the axis; the pair, with MP (M3 at its four centre fingers) left
+of switch 1 and the bit inverters, and MN (M4 at its two centre fingers) right of
+them; then bias_p on the left and bias_n on the right, the long resistors as 38
+to 50 um segments, and the bias MIMs at the bottom. MIMs larger than 30 um a side
+are 2 x 2 arrays of units, and circuits/ carries the same split.
+
+| Figure | Value | Run |
+|---|---|---|
+| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit d317e8f and later |
+| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commits d317e8f, b47a6dd and c94ec29 |
+| Tank resonance, pair off, code 1, vtune = vdd/2, merged netlist | 2.388 (tt), 2.331 (ss_cold), 2.328 (ss_hot), 2.461 (ff_cold) GHz | `signoff run signoff/core.toml`, commit c94ec29 |
+| The same on Magic's netlist, one device a finger | 2.344, 2.287, 2.284, 2.416 GHz | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
+| The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 735a942 |
+| Run time of the whole configuration | 35 to 43 s wall, 67 to 82 s CPU, fault included | `signoff run signoff/core.toml`, commits d317e8f, b47a6dd and c94ec29 |
+| Wiring capacitance on tank_p | 142 fF, 58 fF of it to vdd and 43 fF to vss | extracted netlist of `signoff sim signoff/core.toml tank --corner tt`, commit 438db7f |
+
+The area is 1.6 times the 0.04 mm^2 goal. The bias region takes half of it,
+mostly the channels and the 1900 um filter resistor, so that is where a second
+pass should start.
+
+The extracted tank (merged netlist) resonates 2.7% below the schematic at every
+corner, which is 0.08 pF of differential capacitance, against the 20 fF per
+node that the schematic's wire loads assumed. On the oscillating macro this
+would move the clock at code 1 from 2.44 GHz to about 2.37 GHz at tt, so the
+fixed MIMs need re-centring by about 0.17 pF a node once the extracted core is
+simulated. The tank_resonance row of signoff/core.toml (2.29 to 2.50 GHz) is set
+on the merged netlist's values with 38 MHz of margin at ss_hot and 39 MHz at
+ff_cold, less than half of the 95 MHz bank step, so a lost fixed MIM or bank
+bit 0 leaves the window at one corner at least. It must move with any
+re-centring. With one MIM removed from the merged netlist of the ff_cold run
+(hand runs of signoff's deck, commit c94ec29), the resonance moved from
+2.461 GHz to 2.553 GHz without one fixed unit (tank_p) and to 2.539 GHz without
+bank bit 0's tank_p MIM, both outside the window, but only to 2.477 GHz without
+bank bit 1's, whose switch is off at code 1, so the row does not see a lost
+bit-1 branch.
+
+### Merged netlist
+
+Magic writes one MOS per finger and one resistor per drawn segment, 427 devices
+for the core, which made the extracted core about eight times slower to
+simulate than the schematic. signoff/core.toml therefore simulates a netlist of
+our own, build/extracted/core_merged.spice, which `make extracted` writes from
+Magic's with layout/merge.tcl:
+
+- MOS fingers with the same model, gate, bulk, l and other parameters, and the
+  same drain and source in either order, become one device with w, ng, as, ad,
+  ps and pd summed. A finger written the other way round counts its source area
+  and perimeter as drain.
+- rppd and rhigh segments in series become one with l summed, where their
+  midpoint is no port and joins exactly two segments of one model, width and
+  bulk and no other device. The midpoint's capacitors move to the two ends in
+  proportion to the length on the far side, as for a uniform line, and a part
+  that would land between an end and itself is dropped.
+- Parallel capacitors between the same two nets are summed.
+
+On the layout of commit c94ec29 this gives 92 devices (39 MOS, 19 resistors and
+the 34 MIM units) and 689 capacitors from 427 devices and 910 capacitors, and
+keeps 2143 of Magic's 2145 fF. signoff matches it against the schematic
+(92 devices and 12 ports) and accepts its capacitance.
+
+The merged tank resonates 44 MHz higher than Magic's netlist at every corner.
+The resistor merging moves it by 0.3 MHz; the fingers move it. The kit's
+sg13_lv_nmos and sg13_lv_pmos pass ng to PSP as its finger count, and PSP counts
+a bias-independent part of the gate capacitance once per device, so sixty
+single fingers carry it sixty times. At 2.4 GHz one varactor side measured
+0.732 pF as sixty single fingers of 4 x 0.35 um and 0.637 pF as one device of
+w = 240 um and ng = 60 with its gate at 1.0 V, and 0.375 against 0.281 pF at
+0.2 V, a constant 94 fF (hand runs at tt). Merging the varactors alone moved the
+tank by 19 MHz, the pair alone by 10 MHz and the bank switches by 2.5 MHz. The
+schematic gives every multi-finger device its ng, so the merged netlist is the
+one that agrees with it.
+
+| 100 ns of the startup deck at tt, one thread | CPU | Differential peak-to-peak, 90 to 100 ns | vgn at 60 ns | Frequency, 80 to 100 ns |
+|---|---|---|---|---|
+| Schematic | 50 s | 1.42 V | 0.34 V | 2.44 GHz |
+| Merged netlist | 157 s | 0.68 V | 0.26 V | 2.37 GHz |
+| Magic's netlist | 395 s | 0.02 V | 0.26 V | 2.30 GHz |
+
+These are hand runs of the startup deck cut to 100 ns with the MN and MP probes
+left out, on the circuits and layout of commit c94ec29, all three on a shared
+machine within 15 minutes. Merging saves a factor of 2.5, but the extracted core
+still runs 3.1 times slower than the schematic. A startup run of 1.22 us would
+take about 32 CPU minutes a corner, and the specification's benches on the
+merged core would need about three times the schematic's 255 to 337 CPU minutes,
+so the 190-minute CI budget still needs shorter benches or fewer corners in CI.
+The merged core also starts faster than Magic's, because the pair's gates carry
+less capacitance in the same way as the varactors.
+
+### Resistance of the tank nets
+
+The extraction is capacitance only (see the failures below), so the series
+resistance of the tank routes is computed by hand from the drawn geometry with
+the kit's typical values (the SG13G2 parasitic technology file, sg13g2_typ.itf):
+TopMetal1 0.018 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, Metal1 0.110 ohm/sq,
+Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm a cut, contacts 17 ohm (active) and
+15 ohm (poly). A via array's cut count follows Magic's cut rule (0.19 um cuts at
+0.41 um pitch, 0.42 um TopVia1 cuts at 0.84 um pitch). Each path runs from the
+pin on the top edge to the device terminal, and parallel routes are combined.
+For example, the pin-to-MP path is 8 squares of bus (0.13 ohm), two 117 um
+straps of 3 um in parallel (0.35 ohm), five stacks of 4 TopVia1, 16 Via4 and
+8 Via3 cuts in parallel (0.45 ohm) and 48 Via2 cuts on the drain strips
+(0.19 ohm), with about 0.2 ohm more in the band, Via1 and contacts.
+
+| Path, per side | tank_p | tank_n |
+|---|---|---|
+| Pin to the pair's drains | 1.3 ohm | 1.9 ohm |
+| Fixed MIM, top plate and half of the shared bottom plate | 0.15 ohm | 0.15 ohm |
+| Varactor branch: strap, Metal5 bus, gate stacks, poly contacts, vtune return | 1.7 ohm | 1.9 ohm |
+| Bank bit 0 to the switch's strips (channel excluded) | 5.5 ohm | 5.5 ohm |
+| Bank bit 1 to the switch's strips (channel excluded) | 4.6 ohm | 4.6 ohm |
+| Coupling MIM to the opposite pair gate (Metal5, TopMetal1 crossing for gp) | 6.2 ohm | 6.4 ohm |
+
+A series resistance R behind a branch capacitance C costs a parallel loss of
+1/(w^2 C^2 R) at the node. At 2.44 GHz, code 1, this gives 8.9 kohm for the
+fixed MIM, 12 kohm for the varactors (0.45 pF at the node), 15 kohm for bank
+bit 0 and 50 kohm for the coupling path (Cc in series with about 0.19 pF of
+gate), together 3.6 kohm per side, or 7.1 kohm differential across a tank of
+about 440 ohm: about 6% of the loaded Q. Before the coupling MIMs had their
+Metal5 routes (commit 1a6ad68) they reached the gates over 86 to 101 um of
+0.4 um Metal3 track and single vias, 72 to 76 ohm and a 4.1 kohm loss, which
+doubled the total. The fixed MIM now costs most for its 0.15 ohm, because it
+carries the largest current, most of it along the TopMetal1 bus between the
+pins and the straps.
+
+In simulation the loss enters as a series resistance at the inductor,
+(w L)^2 / R_p = 46^2 / 7100 = 0.30 ohm differential, so 0.15 ohm in series with
+each tank pin between the core and the inductor in circuits/huskel.spice (or
+0.30 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
+code 1 only: the bank and varactor parts change with the band code and vtune,
+and the path to the pair's drains (1.3 and 1.9 ohm) is in series with the
+drain current rather than with a capacitance, which the lumped form does not
+represent.
+
+### Layout failures
+
+- **Cells placed twice.** A second run of the script loaded the device cells
+  and the core from the first run's .mag files and stopped with "Can't place a
+  cell on an exact copy of itself" 131 times. The script now deletes the
+  .mag and .gds files in build/layout before it starts.
+- **Twelve DRC rules on the first core.** `signoff run signoff/core.toml --only
+  drc,lvs` on commit 89af1c5 failed M2.a, M2.b, M2.d, M3.b, M3.d, M4.b, V1.c,
+  V1.c1, V3.c1, MIM.e, TM1.a and TM1.b. The series-resistor jumpers used the
+  0.045 um Metal2 slivers that Magic writes beside a via as their height; ring
+  taps put Via1 beside the ring's Metal1; single-finger gate pads were too small
+  for Via2; the TopMetal1 straps that joined the columns of a 2 x 2 MIM ran
+  along the 1.8 um gap between units, 0.08 um from the MIM (MIM.e). Jumpers are
+  now drawn from contact centre to contact centre, ring taps carry their own
+  Metal1, single-finger gate pads are grown away from the channel, and MIM
+  columns are joined across the unit rows, where TopMetal1 crosses the MIM edge
+  instead of running beside it.
+- **Gate bars of 0.5 um gates.** At full height, the generator's S/D Via1 strips
+  on 0.5 um gates come within 0.145 um of its own gate-bar Metal2 (M2.b). The
+  script asks for 80% S/D via coverage on gates of 0.42 um or longer.
+- **Terminals overwritten.** A device whose ring and source share a net had its
+  source band replaced by its ring tap, and the ring was left untied. Ring and
+  gate terminals now have their own names, and every ring is tied.
+- **rppd not recognised.** LVS found no resistor after EXTBlock was added to the
+  top cell, because Magic looks for it in the resistor's own cell, and the first
+  EXTBlock covered only the heads: Magic writes the resistor body as PolyRes
+  (128/0), not GatPoly. layout/extblock.py now covers GatPoly and PolyRes of every
+  rppd, in its own cell.
+- **Ideal capacitors in the schematic.** LVS refused the estimated wire loads in
+  circuits/core.spice, which the extraction now replaces; they were removed in a
+  commit of their own (943066d).
+- **Shorts found by LVS.** gp was shorted to band0_b where MP's gate drop and a
+  bank resistor's drop met at the same x in channel CC; this is what the drop
+  check now catches. pfilt was shorted to vss where the ring tap of a 2 um
+  single-finger NMOS touched the source pad grown towards it; single-finger
+  pads now grow by 0.06 um only. The bank's Metal5 strap to switch 1 touched
+  the Metal5 of MN's drain stacks and shorted sw1n to tank_n; the strap now
+  stops 0.47 um short.
+- **Resistance extraction.** With parasitics = "rc" (`signoff run
+  signoff/core.toml --only pex,lvs,spec`, commit 13825d5 with the rc key), pex and
+  LVS passed in 10 s and the four tank runs took 104 s, but the tank resonated at
+  2.92 to 2.98 GHz instead of 2.29 to 2.42 GHz. Magic's resistance network left
+  the head of every rppd floating (76 nodes tied to ground through 1e15 ohm), so
+  the varactor gates lost their bias feed and every series resistor was open.
+  The core stays on "c", and the tank resistance above is computed by hand.
+- **Tank row on the merged netlist.** The first `signoff run
+  signoff/core.toml` with the merged netlist (commit 6eb6387 with the extracted
+  key) failed tank_resonance at ff_cold, 2.4608 GHz against the 2.46 GHz bound,
+  because the merged tank resonates 44 MHz higher (see "Merged netlist"). The
+  window was moved by the same 40 MHz and keeps its width.
+- **Fault build through the extraction.** With the planted fault's build set to
+  `make extracted`, signoff's own extraction refused the faulted layout (tank_n
+  shorted to vgn), so the build failed and the fault counted as not caught. The
+  fault is built with `make layout` again and caught by LVS of the layout.
+
+### The specification benches on the extracted core
+
+As a trial, the core's cell in signoff/huskel.toml was given its layout key
+(not committed) and `signoff sim signoff/huskel.toml startup --corner tt` and
+`signoff sim signoff/huskel.toml balance --corner tt --samples 0` were run on
+the extracted core (layouts of commits 438db7f and 0300cce).
+
+- Neither finished: startup stopped at its 30-minute time-out and balance at its
+  20-minute one. A 100 ns cut of the startup deck, run by hand at tt on one
+  thread, took 497 s of CPU on the extracted core against 43 s on the schematic.
+  The extracted core has 438 devices, one instance per finger and per resistor
+  segment (317 MOS against about 45), and 901 wiring capacitors. At that rate a
+  startup run needs about 100 CPU minutes a corner, so the time-outs and the CI
+  budget must be settled before the rows move to the extracted core. The merged
+  netlist (above) cuts this by a factor of 2.5.
+- Without `--samples 0`, `signoff sim ... balance --corner tt` also starts the 16
+  mismatch samples of the balance_mismatch row at once.
+- In the 100 ns cut, the extracted core started later: 0.048 V differential
+  peak-to-peak at 94 ns against 1.42 V on the schematic, vgn at 0.26 V against
+  0.34 V at 60 ns, and 2.32 GHz against 2.45 GHz once oscillating.
+- The probes of MN's and MP's internals (@n.xdut.xcore.xpair.xmn.nsg13_lv_nmos[vdss])
+  do not exist in the extracted netlist.
+
+The extracted netlist is flat. The core keeps its port names, devices are X0
+to X437, nets inside a block keep their schematic name behind the instance
+name (xtank_varp, xbiasn_pfilt, xbiasp_cm), nets of the core itself keep theirs
+(gn, gp), and the midpoints of series resistor segments are named by their
+coordinates (net_n25_45_n93_25). Fingers are written with drain and source in
+either order.
+
+The phase-noise bench's device search, run by hand on that netlist with its own
+netlist package, still finds what it needs: the pair as four groups (24 + 24
+PMOS and 12 + 12 NMOS fingers, one group for each order of drain and source),
+the gate nets gn and gp, the two gate-bias resistors, which are single segments,
+and the varactors (120 fingers on xtank_varp and xtank_varn, coupled to tank_p
+and tank_n). The bias chain grows from about 45 devices to 319. Two cases will
+break it: a gate-bias resistor drawn as two segments would map the gate to the
+segments' midpoint instead of vgn or vgp, and the triode-sensing fingers, with
+a source on a tank node, will be counted as pair fingers (on the schematic too).
