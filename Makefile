@@ -4,7 +4,7 @@ CONFIG := signoff/huskel.toml
 
 .PHONY: all layout extracted picture sim test measure-test signoff pending crossings clean
 
-all: extracted measure-test
+all: layout measure-test
 
 # Drawn core, into build/layout (never committed)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -46,9 +46,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# pending is printed whatever the verdict, and the verdict's exit status is kept
-test: measure-test
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# Every configuration runs, pending is printed whatever the verdicts, and the
+# first failing verdict's exit status is kept
+CONFIGS := signoff/huskel.toml signoff/core.toml
+test: layout measure-test
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
