@@ -8,7 +8,8 @@ that now covers it. A second reading of the plan found cases 9 to 11. The
 review of the first transistor-level cut found cases 12 to 22, and the plan
 that answers them (design notes, "Revision 2 plan") was read by one more
 reviewer with no part in it, from the specification and that plan alone,
-who found cases 23 to 31 by hand calculation and small decks of their own. Figures quoted here name their run in the design notes.
+who found cases 23 to 31 by hand calculation and small decks of their
+own. Figures quoted here name their run in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +174,8 @@ who found cases 23 to 31 by hand calculation and small decks of their own. Figur
      - serious
      - Tuning range cut, PMOS varactor units at staggered gate biases from
        a tap string fed by the reference, 5 Mohm rhigh gate feeds with a
-       start-up bypass. Recorded as the second attempt on the row.
+       start-up bypass. The second attempt on the row, which it meets on
+       the schematic at every corner (-113.4 dBc/Hz at ss_hot).
      - phase_noise at every corner with each term printed.
    * - 19
      - A bias loop slowed below 1 MHz to filter noise would squeg and miss
@@ -234,8 +236,9 @@ who found cases 23 to 31 by hand calculation and small decks of their own. Figur
      - A triode-sensing unit that switches on at the triode edge cannot
        hold a positive margin unless its current is tiny.
      - serious
-     - The units are longer than the pair's fingers, so they wake before
-       the pair reaches triode.
+     - The units are longer than the pair's fingers (0.35 um NMOS, 0.25 um
+       PMOS), whose threshold falls with length, so they wake before the pair
+       reaches triode.
      - triode_margin and triode_margin_band at every corner; the crossings.
    * - 27
      - The CI run time had no per-bench budget.

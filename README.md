@@ -75,11 +75,15 @@ signoff/core.toml judges its DRC, LVS and extraction, with one row on the core
 alone (the tank's resonance at code 1 with the pair held off) and one planted
 layout fault. Its checks simulate the project's own netlist of the core,
 build/extracted/core_merged.spice, which `make extracted` makes from Magic's by
-merging parallel fingers and series resistor segments (layout/merge.tcl); signoff
-matches it against the schematic as well. `signoff run signoff/core.toml` on
-commit c94ec29 ended SIGNOFF PASS. The core measures 207 x 316.3 um
-(65,474 um^2). The specification rows above still run on the schematic; the design notes ("Layout of the core") give
-the extracted tank's shift and the hand-computed resistance of the tank routes.
+merging parallel fingers and series resistor segments (layout/merge.tcl).
+
+The drawing is that of the first-revision circuits, on which
+`signoff run signoff/core.toml` ended SIGNOFF PASS (commit c94ec29, 207 x 316.3 um,
+65,474 um^2). The revision 2 devices are not drawn yet, so on the present circuits
+LVS fails, and the core's LVS, extraction, row and fault are on the pending list.
+The specification rows run on the schematic with its estimated wire loads. The
+design notes ("Layout of the core") give the extracted tank's shift, the
+hand-computed resistance of the tank routes and the merged netlist's run time.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -105,7 +109,8 @@ and then runs `make test`.
 | `make extracted` | Draws the core, extracts it and writes the merged netlist that signoff/core.toml simulates |
 | `make picture` | Redraws doc/core_layout.png from the layout |
 | `make sim` | Runs the startup bench at the typical corner and prints its figures |
-| `make test` | Runs the tcltest suites, then `signoff run signoff/huskel.toml` whole, then prints signoff/pending |
+| `make test` | Draws the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
+| `make crossings` | Runs the startup and band benches at the three crossing corners (benches/crossings.toml), outside CI |
 
 A whole sign-off run takes about 50 minutes of wall time and 340 CPU minutes on
 8 cores (the CI run above); the design notes give the measured times.

@@ -920,3 +920,53 @@ and tank_n). The bias chain grows from about 45 devices to 319. Two cases will
 break it: a gate-bias resistor drawn as two segments would map the gate to the
 segments' midpoint instead of vgn or vgp, and the triode-sensing fingers, with
 a source on a tank node, will be counted as pair fingers (on the schematic too).
+
+## Run time of revision 2
+
+This machine (8 cores, Intel Xeon at 2.0 GHz) runs the startup bench at about
+10 CPU minutes per simulated microsecond, three times the rate of the machine
+that ran the first cut, so every bench was cut where its figures allow. Each
+cut was compared once with its long form outside CI:
+
+| Cut | Long form | Short form | CPU |
+|---|---|---|---|
+| Tank noise samples 100 ps apart, level raised by 1/0.9 (startup at tt, commit fbd9282 circuits) | amp90 77.38 ns, adaptive 146.34 mV, clock 2.4405 GHz | amp90 77.30 ns, adaptive 147.66 mV, clock 2.4387 GHz (at 200 ps) | 12.8 to 9.2 min |
+| Balance from the operating point with en high, 250 ns at 10 ps (commit fbd9282 circuits) | 2.341% at tt, 4.332% at ss_cold (400 ns from enable at 5 ps) | 2.302% at tt, 4.320% at ss_cold | 4.3 to 1.3 min a run |
+| Phase-noise FM runs at 4 ps instead of 2 ps (tt, circuits of the tank branch with both helpers' work) | -115.39 dBc/Hz, vtune term -124.55 | -115.41 dBc/Hz, vtune term -124.57 | 16 to about 8 min of FM runs |
+
+Two cuts were tried and not taken. A 10 ps step on the startup bench halved its
+CPU but moved the clock by -12 MHz (0.5%) and the triode margin by +4 mV
+(commit fbd9282 circuits, tt). Loosening reltol to 1e-3 saved nothing, because
+the noise source's breakpoints and the 5 ps step cap set the time step.
+
+The bench changes that follow from these: band and balance start from the
+operating point with en high (where the varactor gates already sit at their
+taps), band runs 150 ns a point, startup 0.9 us, the phase-noise steady run
+250 ns from the operating point, its injections at T/500 (the step check above)
+and its FM and tuning windows shorter. One phase-noise run at ss_hot still took
+36 CPU minutes with the FM runs at 2 ps: the 17 injections 10 minutes, the ten
+FM runs 16, the tuning sweep 6.5 and the Tcl post about 3.
+
+## Revision 2 on the schematic
+
+The merged circuits (commit 64e7de7: start-up window, amplitude loop, staggered
+varactors) were run whole with `signoff run signoff/huskel.toml` on the
+schematic, with the estimated wire loads. Phase noise now meets the row at every
+corner: -115.4 dBc/Hz at tt, -114.7 at ss_cold, -113.4 at ss_hot and
+-115.7 at ff_cold (estimates), with white parts of -118.8, -117.5, -115.6 and
+-120.9. The FoM at tt is -182.5 dBc/Hz against the stretch row's -182. This
+is the second attempt on the row, and the first one that meets it. The
+triode-sensing units cost amplitude at the slow corners (0.20 V per node at
+ss_hot), which the lower FM terms more than repay.
+
+Halving both triode units (16 um NMOS, 8 um PMOS) was tried as a fifth change
+on adaptive_action: ss_hot rose only from 62.5 to 69.6 mV at the same
+0.22 V per node, while the margin at ff_cold fell from 52 to 38.5 mV (signoff
+sim startup at ss_hot and ff_cold, hand copy of the circuits of the tank
+branch). The units stay at full size, and adaptive_action stays on the pending
+list.
+
+The crossings were run on the helpers' branches before the merge (startup at
+all three with the amplitude loop, sequence at ff_wcs_cold and ff_hot_low with
+the start-up window, as recorded above). They were not rerun on the merged
+circuits, whose tank changed after those runs.
