@@ -970,3 +970,22 @@ The crossings were run on the helpers' branches before the merge (startup at
 all three with the amplitude loop, sequence at ff_wcs_cold and ff_hot_low with
 the start-up window, as recorded above). They were not rerun on the merged
 circuits, whose tank changed after those runs.
+
+The whole `signoff run signoff/huskel.toml` on commit 64e7de7 took 52 min 43 s
+of wall time and 323 CPU minutes on this machine's 8 cores, with nothing else
+heavy running: 44 minutes for the specification rows and 8.7 minutes for the
+planted fault. Its phase-noise runs took 29 to 32 CPU minutes a corner with the
+FM runs still at 2 ps. At that CPU time a machine with 2 cores needs well over
+the 100 minutes that the run may take there, and over the 120 minutes of a
+landing, so the run time is not met yet. The run pinned to 2 cores was not
+made. The largest parts left are the phase-noise bench (about 25 CPU minutes
+a corner at 4 ps), the 36 balance runs (about 47 CPU minutes) and, once the
+core is drawn again, the extracted netlist's cost.
+
+The CI run of commit 8c0171a (`bash .ci/run` in a fresh clone with an empty
+HOME, on this 8-core machine, nothing else heavy running) ended SIGNOFF OPEN on
+both configurations in 41 min 20 s of wall time and 255 CPU minutes: 32 minutes
+for the specification rows, 8 minutes for the planted circuit fault and under a
+minute for the core's configuration. That is under the 60 minutes asked for 8
+cores; on 2 cores the same CPU time needs about 130 minutes, so the 2-core goal
+and the landing limit there are not met.
