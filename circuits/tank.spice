@@ -35,8 +35,9 @@ XVAR1N vtune var1n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3
 XVAR2N vtune var2n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
 
 * gate feeds, 5 Mohm of rhigh
-* The feed's noise on the gate falls above R C, about 10 kHz with the gate and
-* coupling caps, so at 1 MHz it is 7 dB below a 2.5 kohm feed's.
+* The feed's noise on the gate falls above R C, about 35 kHz on the 0.9 pF gate
+* node, so at 1 MHz it is some 10 nV/rtHz on a unit that carries a third of the
+* tuning gain.
 XRV0P tap0 var0p vss rhigh w=0.5u l=1700u b=0
 XRV1P tap1 var1p vss rhigh w=0.5u l=1700u b=0
 XRV2P tap2 var2p vss rhigh w=0.5u l=1700u b=0

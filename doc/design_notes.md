@@ -350,7 +350,7 @@ it and keep the low-frequency capacitance, so the loop stays as fast as before:
 | XCSN, XCSP | 0.1 pF MIM (8 um square) straight on vgn and vgp | takes the f0 current pulses of M4, M3 and the triode units, and sets the pole at 320 MHz |
 | XROVN, XROVP | 20 kohm rppd from the inner bias nets to the vgn and vgp pins | the bench's 0.5 pF probe sits behind a 16 MHz pole and cannot move the loop |
 
-The lead of the zero and pole pair peaks near their geometric mean, 130 MHz,
+The phase lead of the zero and pole pair peaks near their geometric mean, 130 MHz,
 which is where the limit cycle sat. A loop slowed below 1 MHz instead would
 squeg (the review's finding 19), so the total capacitance stays 0.6 pF.
 
