@@ -3,13 +3,16 @@
 # Magic writes one MOS per finger and one resistor per drawn segment, which makes
 # the extracted core about ten times slower to simulate than the schematic. We
 # merge parallel fingers into one device with ng fingers, and series segments of
-# one resistor into one device, and sum the parasitic capacitors between each
-# pair of nets. Ports, net names and every capacitance are kept.
+# one resistor into one device, sum the parasitic capacitors between each pair
+# of nets, and move the smallest couplings to ground. Ports, net names and each
+# net's total capacitance are kept.
 
 namespace eval merge {
     variable scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     variable resistors {rppd rhigh rsil}
     variable summed {w ng as ad ps pd}
+    variable ground vss
+    variable coupling_floor 1e-15
 }
 
 # SPICE number with an optional scale suffix (4u, 0.12445n, 3.24e-18, 1meg)
@@ -146,6 +149,29 @@ proc merge::add_capacitor {var a b value} {
         dict set capacitors $key $value
     }
     return 0.0
+}
+
+# Couplings under the floor go to ground at both ends, where they add to each
+# net's own load. Magic's couplings of a tenth of a femtofarad between channel
+# tracks made the merged core run three times slower than the schematic, for
+# under 0.1% of the frequency.
+proc merge::ground_small {netlistVar} {
+    variable ground
+    variable coupling_floor
+    upvar 1 $netlistVar netlist
+    if {$ground ni [dict get $netlist ports]} {
+        error "merge: no ground port $ground"
+    }
+    set capacitors [dict get $netlist capacitors]
+    set moved 0
+    dict for {key value} $capacitors {
+        if {$value >= $coupling_floor || $ground in $key} continue
+        dict unset capacitors $key
+        foreach net $key {add_capacitor capacitors $net $ground $value}
+        incr moved
+    }
+    dict set netlist capacitors $capacitors
+    return $moved
 }
 
 # Parallel fingers: same model, gate, bulk, l and other parameters, with drain
@@ -310,9 +336,10 @@ proc merge::text {text} {
         farads [total_capacitance [dict get $netlist capacitors]]]
     dict set netlist devices [fingers [dict get $netlist devices]]
     segments netlist
-    set summary [format "%d devices into %d, %d capacitors into %d, %.4g fF of %.4g fF kept" \
+    set grounded [ground_small netlist]
+    set summary [format "%d devices into %d, %d capacitors into %d with %d small couplings grounded, %.4g fF from %.4g fF" \
         [dict get $before devices] [llength [dict get $netlist devices]] \
-        [dict get $before capacitors] [dict size [dict get $netlist capacitors]] \
+        [dict get $before capacitors] [dict size [dict get $netlist capacitors]] $grounded \
         [expr {[total_capacitance [dict get $netlist capacitors]] * 1e15}] \
         [expr {[dict get $before farads] * 1e15}]]
     return [list [write $netlist] $summary]

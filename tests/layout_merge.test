@@ -84,20 +84,47 @@ test merge-2.2 {segments of another width, on a MIM's net or on a port stay apar
 
 # Capacitors
 
-test merge-3.1 {parallel capacitors add, midpoints move to the ends by length} -body {
+# The first two read the merging alone, with no coupling grounded
+test merge-3.1 {parallel capacitors add, midpoints move to the ends by length} -setup {
+    set merge::coupling_floor 0
+} -cleanup {
+    set merge::coupling_floor 1e-15
+} -body {
     set netlist [merged merge_cell.spice]
     list [capacitor $netlist a vss] [capacitor $netlist b vss] [capacitor $netlist a b] \
         [capacitor $netlist b g] [capacitor $netlist body vss] [dict size [dict get $netlist capacitors]]
 } -match close -result {4.1e-15 1.6e-15 0.1e-15 0.2e-15 0.1e-15 5}
 
-test merge-3.2 {ports, title and the floating-net resistor are kept} -body {
+test merge-3.2 {ports, title and the floating-net resistor are kept} -setup {
+    set merge::coupling_floor 0
+} -cleanup {
+    set merge::coupling_floor 1e-15
+} -body {
     set channel [open [file join $cases merge_cell.spice]]
     set text [read $channel]
     close $channel
     lassign [merge::text $text] out summary
     set lines [split $out \n]
     list [lindex $lines 0] [lindex $lines 1] [lsearch -inline $lines Rfloat*] $summary
-} -result {{* cell, extracted by Magic, parallel fingers and series segments merged} {.subckt cell a b g p vdd vss} {Rfloat0 body 0 1e15} {17 devices into 12, 7 capacitors into 5, 6.1 fF of 6.35 fF kept}}
+} -result {{* cell, extracted by Magic, parallel fingers and series segments merged} {.subckt cell a b g p vdd vss} {Rfloat0 body 0 1e15} {17 devices into 12, 7 capacitors into 5 with 0 small couplings grounded, 6.1 fF from 6.35 fF}}
+
+test merge-3.3 {couplings under 1 fF move to vss at both ends, larger ones and ground caps stay} -body {
+    set netlist [merged merge_coupling.spice]
+    list [capacitor $netlist a vss] [capacitor $netlist b vss] [capacitor $netlist c vss] \
+        [capacitor $netlist vdd vss] [capacitor $netlist a c] [capacitor $netlist b vdd] \
+        [dict size [dict get $netlist capacitors]]
+} -match close -result {0.6e-15 1.2e-15 0.9e-15 0.1e-15 2.5e-15 1e-15 6}
+
+test merge-3.4 {parallel couplings are summed before the floor is applied} -body {
+    set channel [open [file join $cases merge_coupling.spice]]
+    set text [read $channel]
+    close $channel
+    lindex [merge::text $text] 1
+} -result {1 devices into 1, 8 capacitors into 6 with 3 small couplings grounded, 6.3 fF from 5 fF}
+
+test merge-3.5 {a cell with no vss port fails} -body {
+    merge::run [file join $cases merge_noground.spice] [file join $scratch out.spice]
+} -returnCodes error -result {merge: no ground port vss}
 
 # Broken input
 
