@@ -1,4 +1,4 @@
-* Huskel balance bench: 250 ns at band code 1 and vtune at vdd/2, read over the last 100 ns
+* Huskel balance bench: 160 ns at band code 1 and vtune at vdd/2, read over the last 60 ns
 * The run starts from the operating point with en high, so the common-mode loop
 * starts near its steady state, and it takes 10 ps steps: at tt and ss_cold the
 * figure moved by under 0.05% against the 400 ns run from enable at 5 ps.
@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 alter @ven[pwl] = [ 0 $&supply 1 $&supply ]
 save v(xdut.tank_p) v(xdut.tank_n)
-tran 10p 250n 140n 10p
+tran 10p 160n 95n 10p
 wrdata balance.dat v(xdut.tank_p) v(xdut.tank_n)
 .endc
 .end

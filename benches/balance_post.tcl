@@ -13,7 +13,7 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
     error "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
 
-set window 100e-9
+set window 60e-9
 set common_spread_limit 40e-3
 set envelope_ratio_limit 0.8
 

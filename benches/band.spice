@@ -10,8 +10,8 @@
 IKICK xdut.tank_n xdut.tank_p pwl(0 0 5n 0 5.02n 1m 5.2n 1m 5.22n 0)
 
 * Each run starts from the operating point with en high, where the bias and
-* the varactor gates already sit at their steady values, so it lasts 150 ns
-* and writes its last 50 ns. From enable, the tuning window alone keeps the
+* the varactor gates already sit at their steady values, so it lasts 120 ns
+* and writes its last 40 ns. From enable, the tuning window alone keeps the
 * gates bypassed for about 300 ns.
 .control
 set wr_singlescale
@@ -25,7 +25,7 @@ foreach code 0 1 2 3
     save v(xdut.tank_p) v(xdut.tank_n)
     save @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss]
     save @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
-    tran 5p 150n 100n 5p
+    tran 5p 120n 78n 5p
     wrdata band_{$code}_{$tune_high}.dat v(xdut.tank_p) v(xdut.tank_n) @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
     destroy all
   end

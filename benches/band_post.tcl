@@ -10,7 +10,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 # A run whose frequency still moves more than this between the halves of
 # its window has not settled, and its edge would read high.
 set drift_limit 5e-4
-set window 50e-9
+set window 40e-9
 set amplitude_limit 0.1
 
 set edges {}

@@ -29,7 +29,7 @@ echo "supply_step_s = $&t_supply" > disturb_supply.txt
 echo "supply_step_v = $&step" >> disturb_supply.txt
 
 save v(xdut.tank_p) v(xdut.tank_n)
-tran 5p 720n 150n 5p
+tran 10p 720n 150n 10p
 wrdata disturb.dat v(xdut.tank_p) v(xdut.tank_n)
 .endc
 .end

@@ -32,9 +32,9 @@ set phases 16
 set charge_fraction 0.01
 set pulse_edge 1e-12
 set pulse_flat 4e-12
-# T/500 gave Gamma rms within 0.01% of T/1000 (design notes, phase-noise
-# step check), so the injections run at half the finest step.
-set step_divider 500
+# T/500 gave Gamma rms within 0.01% of T/1000, and T/250 moved the estimate
+# by far less than its margin (design notes, phase-noise step check).
+set step_divider 250
 set lead_cycles 1.5
 set delay_cycles 20
 set read_cycles 3.2

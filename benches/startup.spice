@@ -1,4 +1,4 @@
-* Huskel startup bench: 0.9 us from enable at band code 1, vtune at vdd/2
+* Huskel startup bench: 0.7 us from enable at band code 1, vtune at vdd/2
 .param t_enable=20n band1=0 band0=1 vtune={vdd/2} noise_scale=1
 .include macro_bench.spice
 .include triode_probe.spice
@@ -20,7 +20,7 @@ save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) 
 save @iref[current] @rref[i] @cref[i]
 save @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss]
 save @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
-tran 5p 0.92u 0 5p
+tran 5p 0.72u 0 5p
 * what VDD sends into the iref pin, so that the macro's own current can be told apart
 let reference = @iref[current] + @rref[i] + @cref[i]
 wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) reference l.xdut.xind.l1#branch @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]

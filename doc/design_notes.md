@@ -170,7 +170,8 @@ The ISF runs cap the step at T/1000. The same bench at T/500 gave Gamma rms
 -120.14 dBc/Hz at T/1000 (signoff sim phase_noise at tt, the first with the
 command's --step-divider 500 on commit 2bf3177, the second on commit 221d694,
 whose circuits are the same). The difference, under 0.01%, is far inside the
-architecture's 5%.
+architecture's 5%. The injections now run at T/250, which left the estimate at ss_hot
+unchanged to 0.01 dB (see "Cuts for two cores").
 
 ## Start-up from the thermal current
 
@@ -781,6 +782,28 @@ so the 190-minute CI budget still needs shorter benches or fewer corners in CI.
 The merged core also starts faster than Magic's, because the pair's gates carry
 less capacitance in the same way as the varactors.
 
+The factor of three left after merging comes from the smallest couplings.
+Hand runs of the same 100 ns cut at tt on the layout and circuits of commit
+c94ec29, five at once on this machine, with the merged netlist changed in one
+way each:
+
+| Netlist of the core | CPU | Differential peak-to-peak, 90 to 100 ns | Frequency, 90 to 100 ns |
+|---|---|---|---|
+| Merged, all 689 capacitors | 196 s | 0.680 V | 2.3748 GHz |
+| Couplings under 1 fF (477 of them, 87 fF) moved to vss at both ends | 48 s | 0.692 V | 2.3748 GHz |
+| Capacitors under 0.1 fF (10 fF in all) dropped | 52 s | 0.697 V | 2.3760 GHz |
+| Capacitors under 1 fF dropped | 75 s | 0.802 V | 2.3790 GHz |
+| Every coupling moved to vss at both ends | 83 s | 0.695 V | 2.3687 GHz |
+| No parasitic capacitors | 73 s | 1.441 V | 2.5410 GHz |
+| Schematic with its estimated wire loads | 71 s | 1.422 V | 2.4590 GHz |
+
+Couplings of a tenth of a femtofarad between channel tracks cost two thirds of
+the run, while the frequency does not see them. layout/merge.tcl therefore
+moves every coupling under 1 fF between two nets other than vss to vss at both
+ends, which keeps each net's total capacitance, and keeps the larger couplings
+(the tank nets' and the gates' among them) as they are. The merged core then
+runs at the schematic's speed.
+
 ### Resistance of the tank nets
 
 The extraction is capacitance only (see the failures below), so the series
@@ -946,6 +969,27 @@ taps), band runs 150 ns a point, startup 0.9 us, the phase-noise steady run
 and its FM and tuning windows shorter. One phase-noise run at ss_hot still took
 36 CPU minutes with the FM runs at 2 ps: the 17 injections 10 minutes, the ten
 FM runs 16, the tuning sweep 6.5 and the Tcl post about 3.
+
+### Cuts for two cores
+
+A machine with two cores needs the whole run under about 190 CPU minutes, so
+five more benches were shortened. Each short form was run once with `signoff
+sim` on the schematic (commit abde2d7 with the change, estimated wire loads in)
+and compared with the CI run of commit 8c0171a, whose circuits are the same:
+
+| Cut | Corner | CI run of 8c0171a | Short form | CPU of the short form |
+|---|---|---|---|---|
+| Phase-noise injections at T/250 instead of T/500 | ss_hot | -113.48 dBc/Hz | -113.48 dBc/Hz | 15.7 min for the whole bench |
+| disturb at a 10 ps step instead of 5 ps | ss_cold | overshoot 10.70% | 11.04% (pushing 118 MHz/V as before) | 3.6 min |
+| band at 120 ns a point, read over the last 40 ns, instead of 150 and 50 | ff_cold | 2.3196 GHz low end, triode 37.7 mV | 2.3196 GHz, 35.5 mV | 7.4 min |
+| The same | ss_hot | 2.5216 GHz high end | 2.5215 GHz | 7.3 min |
+| balance 160 ns, read over the last 60 ns, instead of 250 and 100 | ff_cold | 2.5025% | 2.5036% | 1.1 min a run |
+| startup 0.72 us instead of 0.92 us | ss_cold | vgn settles at 183.1 ns, triode 128.66 mV | 183.1 ns, 128.65 mV | 5.5 min |
+| The same | ff_cold | amp90 63.07 ns, triode 51.28 mV, adaptive 155.57 mV | 63.07 ns, 51.31 mV, 155.56 mV | 5.9 min |
+
+Every figure moved by far less than its margin. The phase-noise bench at
+ss_hot now spends 2.5 minutes on the steady run, 3.8 on the 17 injections, 5.3
+on the ten FM runs and 3.7 on the tuning sweep.
 
 ## Revision 2 on the schematic
 
