@@ -15,15 +15,4 @@ Xbiasp nref en vgp_inner gp tank_p tank_n vdd vss bias_p
 XROVN vgn_inner vgn vss rppd w=0.5u l=38u b=0
 XROVP vgp_inner vgp vss rppd w=0.5u l=38u b=0
 
-* estimated wire loads
-* Plain capacitors, because the PDK's cparasitic needs a parameter that no corner file sets.
-* Estimates for the schematic only, removed once the core is drawn and extracted.
-CWTP tank_p vss 20f
-CWTN tank_n vss 20f
-CWGN gn vss 5f
-CWGP gp vss 5f
-CWVN vgn_inner vss 5f
-CWVP vgp_inner vss 5f
-CWNR nref vss 10f
-CWVT vtune vss 10f
 .ends core

@@ -100,6 +100,7 @@ proc mos {device name params x y} {
 proc nmos {name params x y} {mos sg13_lv_nmos $name $params $x $y}
 proc pmos {name params x y} {mos sg13_lv_pmos $name $params $x $y}
 proc rppd {name params x y} {place $name rppd [dict merge {bar 0 guard 0} $params] $x $y}
+proc rhigh {name params x y} {place $name rhigh [dict merge {bar 0 guard 0} $params] $x $y}
 
 # A MIM unit array: one bottom plate under all units, top plates strapped across columns
 proc mim {name params x y} {
@@ -271,15 +272,15 @@ proc head {name which net} {
     terminal $name.$net $x $y m3
 }
 
-# Long rppd as series segments side by side, joined on m2 at alternate ends;
+# Long resistor as series segments side by side, joined on m2 at alternate ends;
 # with an even count both terminals are at the top
-proc series {name params count pitch x y} {
-    rppd ${name}_0 $params $x $y
+proc series {name params count pitch x y {type rppd}} {
+    $type ${name}_0 $params $x $y
     set x [dict get $::dev(${name}_0) x]
     set names ${name}_0
     for {set i 1} {$i < $count} {incr i} {
         set segment ${name}_$i
-        rppd $segment $params [expr {$x + $i * $pitch}] $y
+        $type $segment $params [expr {$x + $i * $pitch}] $y
         lappend names $segment
     }
     for {set i 0} {$i < $count - 1} {incr i} {
@@ -455,7 +456,18 @@ proc tie {key channel {dx ""}} {
     }
     set yt [track $channel $net]
     if {$layer eq "m3"} {square via3 $x $y 0.2}
-    square via3 $x $yt 0.2
+    # A drop of the same net landing closer than the via spacing shares its via
+    set near ""
+    if {[info exists ::reach($channel,$net)]} {
+        foreach other $::reach($channel,$net) {
+            if {abs($other - $x) < 0.6} {set near $other}
+        }
+    }
+    if {$near eq ""} {
+        square via3 $x $yt 0.2
+    } else {
+        segment m4 $near $yt $x $yt 0.3
+    }
     segment m4 $x $y $x $yt 0.3
     lappend ::reach($channel,$net) $x
     lappend ::drops [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $net $key]
@@ -514,84 +526,143 @@ proc pin {net layer x y} {
 
 load core -silent
 
-# Floorplan, y downwards from the top edge. The tank's axis is x = 0.
+# Floorplan. The tank buses run along y = 0 and the tank's axis is x = 0: the
+# varactors and their feeds above the buses, the bank, pair and bias below.
 
-channel CA  -51.0  8
-channel CB  -71.5  8
-channel CC -102.0 20
-channel CD -124.5 20
-channel CE -146.0 20
-channel CF -176.5 22
-channel CG -247.0 16
+channel CT  176.0 12
+channel CV   61.5  8
+channel C0   -5.0  2
+channel CC  -32.0 20
+channel CD  -54.5 20
+channel CE  -76.0 30
+channel CF -113.5 26
+channel CG -189.0 16
 
-set yA  -5.0
-set yV  -63.0
-set yB  -88.5
-set yP -120.0
-set yQ1 -142.0
-set yQ2 -168.0
-set yR -219.0
-set yM -262.0
+set yF  114.0
+set yV   52.0
+set yA    2.0
+set yB  -18.5
+set yP  -50.0
+set yQ1 -72.0
+set yQ2 -105.0
+set yR  -162.0
+set yM  -204.0
 
 # Half height of a MIM of n by n units of side s
 proc half {s n} {expr {($n * ($s + 1.2) + ($n - 1) * 0.6) / 2.0}}
 
-# Tank MIMs, top plates on the tank nets
+# Tank MIMs above the buses, top plates on the tank nets
 # The fixed MIMs sit on the axis with one bottom plate, so the differential
 # current between them never leaves Metal5
-mim xcvp {w 20 l 20 nx 2 ny 2}        -62.0  [expr {$yA - [half 20 2]}]
-mim xcfp {w 17 l 17 nx 2 ny 2}        -19.0  [expr {$yA - [half 17 2]}]
-mim xcfn {w 15.75 l 15.75 nx 2 ny 2}   17.75 [expr {$yA - [half 15.75 2]}]
-mim xcvn {w 20 l 20 nx 2 ny 2}         59.5  [expr {$yA - [half 20 2]}]
-lassign [dict get $dev(xcfp) plate] - - x1 top
-lassign [dict get $dev(xcfn) plate] x2 bottom - -
+mim xcfp {w 16.5 l 16.5 nx 2 ny 2}    -18.7  [expr {$yA + [half 16.5 2]}]
+mim xcfn {w 16.25 l 16.25 nx 2 ny 2}   18.45 [expr {$yA + [half 16.25 2]}]
+lassign [dict get $dev(xcfp) plate] - bottom x1 -
+lassign [dict get $dev(xcfn) plate] x2 - - top
 rect m5 $x1 $bottom $x2 $top
-mim_bottom xcfp vss  s 0
-tie xcfp.vss CA
+mim_bottom xcfp vss s 18.7
+tie xcfp.vss C0
 
-# Varactors: four 30-finger quarters in a row, P N N P about the axis. Metal5
-# buses from the MIM plates reach every gate contact: varp the outer quarters'
-# top gate bars, varn the inner quarters' bottom ones.
-set quarters {xvarp_a -37.5 top  xvarn_a -12.5 bottom  xvarn_b 12.5 bottom  xvarp_b 37.5 top}
-foreach {name x side} $quarters {
-    nmos $name {w 4 l 0.35 nf 30} $x $yV
-    band $name vtune 0 1 [concat [even 0 30] [odd 0 30]]
-    gate_bus $name $side
+set yC [expr {$yA + 2 * [half 16.5 2] - [half 21.5 1]}]
+foreach {name x} {xcv2p -100.95  xcv1p -75.75  xcv0p -50.55  xcv0n 50.05  xcv1n 75.25  xcv2n 100.45} {
+    mim $name {w 21.5 l 21.5} $x $yC
 }
-foreach {a b} {xvarp_a xvarn_a  xvarn_a xvarn_b  xvarn_b xvarp_b} {
-    lassign [dict get $dev($a) band.vtune] - y1 x1 y2
-    lassign [dict get $dev($b) band.vtune] x2 - - -
-    rect m3 $x1 [expr {$yV - 0.5}] $x2 [expr {$yV + 0.5}]
-    lassign [bbox [rects $a psubdiffcont]] - - x1 -
-    lassign [bbox [rects $b psubdiffcont]] x2 - - -
-    rect m1 [expr {$x1 - 0.08}] [expr {$yV + 0.8}] [expr {$x2 + 0.08}] [expr {$yV + 1.1}]
+
+# Varactor units, P and N interleaved and mirrored about the axis so that each
+# matched pair shares its centroid. Gate buses on Metal5 along the bottom gate
+# bars face the MIMs; the top gate bars take the DC feeds.
+set units {xvar2p -76.25 var2p  xvar1n -45.75 var1n  xvar0p -15.25 var0p
+           xvar0n  15.25 var0n  xvar1p  45.75 var1p  xvar2n  76.25 var2n}
+foreach {name x net} $units {
+    pmos $name {w 2 l 0.35 nf 35} $x $yV
+    band $name vtune 0 1 [concat [even 0 35] [odd 0 35]]
+    gate_bus $name bottom
+    gate $name $net top 0 right
+    ring $name vtune left
+    tie $name.vtune CV 4.0
+    tie $name.gate.$net CV
+    tie $name.ring.vtune CV
 }
-ring xvarp_a vss left;  tie xvarp_a.ring.vss CB
-ring xvarp_b vss right; tie xvarp_b.ring.vss CB
-tie xvarp_a.vtune CB -8
-tie xvarp_b.vtune CB 8
 
-rppd xrvp {w 1 l 9.5} -52.0 [expr {$yV - 2.0}]
-rppd xrvn {w 1 l 9.5}  51.5 [expr {$yV + 2.0}]
-head xrvp bottom vdd; tie xrvp.vdd CB
-head xrvn top vdd;    tie xrvn.vdd CA
-lassign [lindex [lsort -real -index 1 [rects xrvp polycont]] end] x1 y1 x2 y2
-lift [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-lassign [lindex [lsort -real -index 1 [rects xrvn polycont]] 0] x1 y1 x2 y2
-lift [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+# Gate buses, widened where a MIM route lands
+proc gatebus {name x1 x2} {
+    set yg [dict get $::dev($name) gatebar]
+    lassign [dict get $::dev($name) bbox] bx1 - bx2 -
+    if {$x1 eq "" || $x1 > $bx1 + 0.5} {set x1 [expr {$bx1 + 0.5}]}
+    if {$x2 eq "" || $x2 < $bx2 - 0.5} {set x2 [expr {$bx2 - 0.5}]}
+    rect m5 $x1 [expr {$yg - 1.2}] $x2 [expr {$yg + 0.3}]
+    return [expr {$yg - 1.2}]
+}
 
-# varp bus over the outer quarters, varn bus under the inner ones, each with a
-# strap up into its MIM's bottom plate
-set bar [dict get $dev(xvarp_a) gatebar]
-rect m5 -53.0 [expr {$bar - 0.3}] [expr {[lindex [dict get $dev(xvarp_b) bbox] 2] - 0.5}] [expr {$bar + 7.7}]
-lassign [dict get $dev(xcvp) plate] - y1 - -
-rect m5 -45.0 [expr {$y1 + 1.0}] -41.0 [expr {$bar + 1.0}]
-set bar [dict get $dev(xvarn_a) gatebar]
-rect m5 [expr {[lindex [dict get $dev(xvarn_a) bbox] 0] + 0.5}] [expr {$bar - 7.7}] 57.0 [expr {$bar + 0.3}]
-lassign [dict get $dev(xcvn) plate] - y1 - -
-rect m5 53.0 [expr {$y1 + 1.0}] 57.0 [expr {$bar - 1.0}]
+# MIM routes in the gate zone: Metal5 where no route crosses, and two Metal4
+# tracks for the bit-1 pair, whose MIMs sit on the far side of the axis
+proc via4pair {x y} {
+    square via4 [expr {$x - 0.3}] $y 0.2
+    square via4 [expr {$x + 0.3}] $y 0.2
+}
+set top [expr {[lindex [dict get $dev(xcv0p) plate] 3] - 1.0}]
 
-# Bank and coupling MIMs, bank switch 0 on the axis
+set bus [gatebus xvar2p -93.0 {}]
+rect m5 -93.0 $top -89.6 [expr {$bus + 0.5}]
+set bus [gatebus xvar2n {} 92.5]
+rect m5 89.1 $top 92.5 [expr {$bus + 0.5}]
+
+set bus [gatebus xvar0p {} {}]
+rect m5 -44.0 $top -40.0 42.5
+rect m5 -44.0 40.0 -25.0 42.5
+rect m5 -28.0 40.0 -25.0 [expr {$bus + 0.5}]
+set bus [gatebus xvar0n {} {}]
+rect m5 40.0 $top 44.0 42.5
+rect m5 25.0 40.0 44.0 42.5
+rect m5 25.0 40.0 28.0 [expr {$bus + 0.5}]
+
+set bus [gatebus xvar1n -58.5 {}]
+rect m5 66.0 $top 69.0 44.8
+via4pair 67.5 44.0
+rect m4 -57.9 43.5 68.1 44.5
+via4pair -57.0 44.0
+rect m5 -58.5 43.2 -55.5 [expr {$bus + 0.5}]
+set bus [gatebus xvar1p {} 58.5]
+rect m5 -69.0 $top -66.0 47.8
+via4pair -67.5 47.0
+rect m4 -68.1 46.5 57.9 47.5
+via4pair 57.0 47.0
+rect m5 55.5 46.2 58.5 [expr {$bus + 0.5}]
+
+# Gate feeds above each unit: 5 Mohm of rhigh as 17 segments of 100 um, the
+# 20 kohm bypass resistor and its switch
+foreach {name x net} $units {
+    set unit [string range $net 3 end]
+    set tap tap[string index $unit 0]
+    set names [series xrv$unit {w 0.5 l 100} 17 1.2 [expr {$x - 13.5}] $yF rhigh]
+    head [lindex $names 0] top $tap
+    head [lindex $names end] bottom $net
+    tie [lindex $names 0].$tap CT
+    tie [lindex $names end].$net CV
+    rppd xrs$unit {w 0.5 l 38} [expr {$x + 8.5}] 83.6
+    head xrs$unit top byp$unit
+    head xrs$unit bottom $net
+    tie xrs$unit.byp$unit CT
+    tie xrs$unit.$net CV
+    nmos xsv$unit {w 2 l 0.25 nf 1} [expr {$x + 12.0}] 152.0
+    sd xsv$unit $tap byp$unit
+    gate xsv$unit tfast top 0 right
+    ring xsv$unit vss left
+    tie xsv$unit.$tap CT
+    tie xsv$unit.byp$unit CT
+    tie xsv$unit.gate.tfast CT
+    tie xsv$unit.ring.vss CT
+}
+
+# Tap MIMs stacked left of the feeds, taps up to the top channel
+foreach {name net y dx} {xct2 tap2 152.4 -6.0  xct1 tap1 127.2 -2.0  xct0 tap0 102.0 2.0} {
+    mim $name {w 18 l 18} -103.0 $y
+    mim_top $name $net n $dx
+    mim_bottom $name vss n 6.0
+    tie $name.$net CT
+    tie $name.vss CT
+}
+
+# Bank and coupling MIMs below the buses, bank switch 0 on the axis
 mim xccn  {w 14 l 14} -58.5 $yB
 mim xcb1p {w 17 l 17} -37.9 $yB
 mim xcb0p {w 12 l 12} -16.1 $yB
@@ -631,38 +702,57 @@ foreach {name x a b l} {
     tie ${name}_1.$b CC
 }
 
-# Core pair: M3 at the centroid of MP, M4 at the centroid of MN
+# Core pair: M3 at the centroid of MP, M4 at the centroid of MN, each triode
+# unit beside its pair device on the same drain bar
 pmos xmp {w 4 l 0.13 nf 52} -42.0 $yP
 band xmp tank_p 0 3 [odd 0 52 {25 27}]
-band xmp vgp 1 3 {25 27}
+band xmp vgp_inner 1 3 {25 27}
 band xmp vdd 2 3 [even 0 52]
 gate xmp gp top 3
 ring xmp vdd
 tie xmp.ring.vdd CD
 tie xmp.tank_p CC -6
 tie xmp.gate.gp CC
-tie xmp.vgp CD
+tie xmp.vgp_inner CD
 tie xmp.vdd CD 6
 tie xmp.vdd CD -12
 
+pmos xmpt {w 4 l 0.25 nf 4} -70.0 $yP
+band xmpt tank_p 0 2 [even 0 4]
+band xmpt vgp_inner 1 2 [odd 0 4]
+gate xmpt gp top 0 right
+ring xmpt vdd left
+tie xmpt.gate.gp CC
+tie xmpt.vgp_inner CD 1.5
+tie xmpt.ring.vdd CD
+
 nmos xmn {w 4 l 0.13 nf 26} 34.0 $yP
 band xmn tank_n 0 3 [odd 0 26 13]
-band xmn vgn 1 3 13
+band xmn vgn_inner 1 3 13
 band xmn vss 2 3 [even 0 26]
 gate xmn gn top 3
 ring xmn vss left
 tie xmn.tank_n CC -5
 tie xmn.gate.gn CC
 tie xmn.ring.vss CD
-tie xmn.vgn CD
+tie xmn.vgn_inner CD
 tie xmn.vss CD 4
 
-rppd xrbp {w 1 l 5.5} -60.0 $yP
-head xrbp top gp;     tie xrbp.gp CC
-head xrbp bottom vgp; tie xrbp.vgp CD
-rppd xrbn {w 1 l 5.5}  46.5 $yP
-head xrbn top gn;     tie xrbn.gn CC
-head xrbn bottom vgn; tie xrbn.vgn CD
+nmos xmnt {w 4 l 0.35 nf 8} 48.5 $yP
+band xmnt tank_n 0 2 [even 0 8]
+band xmnt vgn_inner 1 2 [odd 0 8]
+gate xmnt gn top 0 left
+ring xmnt vss right
+tie xmnt.gate.gn CC
+tie xmnt.vgn_inner CD 1.5
+tie xmnt.ring.vss CD
+
+rppd xrbp {w 1 l 5.5} -78.0 $yP
+head xrbp top gp;           tie xrbp.gp CC
+head xrbp bottom vgp_inner; tie xrbp.vgp_inner CD
+rppd xrbn {w 1 l 5.5}  57.5 $yP
+head xrbn top gn;           tie xrbn.gn CC
+head xrbn bottom vgn_inner; tie xrbn.vgn_inner CD
 
 # Bank switch 1 and the bit inverters
 nmos xsw1 {w 2 l 0.13 nf 24} 0.0 $yP
@@ -701,95 +791,110 @@ foreach {n p x bit} {xi0n xi0p -11.0 0  xi1n xi1p 11.0 1} {
     tie $p.vdd CD
 }
 
-# Tank nets on TopMetal1: pins on the top edge, straps down to every MIM and to the pair
-rect m6 -88.5 -3.0 -2.0 0.0
-rect m6 2.0 -3.0 88.5 0.0
+# Tank nets on TopMetal1: the buses, pins on them, and straps up into the
+# tank MIMs and down into the bank and to the pair
+rect m6 -114.0 -3.0 -2.0 0.0
+rect m6 2.0 -3.0 114.0 0.0
 proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
 # Each strap enters its MIMs across their edges, at a unit's centre
-foreach {x name} {-72.9 xcvp  -51.1 xcvp  -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp  48.6 xcvn  70.4 xcvn} {
+foreach {x name} {-27.85 xcfp  -9.55 xcfp  9.425 xcfn  27.475 xcfn
+                  -100.95 xcv2p  -75.75 xcv1p  -50.55 xcv0p  50.05 xcv0n  75.25 xcv1n  100.45 xcv2n
+                  -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp} {
     strap $x [dict get $dev($name) y]
 }
 
 # Drain straps of the pair: stacks along the band, a TopMetal1 bar over them,
-# and two straps up through the fixed MIM and the bank
+# and two straps up through the bank
 proc drain {name net stacks straps} {
     lassign [dict get $::dev($name) band.$net] - y1 - y2
     set y [expr {($y1 + $y2) / 2}]
     foreach x $stacks {up6 $x $y [expr {$y2 - $y1 - 0.1}]}
     segment m6 [lindex $stacks 0] $y [lindex $stacks end] $y 2.3
     foreach x $straps {strap $x $y}
+    return $y
 }
-drain xmp tank_p {-53.0 -47.5 -41.0 -34.5 -29.5} {-34.5 -29.5}
-drain xmn tank_n {28.5 34.5 39.8} {28.5 34.5}
+set y [drain xmp tank_p {-53.0 -47.5 -41.0 -34.5 -29.5} {-34.5 -29.5}]
+set yt [drain xmpt tank_p {-70.0} {}]
+segment m6 -70.0 $y -53.0 $y 2.3
+set y [drain xmn tank_n {28.5 34.5 39.8} {28.5 34.5}]
+drain xmnt tank_n {48.5} {}
+segment m6 39.8 $y 48.5 $y 2.3
 
 # Coupling MIMs to the pair's bottom gate bars on Metal5, 4 um wide under the
 # pair. gp crosses gn on TopMetal1 beside MP.
 lassign [gate_m5 xmn {34.0 38.0}] - mx2 bus
 lassign [dict get $dev(xccn) plate] - py1 - -
-rect m5 -64.0 [expr {$py1 + 1.0}] -61.0 -126.0
-rect m5 -64.0 -130.0 $mx2 -126.0
-rect m5 [expr {$mx2 - 2.0}] -130.0 $mx2 [expr {$bus + 0.5}]
+rect m5 -64.0 [expr {$py1 + 1.0}] -61.0 -56.0
+rect m5 -64.0 -60.0 $mx2 -56.0
+rect m5 [expr {$mx2 - 2.0}] -60.0 $mx2 [expr {$bus + 0.5}]
 lassign [gate_m5 xmp {-54.0 -42.0 -36.0}] - px2 bus
 lassign [dict get $dev(xccp) plate] - py1 - -
-rect m5 62.0 [expr {$py1 + 1.0}] 65.0 -132.0
-rect m5 -31.5 -136.0 65.0 -132.0
-via5 -30.0 -134.0
+rect m5 62.0 [expr {$py1 + 1.0}] 65.0 -62.0
+rect m5 -31.5 -66.0 65.0 -62.0
+via5 -30.0 -64.0
 via5 -30.0 [expr {$bus + 1.0}]
-segment m6 -30.0 -134.0 -30.0 [expr {$bus + 1.0}] 2.3
+segment m6 -30.0 -64.0 -30.0 [expr {$bus + 1.0}] 2.3
 
 # Bias row 1: common-mode OTA and PMOS mirror on the left, NMOS bias on the right
-set cursor -97.0
+set cursor -110.0
 foreach {type name params d g s b gside} {
-    nmos xmnp   {w 2 l 0.5 nf 10} vgp    nref   vss  vss top
-    nmos xott   {w 2 l 0.5 nf 3}  tail   nref   vss  vss top
-    nmos xota   {w 2 l 0.5 nf 2}  steer  cm     tail_a vss top
-    nmos xotb   {w 2 l 0.5 nf 2}  diode  cmref  tail_b vss bottom
-    pmos xola   {w 2 l 0.5 nf 2}  steer  diode  vdd  vdd bottom
-    pmos xolb   {w 2 l 0.5 nf 2}  diode  diode  vdd  vdd bottom
-    pmos xsteer {w 2 l 0.5 nf 4}  vgp    steer  vdd  vdd bottom
-    pmos xm1p   {w 1 l 0.13 nf 1} vgp    vgp    vdd  vdd top
-    pmos xoff   {w 1 l 0.13 nf 1} vgp    en     vdd  vdd bottom
-    pmos xoffs  {w 1 l 0.13 nf 1} steer  en     vdd  vdd bottom
+    nmos xmnp   {w 2 l 0.5 nf 10} vgp_inner nref  vss    vss top
+    nmos xott   {w 2 l 0.5 nf 3}  tail      nref  vss    vss top
+    nmos xota   {w 2 l 0.5 nf 2}  steer     cm    tail_a vss top
+    nmos xotb   {w 2 l 0.5 nf 2}  diode     cmref tail_b vss bottom
+    pmos xola   {w 2 l 0.5 nf 2}  steer     diode vdd    vdd bottom
+    pmos xolb   {w 2 l 0.5 nf 2}  diode     diode vdd    vdd bottom
+    pmos xsteer {w 2 l 0.5 nf 4}  vgp_inner steer vdd    vdd bottom
+    pmos xm1p   {w 1 l 0.13 nf 1} vgp_inner vgp_inner vdd vdd top
+    pmos xoff   {w 1 l 0.13 nf 1} vgp_inner en    vdd    vdd bottom
+    pmos xoffs  {w 1 l 0.13 nf 1} steer     en    vdd    vdd bottom
+    nmos xrsw   {w 4 l 0.13 nf 2} refsw     en    vss    vss bottom
 } {
     $type $name $params +2.5 $yQ1
     sd $name $d $s
     gate $name $g $gside -0.2
     ring $name $b
-    tie $name.$d [expr {$d in {vgp} ? "CD" : "CE"}] 0.6
+    tie $name.$d [expr {$d in {vgp_inner} ? "CD" : "CE"}] 0.6
     tie $name.gate.$g [expr {$gside eq "top" ? "CD" : "CE"}]
     tie $name.$s CE -0.6
     tie $name.ring.$b CE
 }
 set cursor 2.0
 foreach {type name params d g s b gside} {
-    nmos xmref  {w 2 l 0.5 nf 6}  iref   iref   vss  vss top
-    nmos xmns   {w 2 l 0.5 nf 11} pbias  nref   vss  vss top
-    nmos xm1n   {w 1 l 0.13 nf 1} vgn    vgn    vss  vss top
-    nmos xoff1  {w 1 l 0.13 nf 1} nref   enb    vss  vss bottom
-    nmos xoff2  {w 1 l 0.13 nf 1} vgn    enb    vss  vss bottom
-    pmos xmpd   {w 2 l 0.5 nf 10} pbias  pbias  spd  spd bottom
-    pmos xmps   {w 2 l 0.5 nf 10} vgn    pfilt  sps  sps bottom
-    pmos xoff3  {w 1 l 0.13 nf 1} pbias  en     vdd  vdd bottom
-    pmos xoff4  {w 1 l 0.13 nf 1} pfilt  en     vdd  vdd bottom
+    nmos xmref  {w 2 l 0.5 nf 6}  iref      iref      vss  vss top
+    nmos xmns   {w 2 l 0.5 nf 11} pbias     nref      vss  vss top
+    nmos xm1n   {w 1 l 0.13 nf 1} vgn_inner vgn_inner vss  vss top
+    nmos xoff1  {w 1 l 0.13 nf 1} nref      enb       vss  vss bottom
+    nmos xoff2  {w 1 l 0.13 nf 1} vgn_inner enb       vss  vss bottom
+    pmos xmpd   {w 2 l 0.5 nf 10} pbias     pbias     spd  spd bottom
+    pmos xmps   {w 2 l 0.5 nf 10} vgn_inner pfilt     sps  sps bottom
+    pmos xoff3  {w 1 l 0.13 nf 1} pbias     en        vdd  vdd bottom
+    pmos xoff4  {w 1 l 0.13 nf 1} pfilt     en        vdd  vdd bottom
+    pmos xmls   {w 2 l 0.5 nf 5}  tap2      pbias     lsrc lsrc bottom
 } {
     $type $name $params +3.0 $yQ1
     sd $name $d $s
     gate $name $g $gside -0.2
     ring $name $b
-    tie $name.$d [expr {$d in {vgn iref nref} ? "CD" : "CE"}] 0.6
+    tie $name.$d [expr {$d in {vgn_inner iref nref} ? "CD" : "CE"}] 0.6
     tie $name.gate.$g [expr {$gside eq "top" ? "CD" : "CE"}]
     tie $name.$s CE -0.6
     tie $name.ring.$b CE
 }
 
-# Bias row 2: short resistors, enable logic and the filter bypass
-set cursor -97.0
+# Bias row 2: short resistors, then the enable inverter, both timers and the
+# filter bypass
+set cursor -110.0
 foreach {name w l a b} {
     xrda 0.5 5.5  tail_a tail
     xrdb 0.5 5.5  tail_b tail
     xrref 1  3.75 iref nref
     xrsd 1   4.55 vdd spd
     xrss 1   4.55 vdd sps
+    xrls 1   9.1  vdd lsrc
+    xrt2 1   8.6  tap2 tap1
+    xrt1 1   8.6  tap1 tap0
+    xrt0 1   2.3  tap0 vss
 } {
     series $name [list w $w l $l] 2 [expr {$w + 1.2}] +2.5 $yQ2
     head ${name}_0 top $a
@@ -797,16 +902,22 @@ foreach {name w l a b} {
     tie ${name}_0.$a CE
     tie ${name}_1.$b CE
 }
-set cursor 2.0
+set cursor [expr {$cursor + 1.0}]
 foreach {type name params d g s b} {
-    nmos xien {w 1 l 0.13 nf 1} enb  en   vss   vss
-    pmos xiep {w 2 l 0.13 nf 1} enb  en   vdd   vdd
-    nmos xdin {w 1 l 0.13 nf 1} endb endl vss   vss
-    pmos xdip {w 2 l 0.13 nf 1} endb endl vdd   vdd
-    nmos xdon {w 1 l 0.13 nf 1} end  endb vss   vss
-    pmos xdop {w 2 l 0.13 nf 1} end  endb vdd   vdd
-    nmos xfsn {w 2 l 0.13 nf 1} pbias endb pfilt vss
-    pmos xfsp {w 2 l 0.13 nf 2} pbias end  pfilt vdd
+    nmos xien {w 1 l 0.13 nf 1} enb    en     vss   vss
+    pmos xiep {w 2 l 0.13 nf 1} enb    en     vdd   vdd
+    pmos xwc  {w 1 l 0.5 nf 1}  timer  pbias  wsrc  wsrc
+    nmos xwe  {w 2 l 0.13 nf 1} timer  enb    vss   vss
+    nmos xwin {w 1 l 0.5 nf 1}  fast   timer  vss   vss
+    pmos xwip {w 2 l 0.5 nf 1}  fast   timer  vdd   vdd
+    nmos xwon {w 1 l 0.13 nf 1} fastb  fast   vss   vss
+    pmos xwop {w 2 l 0.13 nf 1} fastb  fast   vdd   vdd
+    nmos xfsn {w 2 l 0.13 nf 1} pbias  fast   pfilt vss
+    pmos xfsp {w 2 l 0.13 nf 2} pbias  fastb  pfilt vdd
+    pmos xtc  {w 1 l 0.5 nf 1}  ttimer pbias  tsrc  tsrc
+    nmos xte  {w 2 l 0.13 nf 1} ttimer enb    vss   vss
+    nmos xtin {w 1 l 0.5 nf 1}  tfast  ttimer vss   vss
+    pmos xtip {w 2 l 0.5 nf 1}  tfast  ttimer vdd   vdd
 } {
     $type $name $params +3.0 $yQ2
     sd $name $d $s
@@ -818,32 +929,55 @@ foreach {type name params d g s b} {
     tie $name.ring.$b CF
 }
 
-# Long resistors as 38 to 50 um segments
-set cursor -97.0
-foreach {name count l a b} {
-    xrrt 2  38   vdd cmref
-    xrrb 2  38   cmref vss
-    xrdl 8  47.5 en endl
-    xrf  38 50   pbias pfilt
+# Long resistors as 11.5 to 50 um segments, and the two timer MIMs
+set cursor -110.0
+foreach {name w count l a b} {
+    xrrt  0.5 2  38   vdd       cmref
+    xrrb  0.5 2  38   cmref     refsw
+    xwr   0.5 2  45.5 vdd       wsrc
+    xtr   0.5 2  45.5 vdd       tsrc
+    xrovn 0.5 2  19   vgn_inner vgn
+    xrovp 0.5 2  19   vgp_inner vgp
+    xrdn  1   2  11.5 vgn_inner dampn
+    xrdp  1   2  11.5 vgp_inner dampp
+    xrf   0.5 38 50   pbias     pfilt
 } {
-    set names [series $name [list w 0.5 l $l] $count 1.2 +2.5 $yR]
+    set names [series $name [list w $w l $l] $count [expr {$w > 0.5 ? $w + 1.2 : 1.2}] +2.5 [expr {$yR + 25.0 - $l / 2.0}]]
     head [lindex $names 0] top $a
     head [lindex $names end] top $b
     tie [lindex $names 0].$a CF
     tie [lindex $names end].$b CF
 }
-
-# Bias MIMs: Cint, Cp, Ccm, Cn, Cdl and Cf
-foreach {name side n x top bottom} {
-    xcint 22.5 2 -73.0 steer vdd
-    xcp   18   1 -37.0 vgp   vdd
-    xccm  12   1 -19.0 cm    vss
-    xcn   18   1   0.0 vgn   vss
-    xcdl  26   1  26.0 endl  vss
-    xcf   25.5 2  70.0 pfilt vdd
+set x [expr {$cursor + 4.0}]
+foreach {name side n top bottom} {
+    xwt 27 1 timer  vss
+    xtt 19 2 ttimer vss
 } {
-    mim $name [list w $side l $side nx $n ny $n] $x [expr {$yM - [half $side $n]}]
-    set dx [expr {$n == 2 ? 8.0 : 4.0}]
+    set h [half $side $n]
+    mim $name [list w $side l $side nx $n ny $n] [expr {$x + $h}] [expr {$yR + 25.0 - $h}]
+    set x [expr {$x + 2 * $h + 4.0}]
+    set dx [expr {$n == 2 ? ($side + 1.8) / 2 : 4.0}]
+    mim_top $name $top n [expr {-$dx}]
+    mim_bottom $name $bottom n $dx
+    tie $name.$top CF
+    tie $name.$bottom CF
+}
+
+# Bias MIMs: Cint, Cp, Csp, Ccm, Cn, Csn and Cf
+set x -110.0
+foreach {name side n top bottom} {
+    xcint 22.5 2 steer     vdd
+    xcp   18   1 dampp     vdd
+    xcsp  8    1 vgp_inner vdd
+    xccm  12   1 cm        vss
+    xcn   18   1 dampn     vss
+    xcsn  8    1 vgn_inner vss
+    xcf   25.5 2 pfilt     vdd
+} {
+    set h [half $side $n]
+    mim $name [list w $side l $side nx $n ny $n] [expr {$x + $h}] [expr {$yM - $h}]
+    set x [expr {$x + 2 * $h + 4.0}]
+    set dx [expr {$n == 2 ? 8.0 : ($side < 10 ? 2.0 : 4.0)}]
     mim_top $name $top n [expr {-$dx}]
     mim_bottom $name $bottom n $dx
     tie $name.$top CG
@@ -851,14 +985,15 @@ foreach {name side n x top bottom} {
 }
 
 check_drops
-finish -100.0
+finish -116.0
 
 # Ports
 pin tank_p m6 -8.0 -1.5
 pin tank_n m6 8.0 -1.5
 foreach net {vtune band0 band1 iref en nref vgn vgp vdd vss} {
     lassign $trackat($net) x y
-    pin $net m3 [expr {$x + 0.3}] $y
+    if {$net ni {vgn vgp}} {set x [expr {$x + 0.3}]}
+    pin $net m3 $x $y
 }
 
 select top cell
