@@ -1,6 +1,8 @@
 * Huskel core tank: resonance with the pair held off, band code 1, vtune at vdd/2
 * A 1 A differential current into the tank reads its impedance, which is real at
 * resonance. en low holds vgn at vss and vgp at vdd, so MN and MP are off.
+* It also turns off the tap string's source and turns the feed bypass on, so
+* the varactor gates sit at their taps, which are all at 0 V.
 
 VDD vdd 0 {vdd}
 VEN en 0 0

@@ -206,7 +206,9 @@ proc merge::segments {netlistVar} {
     set capacitors [dict get $netlist capacitors]
     set dropped [dict get $netlist dropped]
     set joined 0
-    for {set pass 0} {$pass <= [llength $devices]} {incr pass} {
+    # Every pass joins one pair, so the device count at the start bounds the passes
+    set passes [llength $devices]
+    for {set pass 0} {$pass <= $passes} {incr pass} {
         set uses [dict create]
         set index 0
         foreach device $devices {
