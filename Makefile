@@ -25,7 +25,7 @@ extracted: layout
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-sim:
+sim: extracted
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
 # Each block's shortest benches at the crossing corners, outside CI
@@ -49,7 +49,7 @@ pending:
 # Every configuration runs, pending is printed whatever the verdicts, and the
 # first failing verdict's exit status is kept
 CONFIGS := signoff/huskel.toml signoff/core.toml
-test: layout measure-test
+test: extracted measure-test
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
 	done; \
