@@ -82,6 +82,17 @@ test merge-2.2 {segments of another width, on a MIM's net or on a port stay apar
     lmap name {X10 X11 X12 X13 X15 X16} {dict get [device $netlist $name] nets}
 } -result {{a n1 vss} {n1 b vss} {a n2 vss} {n2 b vss} {a p vss} {p b vss}}
 
+test merge-2.3 {a feed of nine rhigh segments becomes one, whatever the pass count} -body {
+    set netlist [merged merge_feed.spice]
+    list [llength [dict get $netlist devices]] [dict get [device $netlist X0] nets] \
+        [sizes $netlist X0 {l w}] [capacitor $netlist tap vss] [capacitor $netlist gate vss]
+} -match close -result {2 {tap gate vss} {90e-6 0.5e-6} 4.444444e-16 4.555556e-16}
+
+test merge-2.4 {varactor fingers with source, drain and well on one net become one} -body {
+    set netlist [merged merge_feed.spice]
+    list [dict get [device $netlist X9] nets] [sizes $netlist X9 {w ng as ad ps pd}]
+} -match close -result {{vt gate vt vt} {6e-6 3 1.02e-12 1.02e-12 5.24e-6 5.24e-6}}
+
 # Capacitors
 
 test merge-3.1 {parallel capacitors add, midpoints move to the ends by length} -body {
