@@ -593,11 +593,16 @@ proc gatebus {name x1 x2} {
     return [expr {$yg - 1.2}]
 }
 
-# MIM routes in the gate zone: Metal5 where no route crosses, and two Metal4
-# tracks for the bit-1 pair, whose MIMs sit on the far side of the axis
-proc via4pair {x y} {
-    square via4 [expr {$x - 0.3}] $y 0.2
-    square via4 [expr {$x + 0.3}] $y 0.2
+# MIM routes in the gate zone: Metal5 where no route crosses, and two wide
+# Metal4 tracks for the bit-1 pair, whose MIMs sit on the far side of the axis.
+# Each end of a track has a via array, since a few cuts would add ohms to a
+# branch that carries RF current.
+proc via4array {x1 y1 x2 y2} {
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.6}]} {
+        for {set y [expr {$y1 + 0.3}]} {$y < $y2 - 0.25} {set y [expr {$y + 0.6}]} {
+            square via4 $x $y 0.2
+        }
+    }
 }
 set top [expr {[lindex [dict get $dev(xcv0p) plate] 3] - 1.0}]
 
@@ -607,26 +612,27 @@ set bus [gatebus xvar2n {} 92.5]
 rect m5 89.1 $top 92.5 [expr {$bus + 0.5}]
 
 set bus [gatebus xvar0p {} {}]
-rect m5 -44.0 $top -40.0 42.5
-rect m5 -44.0 40.0 -25.0 42.5
-rect m5 -28.0 40.0 -25.0 [expr {$bus + 0.5}]
+rect m5 -44.0 $top -40.0 44.6
+rect m5 -44.0 39.6 -25.0 44.6
+rect m5 -29.0 39.6 -25.0 [expr {$bus + 0.5}]
 set bus [gatebus xvar0n {} {}]
-rect m5 40.0 $top 44.0 42.5
-rect m5 25.0 40.0 44.0 42.5
-rect m5 25.0 40.0 28.0 [expr {$bus + 0.5}]
+rect m5 40.0 $top 44.0 44.6
+rect m5 25.0 39.6 44.0 44.6
+rect m5 25.0 39.6 29.0 [expr {$bus + 0.5}]
 
 set bus [gatebus xvar1n -58.5 {}]
-rect m5 66.0 $top 69.0 44.8
-via4pair 67.5 44.0
-rect m4 -57.9 43.5 68.1 44.5
-via4pair -57.0 44.0
-rect m5 -58.5 43.2 -55.5 [expr {$bus + 0.5}]
+rect m5 66.0 $top 69.0 43.4
+rect m4 -58.5 40.0 69.0 43.4
+via4array 66.0 40.0 69.0 43.4
+via4array -58.5 40.0 -55.5 43.4
+rect m5 -58.5 40.0 -55.5 [expr {$bus + 0.5}]
 set bus [gatebus xvar1p {} 58.5]
-rect m5 -69.0 $top -66.0 47.8
-via4pair -67.5 47.0
-rect m4 -68.1 46.5 57.9 47.5
-via4pair 57.0 47.0
-rect m5 55.5 46.2 58.5 [expr {$bus + 0.5}]
+puts "gate bus bottom: $bus"
+rect m5 -69.0 $top -66.0 48.6
+rect m4 -69.0 45.4 58.5 48.6
+via4array -69.0 45.4 -66.0 48.6
+via4array 55.5 45.4 58.5 48.6
+rect m5 55.5 45.4 58.5 [expr {$bus + 0.5}]
 
 # Gate feeds above each unit: 5 Mohm of rhigh as 17 segments of 100 um, the
 # 20 kohm bypass resistor and its switch
