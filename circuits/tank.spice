@@ -4,16 +4,16 @@
 .subckt tank tank_p tank_n vtune band0 band1 pbias tfast vdd vss
 
 * fixed MIM, split for equal swings
-* With 34 um and 31.5 um tank_n swung 30 mV more than tank_p, and MN had 30 mV
-* less triode margin than MP.
-XCFP1 tank_p vss cap_cmim w=16.5u l=16.5u
-XCFP2 tank_p vss cap_cmim w=16.5u l=16.5u
-XCFP3 tank_p vss cap_cmim w=16.5u l=16.5u
-XCFP4 tank_p vss cap_cmim w=16.5u l=16.5u
-XCFN1 tank_n vss cap_cmim w=16.25u l=16.25u
-XCFN2 tank_n vss cap_cmim w=16.25u l=16.25u
-XCFN3 tank_n vss cap_cmim w=16.25u l=16.25u
-XCFN4 tank_n vss cap_cmim w=16.25u l=16.25u
+* Sized for the extracted core, whose wiring adds about 0.17 pF a node, 37 fF
+* more on tank_p than on tank_n.
+XCFP1 tank_p vss cap_cmim w=15.6u l=15.6u
+XCFP2 tank_p vss cap_cmim w=15.6u l=15.6u
+XCFP3 tank_p vss cap_cmim w=15.6u l=15.6u
+XCFP4 tank_p vss cap_cmim w=15.6u l=15.6u
+XCFN1 tank_n vss cap_cmim w=15.55u l=15.55u
+XCFN2 tank_n vss cap_cmim w=15.55u l=15.55u
+XCFN3 tank_n vss cap_cmim w=15.55u l=15.55u
+XCFN4 tank_n vss cap_cmim w=15.55u l=15.55u
 
 * varactors
 * Three PMOS units a side, gates AC coupled from the tank and biased from a

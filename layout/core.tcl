@@ -554,8 +554,8 @@ proc half {s n} {expr {($n * ($s + 1.2) + ($n - 1) * 0.6) / 2.0}}
 # Tank MIMs above the buses, top plates on the tank nets
 # The fixed MIMs sit on the axis with one bottom plate, so the differential
 # current between them never leaves Metal5
-mim xcfp {w 16.5 l 16.5 nx 2 ny 2}    -18.7  [expr {$yA + [half 16.5 2]}]
-mim xcfn {w 16.25 l 16.25 nx 2 ny 2}   18.45 [expr {$yA + [half 16.25 2]}]
+mim xcfp {w 15.6 l 15.6 nx 2 ny 2}    -18.7  [expr {$yA + [half 15.6 2]}]
+mim xcfn {w 15.55 l 15.55 nx 2 ny 2}   18.45 [expr {$yA + [half 15.55 2]}]
 lassign [dict get $dev(xcfp) plate] - bottom x1 -
 lassign [dict get $dev(xcfn) plate] x2 - - top
 rect m5 $x1 $bottom $x2 $top
@@ -803,7 +803,7 @@ rect m6 -114.0 -3.0 -2.0 0.0
 rect m6 2.0 -3.0 114.0 0.0
 proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
 # Each strap enters its MIMs across their edges, at a unit's centre
-foreach {x name} {-27.85 xcfp  -9.55 xcfp  9.425 xcfn  27.475 xcfn
+foreach {x name} {-27.4 xcfp  -10.0 xcfp  9.775 xcfn  27.125 xcfn
                   -100.95 xcv2p  -75.75 xcv1p  -50.55 xcv0p  50.05 xcv0n  75.25 xcv1n  100.45 xcv2n
                   -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp} {
     strap $x [dict get $dev($name) y]
