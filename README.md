@@ -89,13 +89,13 @@ layout fault. Its checks simulate the project's own netlist of the core,
 build/extracted/core_merged.spice, which `make extracted` makes from Magic's by
 merging parallel fingers and series resistor segments (layout/merge.tcl).
 
-The drawing is that of the first-revision circuits, on which
-`signoff run signoff/core.toml` ended SIGNOFF PASS (commit c94ec29, 207 x 316.3 um,
-65,474 um^2). The revision 2 devices are not drawn yet, so on the present circuits
-LVS fails, and the core's LVS, extraction, row and fault are on the pending list.
-The specification rows run on the schematic with its estimated wire loads. The
-design notes ("Layout of the core") give the extracted tank's shift, the
-hand-computed resistance of the tank routes and the merged netlist's run time.
+The drawing is that of the revision 2 circuits, on which
+`signoff run signoff/core.toml` ends SIGNOFF PASS (commit 7b25a98, 246.3 x 434.5 um,
+107,017 um^2, 2.7 times the area goal). The specification rows still run on the
+schematic, which no longer carries estimated wire loads, because the extracted core
+is not yet simulated by the specification benches. The design notes ("Layout of
+the core") give the floorplan, the extracted tank's shift, the hand-computed
+resistance of the tank routes and the merged netlist's run time.
 
 ![Drawn core](doc/core_layout.png)
 

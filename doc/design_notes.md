@@ -687,47 +687,64 @@ varactor gates, the bank switches and the pair's bottom gate bars reach their
 MIM plates on Metal5. The script stops with an error when two drops of
 different nets come closer than the Metal4 spacing, so a moved device cannot
 short through a channel unnoticed.
-layout/extblock.py then adds EXTBlock over every rppd, which Magic leaves out of
-its GDS, and layout/picture.py draws doc/core_layout.png.
+layout/extblock.py then adds EXTBlock over every rppd and rhigh and nSD over every
+rhigh, which Magic leaves out of its GDS, and layout/picture.py draws
+doc/core_layout.png.
 
-From the top edge down: the tank_p and tank_n pins and buses on TopMetal1; the
-varactor MIMs outside and the fixed MIMs on the axis, sharing one bottom plate;
-the four varactor quarters in one row (P N N P); the bank and coupling MIMs with
-bank switch 0 on the axis; the pair, with MP (M3 at its four centre fingers) left
-of switch 1 and the bit inverters, and MN (M4 at its two centre fingers) right of
-them; then bias_p on the left and bias_n on the right, the long resistors as 38
-to 50 um segments, and the bias MIMs at the bottom. MIMs larger than 30 um a side
-are 2 x 2 arrays of units, and circuits/ carries the same split.
+The tank buses run across the core on TopMetal1 just above the middle, with the
+tank_p and tank_n pins on them either side of the axis. Above the buses, from the
+bottom up: the fixed MIMs on the axis, sharing one bottom plate, with the six
+21.5 um varactor MIMs outside them (tank_p on the left, tank_n on the right);
+the gate zone; the six PMOS varactor units in one row; and the gate feeds. The
+units alternate P and N and are mirrored about the axis (var2p, var1n, var0p,
+var0n, var1p, var2n from the left), so each matched pair shares its centroid.
+Each unit's bottom gate bar is brought up to a Metal5 bus, which reaches its MIM
+plate on Metal5, except for the bit-1 pair, whose MIMs sit on the far side of the
+axis and which cross it on two Metal4 tracks, 3.2 and 3.4 um wide, with a
+25-cut via array at each end. Above each unit is its feed: the 5 Mohm rhigh as
+17 segments of 100 um, the 20 kohm bypass resistor beside it and the bypass
+switch at the top, with the tap MIMs stacked on the left. The taps, tfast and
+the bypass nodes run in the top channel, and the gate nets in the channel between
+the feeds and the units. Below the buses: the bank and coupling MIMs with bank
+switch 0 on the axis; the pair, with MP (M3 at its four centre fingers) and its
+triode unit MPT left of switch 1 and the bit inverters, and MN (M4 at its two
+centre fingers) and MNT right of them, each triode unit on its pair device's
+TopMetal1 drain bar; then bias_p on the left and bias_n on the right of the
+first bias row, the short resistors, the enable inverter and both timers in the
+second, the long resistors and the two timer MIMs in the third, and the bias
+MIMs at the bottom. MIMs larger than 30 um a side are 2 x 2 arrays of units, and
+circuits/ carries the same split.
 
 | Figure | Value | Run |
 |---|---|---|
-| Core size | 207 x 316.3 um, 65,474 um^2 | `make layout`, commit d317e8f and later |
-| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commits d317e8f, b47a6dd and c94ec29 |
-| Tank resonance, pair off, code 1, vtune = vdd/2, merged netlist | 2.388 (tt), 2.331 (ss_cold), 2.328 (ss_hot), 2.461 (ff_cold) GHz | `signoff run signoff/core.toml`, commit c94ec29 |
-| The same on Magic's netlist, one device a finger | 2.344, 2.287, 2.284, 2.416 GHz | `signoff run signoff/core.toml`, commits d317e8f and b47a6dd |
-| The same on the schematic | 2.455, 2.400, 2.395, 2.530 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 735a942 |
-| Run time of the whole configuration | 35 to 43 s wall, 67 to 82 s CPU, fault included | `signoff run signoff/core.toml`, commits d317e8f, b47a6dd and c94ec29 |
-| Wiring capacitance on tank_p | 142 fF, 58 fF of it to vdd and 43 fF to vss | extracted netlist of `signoff sim signoff/core.toml tank --corner tt`, commit 438db7f |
+| Core size | 246.3 x 434.5 um, 107,017 um^2 | `make layout`, commit 7b25a98 |
+| DRC (kit deck, one thread), LVS | clean, matched | `signoff run signoff/core.toml`, commit 7b25a98 |
+| Tank resonance, pair off, code 1, vtune = vdd/2, merged netlist | 2.345 (tt), 2.279 (ss_cold), 2.277 (ss_hot), 2.427 (ff_cold) GHz | `signoff run signoff/core.toml`, commit 7b25a98 |
+| The same on the schematic, no wire loads | 2.418, 2.349, 2.348, 2.503 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 7b25a98 |
+| Run time of the whole configuration, pinned to 2 cores | 96 s wall, 159 s CPU, fault included | `taskset -c 2,3 signoff run signoff/core.toml`, commit 7b25a98 |
+| Wiring capacitance on tank_p and tank_n | 151 fF (59 fF to vdd, 47 fF to vss) and 113 fF (75 fF to vss) | merged netlist of `make extracted`, commit 7b25a98 |
 
-The area is 1.6 times the 0.04 mm^2 goal. The bias region takes half of it,
-mostly the channels and the 1900 um filter resistor, so that is where a second
-pass should start.
+The area is 2.7 times the 0.04 mm^2 goal and 1.6 times the first drawing. The
+feeds take a quarter of it (six 1700 um rhigh resistors and their rows), the
+tank's MIM row sets the width, and the bias rows are half empty on the right, so
+a second pass should start by folding the bias MIMs and timers into those gaps
+and beside the feeds.
 
-The extracted tank (merged netlist) resonates 2.7% below the schematic at every
-corner, which is 0.08 pF of differential capacitance, against the 20 fF per
-node that the schematic's wire loads assumed. On the oscillating macro this
-would move the clock at code 1 from 2.44 GHz to about 2.37 GHz at tt, so the
-fixed MIMs need re-centring by about 0.17 pF a node once the extracted core is
-simulated. The tank_resonance row of signoff/core.toml (2.29 to 2.50 GHz) is set
-on the merged netlist's values with 38 MHz of margin at ss_hot and 39 MHz at
-ff_cold, less than half of the 95 MHz bank step, so a lost fixed MIM or bank
-bit 0 leaves the window at one corner at least. It must move with any
-re-centring. With one MIM removed from the merged netlist of the ff_cold run
-(hand runs of signoff's deck, commit c94ec29), the resonance moved from
-2.461 GHz to 2.553 GHz without one fixed unit (tank_p) and to 2.539 GHz without
-bank bit 0's tank_p MIM, both outside the window, but only to 2.477 GHz without
-bank bit 1's, whose switch is off at code 1, so the row does not see a lost
-bit-1 branch.
+The extracted tank (merged netlist) resonates 3.0% below the schematic at every
+corner, which is 0.09 pF of differential capacitance from wiring alone, now that
+the schematic carries no wire loads. In the tank bench en is low, which also
+turns off the tap string's source and turns the feed bypass on, so the varactor
+gates sit at their taps, and the taps within 20 uV of 0 V (tt), not at their working
+0.06, 0.27 and 0.48 V. The row therefore checks the drawn tank, not the tuning
+point. The tank_resonance row of signoff/core.toml (2.242 to 2.462 GHz) is
+centred on the merged netlist's values with 35 MHz of margin at ss_hot and at
+ff_cold, less than half of the 75 MHz step of bank bit 0 at ff_cold (code 0
+resonates at 2.502 GHz there). With one MIM removed from the merged netlist of
+the ff_cold run (hand runs of signoff's deck, commit 7b25a98), the resonance
+moved from 2.427 GHz to 2.516 GHz without one fixed unit (tank_p or tank_n) and
+to 2.503 GHz without bank bit 0's tank_p MIM, all outside the window, but only to
+2.443 GHz without bank bit 1's, whose switch is off at code 1, so the row does
+not see a lost bit-1 branch.
 
 ### Merged netlist
 
@@ -748,10 +765,12 @@ Magic's with layout/merge.tcl:
   that would land between an end and itself is dropped.
 - Parallel capacitors between the same two nets are summed.
 
-On the layout of commit c94ec29 this gives 92 devices (39 MOS, 19 resistors and
-the 34 MIM units) and 689 capacitors from 427 devices and 910 capacitors, and
-keeps 2143 of Magic's 2145 fF. signoff matches it against the schematic
-(92 devices and 12 ports) and accepts its capacitance.
+On the revision 2 layout (commit 7b25a98) this gives 138 devices (59 MOS, 32 rppd,
+6 rhigh and the 41 MIM units) and 1631 capacitors from 673 devices and 2144
+capacitors, and keeps 4152 of Magic's 4157 fF. signoff matches it against the
+schematic (138 devices and 12 ports) and accepts its capacitance. On the first
+revision's layout (commit c94ec29) it gave 92 devices and 689 capacitors from 427
+devices and 910 capacitors.
 
 The merged tank resonates 44 MHz higher than Magic's netlist at every corner.
 The resistor merging moves it by 0.3 MHz; the fingers move it. The kit's
@@ -790,39 +809,52 @@ TopMetal1 0.018 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, Metal1 0.110 ohm/sq,
 Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm a cut, contacts 17 ohm (active) and
 15 ohm (poly). A via array's cut count follows Magic's cut rule (0.19 um cuts at
 0.41 um pitch, 0.42 um TopVia1 cuts at 0.84 um pitch). Each path runs from the
-pin on the top edge to the device terminal, and parallel routes are combined.
-For example, the pin-to-MP path is 8 squares of bus (0.13 ohm), two 117 um
-straps of 3 um in parallel (0.35 ohm), five stacks of 4 TopVia1, 16 Via4 and
-8 Via3 cuts in parallel (0.45 ohm) and 48 Via2 cuts on the drain strips
-(0.19 ohm), with about 0.2 ohm more in the band, Via1 and contacts.
+pin on the bus to the device terminal, and parallel routes are combined. The
+figures below are for the revision 2 layout (commit 7b25a98). For example, the
+pin-to-MP path is 8 squares of bus (0.14 ohm), two 47 um straps of 3 um in
+parallel (0.14 ohm), five stacks of 4 TopVia1, 16 Via4 and 8 Via3 cuts in
+parallel (0.45 ohm) and 48 Via2 cuts on the drain strips (0.19 ohm), with about
+0.2 ohm more in the band, Via1 and contacts.
 
 | Path, per side | tank_p | tank_n |
 |---|---|---|
-| Pin to the pair's drains | 1.3 ohm | 1.9 ohm |
-| Fixed MIM, top plate and half of the shared bottom plate | 0.15 ohm | 0.15 ohm |
-| Varactor branch: strap, Metal5 bus, gate stacks, poly contacts, vtune return | 1.7 ohm | 1.9 ohm |
-| Bank bit 0 to the switch's strips (channel excluded) | 5.5 ohm | 5.5 ohm |
-| Bank bit 1 to the switch's strips (channel excluded) | 4.6 ohm | 4.6 ohm |
-| Coupling MIM to the opposite pair gate (Metal5, TopMetal1 crossing for gp) | 6.2 ohm | 6.4 ohm |
+| Pin to the pair's drains | 1.1 ohm | 1.7 ohm |
+| Fixed MIM, bus, two straps, top plate and half of the shared bottom plate | 0.15 ohm | 0.15 ohm |
+| Varactor unit, outer and centre (var2, var0) | 3.3 and 3.4 ohm | 3.3 and 3.4 ohm |
+| Varactor unit, bit 1, across the axis on Metal4 | 7.4 ohm | 7.3 ohm |
+| The three units in parallel | 1.4 ohm | 1.4 ohm |
+| Bank bit 0 to the switch's strips (channel excluded) | 5.1 ohm | 5.1 ohm |
+| Bank bit 1 to the switch's strips (channel excluded) | 4.4 ohm | 4.4 ohm |
+| Coupling MIM to the opposite pair gate (Metal5, TopMetal1 crossing for gp) | 5.8 ohm | 6.0 ohm |
+
+A varactor unit's path is the bus from the pin to its strap (0.25 to 0.56 ohm),
+the 28 um strap into its MIM (0.17 ohm), the Metal5 route from the MIM plate to
+the unit (0.3 to 0.7 ohm), the unit's 1.5 um Metal5 gate bus, fed at one end
+(a third of its 1.6 ohm), 35 gate stacks of a poly contact and Via1 to Via4 in
+parallel (1.5 ohm) and the vtune return through the S/D contacts (0.2 ohm). The
+bit-1 units add their Metal4 crossing (3.2 and 3.4 ohm) and its two via arrays
+(0.7 ohm). Compared with the first layout, the pair and bank paths lost 0.2 to
+0.4 ohm, because the buses now run through the middle of the tank and the
+straps to the pair and the bank are 47 and 17 um long instead of 117 and 87 um.
 
 A series resistance R behind a branch capacitance C costs a parallel loss of
-1/(w^2 C^2 R) at the node. At 2.44 GHz, code 1, this gives 8.9 kohm for the
-fixed MIM, 12 kohm for the varactors (0.45 pF at the node), 15 kohm for bank
-bit 0 and 50 kohm for the coupling path (Cc in series with about 0.19 pF of
-gate), together 3.6 kohm per side, or 7.1 kohm differential across a tank of
-about 440 ohm: about 6% of the loaded Q. Before the coupling MIMs had their
-Metal5 routes (commit 1a6ad68) they reached the gates over 86 to 101 um of
-0.4 um Metal3 track and single vias, 72 to 76 ohm and a 4.1 kohm loss, which
-doubled the total. The fixed MIM now costs most for its 0.15 ohm, because it
-carries the largest current, most of it along the TopMetal1 bus between the
-pins and the straps.
+1/(w^2 C^2 R) at the node. At 2.44 GHz, code 1, this gives 10 kohm (tank_p) and
+10.7 kohm (tank_n) for the fixed MIMs of 1.68 and 1.63 pF, 13.4 kohm for the
+varactors, taken unit by unit with 0.15 pF each, 16 kohm for bank bit 0 and
+about 53 kohm for the coupling path (Cc in series with about 0.19 pF of gate),
+together 3.9 and 4.0 kohm per side, or 7.9 kohm differential across a tank of
+about 440 ohm: about 6% of the loaded Q. The first drawing of the bit-1 crossing,
+1 um of Metal4 with two Via4 cuts at each end, came to about 24 ohm a unit, a
+7.9 kohm loss of its own, which the 3.2 and 3.4 um tracks and 25-cut arrays
+reduce to 26 kohm. The fixed MIMs still cost most for their 0.15 ohm, because
+they carry the largest current.
 
 In simulation the loss enters as a series resistance at the inductor,
-(w L)^2 / R_p = 46^2 / 7100 = 0.30 ohm differential, so 0.15 ohm in series with
-each tank pin between the core and the inductor in circuits/huskel.spice (or
-0.30 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
+(w L)^2 / R_p = 46^2 / 7900 = 0.27 ohm differential, so about 0.13 ohm in series
+with each tank pin between the core and the inductor in circuits/huskel.spice (or
+0.27 ohm added to the inductor's own 3.833 ohm). It is an equivalent at f0 and
 code 1 only: the bank and varactor parts change with the band code and vtune,
-and the path to the pair's drains (1.3 and 1.9 ohm) is in series with the
+and the path to the pair's drains (1.1 and 1.7 ohm) is in series with the
 drain current rather than with a capacitance, which the lumped form does not
 represent.
 
@@ -880,6 +912,35 @@ represent.
   `make extracted`, signoff's own extraction refused the faulted layout (tank_n
   shorted to vgn), so the build failed and the fault counted as not caught. The
   fault is built with `make layout` again and caught by LVS of the layout.
+
+The revision 2 drawing (the varactor units and their feeds, the triode units,
+both timers, the damping and observation resistors) met these:
+
+- **All six varactor gates joined.** The first LVS found 3 rhigh and 24 PMOS
+  where the schematic has 6 and 29, with all 210 varactor fingers on one gate.
+  The Metal5 gate buses were widened towards a route's end, with 0 passed for
+  no widening, so the left buses ran on to the axis and the right ones started
+  from it. An empty value now means no widening.
+- **TopMetal1 notch on a 2 x 2 of 19 um.** TM1.b at the top-plate tap of the
+  second timer's MIM, whose strap sat 8 um off the array centre, near the edge
+  of a unit's TopMetal1. The tap of that array now sits on a unit column's centre.
+- **Pins on a one-point track.** Pin.f_M3 on vgn and vgp, whose only track is the
+  0.4 um square at their observation resistor's head. Their labels sat 0.3 um to
+  the right, as on the other ports, outside the square, and now sit on it.
+- **Drops of one net side by side.** M4.b and V3.b in channel CF, where a drop
+  from the second bias row and one from a timer MIM below met on the same track
+  0.37 um apart. A drop that lands within 0.6 um of another of its net now shares
+  that drop's via and is joined to it on Metal4.
+- **Merging stopped half way.** layout/merge.tcl joins one pair of segments a
+  pass but bounded the passes by the shrinking device count, so it stopped after
+  about half of the joins of a 17-segment feed and left 146 devices against the
+  schematic's 138. The bound is now the count at the start, and the test
+  merge-2.3 holds a nine-segment feed, which the old bound leaves in pieces.
+- **Stale merged netlist.** signoff simulates build/extracted/core_merged.spice
+  as `make extracted` last wrote it and only checks that it matches. After the
+  bit-1 routes were widened, a run without `make extracted` still reported the
+  previous layout's resonance (2.3486 GHz at tt instead of 2.3454 GHz), so
+  `make extracted` must follow every layout change before a sign-off run.
 
 ### The specification benches on the extracted core
 
