@@ -1094,3 +1094,67 @@ for the specification rows, 8 minutes for the planted circuit fault and under a
 minute for the core's configuration. That is under the 60 minutes asked for 8
 cores; on 2 cores the same CPU time needs about 130 minutes, so the 2-core goal
 and the landing limit there are not met.
+
+## Revision 2 on the extracted core
+
+Every specification bench now simulates the merged netlist of the drawn core
+(the core's cell in signoff/huskel.toml has its layout and extracted keys, and
+`make test` runs `make extracted` first). The buffer and the inductor are not
+drawn, so they stay schematic.
+
+The drawn core's wiring adds about 0.17 pF to each tank node, 151 fF of it
+plain wiring on tank_p and 113 fF on tank_n, and the extracted tank resonated
+3.0% below the schematic without wire loads. The fixed MIMs were therefore cut
+from 16.5 um to 15.6 um units on tank_p and from 16.25 um to 15.55 um on
+tank_n, which takes back the difference less the 20 fF a node that the old
+estimated loads held, and keeps tank_p's extra wiring from unbalancing the
+swings. The tank row's window moved with it, to 2.305 to 2.525 GHz.
+
+| Tank resonance, pair off, code 1, vtune at vdd/2 | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Schematic, no wire loads, 16.5 and 16.25 um units | 2.418 | 2.349 | 2.348 | 2.503 GHz |
+| Merged netlist, 16.5 and 16.25 um units | 2.345 | 2.279 | 2.277 | 2.427 GHz |
+| Merged netlist, 15.6 and 15.55 um units | 2.408 | 2.342 | 2.340 | 2.489 GHz |
+
+These are `signoff sim signoff/core.toml tank` runs on commits 7b25a98 and
+5752d2f. On the oscillating macro (extracted core, `signoff sim
+signoff/huskel.toml` on commit 5752d2f before the route resistors) the clock at
+tt came to 2.4511 GHz against 2.4563 GHz on the schematic in the CI run of
+commit 8c0171a, and the top of the band at ss_hot to 2.5025 GHz against
+2.5216 GHz, so the band's upper margin is now 12 MHz.
+
+The tank routes' loss enters circuits/huskel.spice as 0.13 ohm in series with
+each tank pin, between the core and the inductor (the series equivalent at f0
+and code 1 in "Resistance of the tank nets"). The planted bank fault now wires
+the bit-0 switch's gate to band0_b in the schematic and in the layout script
+alike, because a fault in the schematic alone would leave the extracted netlist,
+which the row simulates, untouched. Its build is `make extracted`, whose LVS
+still matches.
+
+### Crossings
+
+Each block's shortest benches were run once at the three crossing corners with
+`signoff sim benches/crossings.toml BENCH --corner CORNER` on the schematic
+(commit abde2d7, before the cuts for two cores, estimated wire loads in):
+
+| Figure | ss_bcs_cold | ff_wcs_cold | ff_hot_low |
+|---|---|---|---|
+| startup amp90 | 79.5 ns | 73.1 ns | 84.6 ns |
+| startup vgn and vgp settling | 104.1 and 104.8 ns | 155.5 and 99.9 ns | 120.9 and 97.4 ns |
+| Envelope ripple | 0.10% | 0.09% | 0.10% |
+| Triode margin at code 1 | 106.6 mV | 78.8 mV | 20.4 mV |
+| Adaptive action | 132.6 mV | 159.2 mV | 87.4 mV |
+| Clock at code 1 | 2.558 GHz | 2.357 GHz | 2.541 GHz |
+| Disabled current | 0.002 uA | 0.09 uA | 8.6 uA |
+| Band coverage | 2.330 to 2.722 GHz | 2.145 to 2.516 GHz | 2.325 to 2.705 GHz |
+| Smallest band overlap | 39.6 MHz | 29.3 MHz | 34.9 MHz |
+| Band triode margin | 90.2 mV | 56.0 mV | -11.1 mV |
+| Re-enable and late-reference amp90 | 81.5 and 11.5 ns | 73.9 and 8.9 ns | 85.5 and 2.2 ns |
+
+Every block works at every crossing, and every row holds but two. adaptive_action
+misses as at the corners (it is on the pending list), and the band's triode row
+misses at ff_hot_low by 11.1 mV, at the largest-swing point of the band, where
+fast devices at 1.08 V leave the narrowest window. That case is listed on the
+pending list (crossing_ff_hot_low). The clock row judges tt alone, and the
+crossings' clock figures are printed for the record. The disabled current at
+ff_hot_low is the leakage of fast devices at 85 C.
