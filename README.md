@@ -85,17 +85,19 @@ The core is drawn by layout/core.tcl from the kit's device generators
 (`make layout`, into build/layout/core.gds, never committed). The configuration
 signoff/core.toml judges its DRC, LVS and extraction, with one row on the core
 alone (the tank's resonance at code 1 with the pair held off) and one planted
-layout fault. Its checks simulate the project's own netlist of the core,
-build/extracted/core_merged.spice, which `make extracted` makes from Magic's by
-merging parallel fingers and series resistor segments (layout/merge.tcl).
+layout fault. Every check of both configurations simulates the project's own
+netlist of the core, build/extracted/core_merged.spice, which `make extracted`
+makes from Magic's by merging parallel fingers and series resistor segments and
+moving couplings under 1 fF to ground (layout/merge.tcl). It must be remade
+after any change to the layout or the circuits, and `make test` does so.
 
-The drawing is that of the revision 2 circuits, on which
-`signoff run signoff/core.toml` ends SIGNOFF PASS (commit 7b25a98, 246.3 x 434.5 um,
-107,017 um^2, 2.7 times the area goal). The specification rows still run on the
-schematic, which no longer carries estimated wire loads, because the extracted core
-is not yet simulated by the specification benches. The design notes ("Layout of
-the core") give the floorplan, the extracted tank's shift, the hand-computed
-resistance of the tank routes and the merged netlist's run time.
+The drawing is that of the revision 2 circuits with the fixed MIMs re-centred
+for the drawn wiring, on which `signoff run signoff/core.toml` ends SIGNOFF PASS
+(commit 5752d2f, 246.3 x 434.5 um, 107,017 um^2, 2.7 times the area goal). The
+loss of the tank routes enters the macro netlist as 0.13 ohm in series with each
+tank pin, computed from the drawn geometry. The design notes ("Layout of the
+core" and "Revision 2 on the extracted core") give the floorplan, the extracted
+tank's shift, the route resistance and the merged netlist's run time.
 
 ![Drawn core](doc/core_layout.png)
 

@@ -1158,3 +1158,20 @@ fast devices at 1.08 V leave the narrowest window. That case is listed on the
 pending list (crossing_ff_hot_low). The clock row judges tt alone, and the
 crossings' clock figures are printed for the record. The disabled current at
 ff_hot_low is the leakage of fast devices at 85 C.
+
+### The lowest band at ss_hot on the extracted core
+
+The first CI run with every bench on the extracted core (commit 27d7081) lost
+the band rows at ss_hot. There the band bench found code 3 barely oscillating:
+0.084 V differential peak at vtune = 0.1 V and a swing decaying below 0.02 V at
+vdd - 0.1 V, where the other codes held 0.20 to 0.46 V. The same bench on the
+extracted core before the 0.13 ohm tank-route resistors went in held 0.22 and
+0.17 V at code 3 (`signoff sim signoff/huskel.toml band --corner ss_hot`, commit
+5752d2f), so at code 3 and ss_hot the pair's negative conductance only just
+covers the tank's loss, and the route loss tips it over. Code 3 has both bank
+bits on, whose switches load the tank hardest, and ss_hot has the weakest
+devices. The fix is more start-up gain at the low band (a lower-loss bit-1
+switch with the fixed MIM re-centred for its off capacitance, or a stronger
+coupling ratio), which moves the drawn core and every row with it. It has not
+been tried, and the three band rows stay on the pending list with their
+figures at the other corners.
