@@ -274,3 +274,18 @@ own. Figures quoted here name their run in the design notes.
      - The taps are rppd like the rest of the bias, so they track the
        passive corner; band runs at wcs and bcs.
      - band at every corner.
+   * - 32
+     - On the extracted core with the tank-route loss, code 3 at ss_hot
+       barely oscillates, and the band bench finds no value there.
+     - major
+     - Not fixed yet: more start-up gain at the low band is needed (a
+       lower-loss bit-1 switch, or a stronger coupling ratio), which moves
+       the drawn core.
+     - band at ss_hot in the CI run of commit 27d7081; the three band rows
+       are on the pending list.
+   * - 33
+     - At the ff_hot_low crossing the band's largest-swing point leaves MN
+       or MP 11 mV into triode.
+     - minor
+     - Not fixed yet; listed on the pending list.
+     - band at ff_hot_low through benches/crossings.toml, outside CI.

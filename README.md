@@ -40,40 +40,43 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 8c0171a
+The table is signoff's spec/table.md from the CI run of commit 09c8c5e
 (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-23), which ended
-SIGNOFF OPEN on both configurations with every failing row on
-signoff/pending. Every figure comes from the schematic with its estimated wire
-loads, because the drawn core lags the present circuits (see Layout). The
-phase-noise and FoM figures are estimates, from the ISF and .noise densities
-with the bias FM terms at the steepest tuning point. The model row has no model
-yet.
+SIGNOFF OPEN on signoff/huskel.toml and SIGNOFF PASS on signoff/core.toml, with
+every failing row on signoff/pending. Every figure comes from the extracted
+core (the merged netlist of the drawn core, with the tank-route resistance in
+the macro netlist). signoff marks the rows "on the schematic" because the
+buffer, which is not drawn, is simulated from its schematic. The phase-noise and
+FoM figures are estimates, from the ISF and .noise densities with the bias FM
+terms at the steepest tuning point. The band rows have no value because the
+bench stops at ss_hot, where code 3 barely oscillates (see signoff/pending for
+their figures at the other corners), and the model row has no model yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 | 2.3196 | GHz | ff_cold | 2.1595 | 2.3196 | met on the schematic |
-| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 | 2.5216 | GHz | ss_hot | 2.5216 | 2.7112 | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -113.48 | dBc/Hz | ss_hot | -115.79 | -113.48 | met on the schematic |
-| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -182.56 | dBc/Hz | tt | -182.56 | -182.56 | met on the schematic (stretch) |
-| Enable to differential amplitude at 90% of its final value | at most 300 | 135.84 | ns | ss_hot | 63.073 | 135.84 | met on the schematic |
-| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 183.1 | ns | ss_cold | 106 | 183.1 | met on the schematic |
-| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 149.79 | ns | ss_hot | 82.392 | 149.79 | met on the schematic |
+| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 |  | GHz |  |  |  | not measured |
+| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 |  | GHz |  |  |  | not measured |
+| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -113.37 | dBc/Hz | ss_hot | -116.97 | -113.37 | met |
+| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.23 | dBc/Hz | tt | -183.23 | -183.23 | met (stretch) |
+| Enable to differential amplitude at 90% of its final value | at most 300 | 150.32 | ns | ss_hot | 65.867 | 150.32 | met on the schematic |
+| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 176.74 | ns | ss_cold | 114.65 | 176.74 | met on the schematic |
+| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 157.93 | ns | ss_hot | 83.985 | 157.93 | met on the schematic |
 | Times the differential envelope falls below half its final value after first reaching 90% | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 59.928 | mV | ss_hot | 59.928 | 155.57 | missed on the schematic |
-| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 2.5025 | % | ff_cold | 1.2768 | 2.5025 | met on the schematic |
-| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 2.1578 | % | tt sample 11 | 1.3336 | 2.1578 | met on the schematic |
-| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 10.697 | % | ss_cold | 1.0756 | 10.697 | met on the schematic |
-| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.6603 | mW | tt | 2.6603 | 2.6603 | met on the schematic |
-| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.4563 | GHz | tt | 2.4563 | 2.4563 | met on the schematic |
-| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 973.23 | mV | ss_cold | 973.23 | 1148.2 | met on the schematic |
+| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 45.576 | mV | ss_hot | 45.576 | 145.61 | missed on the schematic |
+| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 2.1345 | % | ff_cold | 1.0437 | 2.1345 | met on the schematic |
+| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.6864 | % | tt sample 4 | 1.1155 | 1.6864 | met on the schematic |
+| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 14.29 | % | ss_cold | 4.4441 | 14.29 | met on the schematic |
+| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.6826 | mW | tt | 2.6826 | 2.6826 | met on the schematic |
+| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.4504 | GHz | tt | 2.4504 | 2.4504 | met on the schematic |
+| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 918.49 | mV | ss_hot | 918.49 | 1140.4 | met on the schematic |
 | Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 |  | % |  |  |  | not measured |
-| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 51.276 | mV | ff_cold | 51.276 | 128.66 | met on the schematic |
-| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 154.95 | ns | ss_hot | 64.303 | 154.95 | met on the schematic |
-| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 80.334 | ns | ss_cold | 0.34116 | 80.334 | met on the schematic |
-| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 37.716 | mV | ff_cold | 37.716 | 99.874 | met on the schematic |
-| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.12191 | % | ss_hot | 0.03919 | 0.12191 | met on the schematic |
+| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 61.296 | mV | ff_cold | 61.296 | 146.52 | met on the schematic |
+| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 185.44 | ns | ss_hot | 66.645 | 185.44 | met on the schematic |
+| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 101.6 | ns | ss_hot | 0.35221 | 101.6 | met on the schematic |
+| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 |  | mV |  |  |  | not measured |
+| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.13833 | % | ss_hot | 0.086211 | 0.13833 | met on the schematic |
 
-Beyond the rows, the whole run of commit 64e7de7 (same circuits before the fixed
+Beyond the rows, the whole run of commit 64e7de7 (schematic, before the fixed
 MIMs were split into units) printed a disabled supply current of 0.002 to
 0.69 uA (iref excluded) and a supply pushing of +110 to +118 MHz/V at the slow
 corners, from a 10 mV step. The tuning gain at code 1 peaks near 205 MHz/V at
@@ -120,14 +123,16 @@ and then runs `make test`.
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the core into build/layout/core.gds |
-| `make extracted` | Draws the core, extracts it and writes the merged netlist that signoff/core.toml simulates |
+| `make extracted` | Draws the core, extracts it and writes the merged netlist that both configurations simulate |
 | `make picture` | Redraws doc/core_layout.png from the layout |
-| `make sim` | Runs the startup bench at the typical corner and prints its figures |
-| `make test` | Draws the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
+| `make sim` | Remakes the merged netlist, runs the startup bench at the typical corner and prints its figures |
+| `make test` | Draws and extracts the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
 | `make crossings` | Runs the startup and band benches at the three crossing corners (benches/crossings.toml), outside CI |
 
-The CI run above took 41 minutes of wall time and 255 CPU minutes on 8 cores;
-the design notes give the measured times.
+The CI run above took 42 minutes of wall time and 203 CPU minutes on six of
+this machine's eight cores, while a run pinned to the other two went on beside
+it. The design notes give both runs' times. On a machine with two cores the
+whole run needs more than the 100 minutes aimed at.
 
 ## Files
 
@@ -144,6 +149,6 @@ the design notes give the measured times.
 ## Open items
 
 signoff/pending lists every row that is not met, with its best figure, and every
-part of the specification that is not built yet. The real-number model, the
-drawing of the revision 2 core, the datasheet and the planted fault that must
-move a model figure are among them.
+part of the specification that is not built yet. The band rows at ss_hot,
+adaptive_action, the real-number model, the datasheet and the planted fault that
+must move a model figure are among them.

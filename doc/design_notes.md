@@ -1159,6 +1159,29 @@ pending list (crossing_ff_hot_low). The clock row judges tt alone, and the
 crossings' clock figures are printed for the record. The disabled current at
 ff_hot_low is the leakage of fast devices at 85 C.
 
+### Run time on the extracted core
+
+The first CI run with every bench on the extracted core (`bash .ci/run` in a
+fresh clone of commit 27d7081 with an empty HOME, pinned by taskset to six of
+this machine's eight cores while the 2-core run below held the other two) took
+50 min 42 s of wall time and 227 CPU minutes, the planted circuit fault's 405 s
+included. By bench, read from the run folders' times on that loaded machine:
+phase noise about 82 minutes over its four corners, band 48, balance 31 (36
+runs), startup 28, sequence 23 and disturb 15. The merged netlist runs about as
+fast as the schematic, so the cuts above did not reach the 190 CPU minutes that
+a 2-core machine needs for 100 minutes, and the largest parts left are the phase
+noise bench and band.
+
+| Run | Commit | Cores | Wall | CPU | Verdict |
+|---|---|---|---|---|---|
+| `bash .ci/run`, fresh clone, empty HOME | 27d7081 | 6 of 8 (taskset -c 2-7), beside the 2-core run | 50 min 42 s | 227 min | huskel FAIL (band at ss_hot, then listed), core PASS |
+| `bash .ci/run`, fresh clone, empty HOME | 27d7081 | 2 (taskset -c 0,1), beside the runs on the other six | 107 min 38 s | 206 min | huskel FAIL (the same), core PASS |
+| `bash .ci/run`, fresh clone, empty HOME | 09c8c5e | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 42 min 16 s | 203 min | huskel OPEN, core PASS |
+
+The run pinned to two cores took 107.6 minutes, inside the 120 minutes of a
+landing but over the 100 minutes asked for, so the 2-core goal is not met. The
+8-core goal of 60 minutes is met with room even on six cores.
+
 ### The lowest band at ss_hot on the extracted core
 
 The first CI run with every bench on the extracted core (commit 27d7081) lost
