@@ -129,10 +129,10 @@ and then runs `make test`.
 | `make test` | Draws and extracts the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
 | `make crossings` | Runs the startup and band benches at the three crossing corners (benches/crossings.toml), outside CI |
 
-The CI run above took 42 minutes of wall time and 203 CPU minutes on six of
-this machine's eight cores, while a run pinned to the other two went on beside
-it. The design notes give both runs' times. On a machine with two cores the
-whole run needs more than the 100 minutes aimed at.
+The CI run took 37 minutes of wall time and 232 CPU minutes on this machine's
+eight cores (commit 805ccd1, with the same table as above), and 108 minutes
+pinned to two cores (commit 27d7081), over the 100 minutes aimed at there. The
+design notes give every run's times.
 
 ## Files
 

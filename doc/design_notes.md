@@ -1177,10 +1177,11 @@ noise bench and band.
 | `bash .ci/run`, fresh clone, empty HOME | 27d7081 | 6 of 8 (taskset -c 2-7), beside the 2-core run | 50 min 42 s | 227 min | huskel FAIL (band at ss_hot, then listed), core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 27d7081 | 2 (taskset -c 0,1), beside the runs on the other six | 107 min 38 s | 206 min | huskel FAIL (the same), core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 09c8c5e | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 42 min 16 s | 203 min | huskel OPEN, core PASS |
+| `bash .ci/run`, fresh clone, empty HOME | 805ccd1 (documents only after 09c8c5e) | all 8, nothing else heavy running | 36 min 53 s | 232 min | huskel OPEN, core PASS, the same table |
 
 The run pinned to two cores took 107.6 minutes, inside the 120 minutes of a
 landing but over the 100 minutes asked for, so the 2-core goal is not met. The
-8-core goal of 60 minutes is met with room even on six cores.
+8-core goal of 60 minutes is met: 36.9 minutes on all eight.
 
 ### The lowest band at ss_hot on the extracted core
 
