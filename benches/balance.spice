@@ -1,7 +1,8 @@
 * Huskel balance bench: 160 ns at band code 1 and vtune at vdd/2, read over the last 60 ns
 * The run starts from the operating point with en high, so the common-mode loop
 * starts near its steady state, and it takes 10 ps steps: at tt and ss_cold the
-* figure moved by under 0.05% against the 400 ns run from enable at 5 ps.
+* 250 ns form moved by under 0.05% against the 400 ns run from enable at 5 ps,
+* and this 160 ns form moved by 0.001% against the 250 ns one at ff_cold.
 .param t_enable=1n band1=0 band0=1 vtune={vdd/2} noise_scale=1
 .csparam supply={vdd}
 .include macro_bench.spice
