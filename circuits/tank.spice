@@ -6,14 +6,14 @@
 * fixed MIM, split for equal swings
 * Sized for the extracted core, whose wiring adds about 0.17 pF a node, 37 fF
 * more on tank_p than on tank_n.
-XCFP1 tank_p vss cap_cmim w=15.6u l=15.6u
-XCFP2 tank_p vss cap_cmim w=15.6u l=15.6u
-XCFP3 tank_p vss cap_cmim w=15.6u l=15.6u
-XCFP4 tank_p vss cap_cmim w=15.6u l=15.6u
-XCFN1 tank_n vss cap_cmim w=15.55u l=15.55u
-XCFN2 tank_n vss cap_cmim w=15.55u l=15.55u
-XCFN3 tank_n vss cap_cmim w=15.55u l=15.55u
-XCFN4 tank_n vss cap_cmim w=15.55u l=15.55u
+XCFP1 tank_p vss cap_cmim w=15.15u l=15.15u
+XCFP2 tank_p vss cap_cmim w=15.15u l=15.15u
+XCFP3 tank_p vss cap_cmim w=15.15u l=15.15u
+XCFP4 tank_p vss cap_cmim w=15.15u l=15.15u
+XCFN1 tank_n vss cap_cmim w=15.1u l=15.1u
+XCFN2 tank_n vss cap_cmim w=15.1u l=15.1u
+XCFN3 tank_n vss cap_cmim w=15.1u l=15.1u
+XCFN4 tank_n vss cap_cmim w=15.1u l=15.1u
 
 * varactors
 * Three PMOS units a side, gates AC coupled from the tank and biased from a
@@ -80,15 +80,15 @@ XCT0 tap0 vss cap_cmim w=18u l=18u
 * bank bit 0, 0.22 pF a side
 XCB0P tank_p sw0p cap_cmim w=12u l=12u
 XCB0N tank_n sw0n cap_cmim w=12u l=12u
-* 24 um keeps the switched pair's Q near 40
-XSW0 sw0p band0 sw0n vss sg13_lv_nmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* 48 um, so that the bank's loss leaves the lowest band enough start-up gain at ss_hot
+XSW0 sw0p band0 sw0n vss sg13_lv_nmos w=48u l=0.13u ng=12 as=9.72p ad=9.12p ps=56.86u pd=52.56u
 XR0P sw0p band0_b vss rppd w=0.5u l=19u b=0
 XR0N sw0n band0_b vss rppd w=0.5u l=19u b=0
 
 * bank bit 1, 0.44 pF a side
 XCB1P tank_p sw1p cap_cmim w=17u l=17u
 XCB1N tank_n sw1n cap_cmim w=17u l=17u
-XSW1 sw1p band1 sw1n vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+XSW1 sw1p band1 sw1n vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XR1P sw1p band1_b vss rppd w=0.5u l=19u b=0
 XR1N sw1n band1_b vss rppd w=0.5u l=19u b=0
 

@@ -8,10 +8,11 @@ XMN tank_n gn vss vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=11
 * MP twice MN for the same peak overdrive
 XMP tank_p gp vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 
-* gate coupling, k near 0.6
-* A larger k squegged at 0.7 mA: Rb loaded the tank harder and the bias lagged the envelope.
-XCCN tank_p gn cap_cmim w=14u l=14u
-XCCP tank_n gp cap_cmim w=20u l=20u
+* gate coupling, k near 0.65
+* Raised from the first cut's 0.6, so that the lowest band starts at ss_hot. A larger
+* k squegged at 0.7 mA: Rb loaded the tank harder and the bias lagged the envelope.
+XCCN tank_p gn cap_cmim w=15.5u l=15.5u
+XCCP tank_n gp cap_cmim w=21u l=23u
 
 * gate bias feeds, about 1.5 kohm
 XRBN vgn gn vss rppd w=1u l=5.5u b=0

@@ -554,8 +554,8 @@ proc half {s n} {expr {($n * ($s + 1.2) + ($n - 1) * 0.6) / 2.0}}
 # Tank MIMs above the buses, top plates on the tank nets
 # The fixed MIMs sit on the axis with one bottom plate, so the differential
 # current between them never leaves Metal5
-mim xcfp {w 15.6 l 15.6 nx 2 ny 2}    -18.7  [expr {$yA + [half 15.6 2]}]
-mim xcfn {w 15.55 l 15.55 nx 2 ny 2}   18.45 [expr {$yA + [half 15.55 2]}]
+mim xcfp {w 15.15 l 15.15 nx 2 ny 2}    -18.7  [expr {$yA + [half 15.15 2]}]
+mim xcfn {w 15.1 l 15.1 nx 2 ny 2}   18.45 [expr {$yA + [half 15.1 2]}]
 lassign [dict get $dev(xcfp) plate] - bottom x1 -
 lassign [dict get $dev(xcfn) plate] x2 - - top
 rect m5 $x1 $bottom $x2 $top
@@ -669,17 +669,17 @@ foreach {name net y dx} {xct2 tap2 152.4 -6.0  xct1 tap1 127.2 -2.0  xct0 tap0 1
 }
 
 # Bank and coupling MIMs below the buses, bank switch 0 on the axis
-mim xccn  {w 14 l 14} -58.5 $yB
+mim xccn  {w 15.5 l 15.5} -58.5 $yB
 mim xcb1p {w 17 l 17} -37.9 $yB
 mim xcb0p {w 12 l 12} -16.1 $yB
 mim xcb0n {w 12 l 12}  16.1 $yB
 mim xcb1n {w 17 l 17}  37.9 $yB
-mim xccp  {w 20 l 20}  58.5 $yB
+mim xccp  {w 21 l 23}  58.5 $yB
 foreach {name net} {xccn gn xcb1p sw1p xcb0p sw0p xcb0n sw0n xcb1n sw1n xccp gp} {
     mim_bottom $name $net s 0
     tie $name.$net CC
 }
-nmos xsw0 {w 2 l 0.13 nf 12} 0.0 $yB
+nmos xsw0 {w 4 l 0.13 nf 12} 0.0 $yB
 sd xsw0 sw0p sw0n
 gate xsw0 band0 bottom
 ring xsw0 vss
@@ -761,7 +761,7 @@ head xrbn top gn;           tie xrbn.gn CC
 head xrbn bottom vgn_inner; tie xrbn.vgn_inner CD
 
 # Bank switch 1 and the bit inverters
-nmos xsw1 {w 2 l 0.13 nf 24} 0.0 $yP
+nmos xsw1 {w 4 l 0.13 nf 24} 0.0 $yP
 sd xsw1 sw1p sw1n
 gate xsw1 band1 top
 ring xsw1 vss
@@ -803,7 +803,7 @@ rect m6 -114.0 -3.0 -2.0 0.0
 rect m6 2.0 -3.0 114.0 0.0
 proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
 # Each strap enters its MIMs across their edges, at a unit's centre
-foreach {x name} {-27.4 xcfp  -10.0 xcfp  9.775 xcfn  27.125 xcfn
+foreach {x name} {-27.175 xcfp  -10.225 xcfp  10.0 xcfn  26.9 xcfn
                   -100.95 xcv2p  -75.75 xcv1p  -50.55 xcv0p  50.05 xcv0n  75.25 xcv1n  100.45 xcv2n
                   -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp} {
     strap $x [dict get $dev($name) y]

@@ -138,6 +138,16 @@ and vgp now reach their pins through 20 kohm (see "Damped bias loops" below).
 The same crossing then settled with 0.09% envelope ripple (signoff sim startup at
 ff_wcs_cold on the circuits of commit 6ab56a9).
 
+**The lowest band dead at ss_hot on the extracted core.** In the CI run of
+commit 27d7081 band code 3 at ss_hot held 0.084 V of differential peak at
+vtune = 0.1 V and decayed at vdd - 0.1 V, so the band rows had no value there.
+The bank switches' channel loss and the inductor's lower parallel resistance at
+the low band used up the pair's negative conductance, which the start_gain deck
+put at -0.03 and +0.05 mS. The bank switches were doubled to 4 um fingers and
+the coupling ratio raised about 10%, with the fixed MIMs re-centred, which gave
+-0.51 and -0.42 mS and every code oscillating at ss_hot (see "Start-up gain of
+the lowest band").
+
 **Triode units at the pair's own length did nothing.** The first triode-sensing
 units used the pair's 0.13 um channel. At ff_cold, band code 0 and vtune at
 vdd - 0.1 V, where the swing is largest, 16 um of NMOS unit carried only 3.7 uA
@@ -1196,6 +1206,68 @@ covers the tank's loss, and the route loss tips it over. Code 3 has both bank
 bits on, whose switches load the tank hardest, and ss_hot has the weakest
 devices. The fix is more start-up gain at the low band (a lower-loss bit-1
 switch with the fixed MIM re-centred for its off capacitance, or a stronger
-coupling ratio), which moves the drawn core and every row with it. It has not
-been tried, and the three band rows stay on the pending list with their
-figures at the other corners.
+coupling ratio), which moves the drawn core and every row with it.
+
+### Start-up gain of the lowest band
+
+The start_gain deck (`signoff sim benches/design.toml start_gain --corner
+CORNER`, outside CI) drives a test current across the tank of the enabled
+macro, linearised at its operating point, and reads the admittance across the
+tank where its susceptance crosses zero. That conductance is the net loss at
+resonance: the pair's negative conductance against the inductor, the bank, the
+varactors and the buffer. It takes two seconds a corner, and it agreed with
+the band bench on the failing case. On the extracted core of commit 53e4cfe
+at ss_hot it gave -0.72 mS at code 0 and vtune = 0.1 V, falling to -0.03 mS
+at code 3 and 0.1 V and +0.05 mS at code 3 and vdd - 0.1 V, where the band
+bench saw the swing decay.
+
+Each band bit costs start-up gain twice: its switch's channel loss, and the
+lower frequency, at which the inductor's parallel resistance (omega L)^2 / R
+falls from 542 ohm at 2.5 GHz to 443 ohm at 2.26 GHz. The second is fixed by
+the inductor. The same deck on edited copies of the extracted netlist at
+ss_hot gave, at code 3 (vtune 0.1 V and vdd - 0.1 V):
+
+| Change | Code 0, 0.1 V | Code 3, 0.1 V | Code 3, vdd - 0.1 V | Code 0 frequency |
+|---|---|---|---|---|
+| None (commit 53e4cfe) | -0.72 mS | -0.03 mS | +0.05 mS | 2.509 GHz |
+| Both switches twice as wide | -0.72 mS | -0.20 mS | -0.11 mS | 2.499 GHz |
+| Coupling MIMs 15.5 um and 22 um (k up about 10%) | -0.97 mS | -0.28 mS | -0.21 mS | 2.502 GHz |
+| Both | -0.97 mS | -0.45 mS | -0.36 mS | 2.492 GHz |
+
+Both went in: the bank switches now have 4 um fingers (48 and 96 um), and the
+coupling MIMs are 15.5 um square (gn) and 21 by 23 um (gp). The fixed MIMs
+came down from 15.6/15.55 um to 15.15/15.1 um units, to win back the off
+capacitance and to lift the band by about 14 MHz, which splits the margin
+between band_high at ss_hot (2.49 GHz at least) and clock_centre at tt
+(2.49 GHz at most). The core was redrawn (layout/core.tcl), and
+`signoff run signoff/core.toml` passes DRC and LVS with the tank row at
+2.346 to 2.504 GHz.
+
+On the redrawn extracted core the deck gives, over the eight band points:
+
+| Corner | Code 0, 0.1 V | Code 3, vdd - 0.1 V | Frequencies |
+|---|---|---|---|
+| tt | -1.59 mS | -1.11 mS | 2.280 to 2.604 GHz |
+| ss_cold | -1.32 mS | -0.78 mS | 2.205 to 2.524 GHz |
+| ss_hot | -1.00 mS | -0.42 mS | 2.207 to 2.520 GHz |
+| ff_cold | -2.19 mS | -1.79 mS | 2.368 to 2.698 GHz |
+
+The bank routes' own resistance (4.4 and 5.1 ohm a side, from the table in
+"Resistance of the tank nets", drawn for the narrower switches) is not in the
+simulated netlist. At code 3 and ss_hot it costs about 0.11 mS, which leaves
+about -0.31 mS.
+
+The band bench on the redrawn core (`signoff sim signoff/huskel.toml band
+--corner CORNER`, extracted core):
+
+| Figure | ss_hot | ff_cold |
+|---|---|---|
+| Code 3 at vdd - 0.1 V (band_low) | 2.2035 GHz | 2.3567 GHz |
+| Code 0 at 0.1 V (band_high) | 2.5124 GHz | 2.6822 GHz |
+| Smallest overlap of adjacent codes | 11.5 MHz | 39.5 MHz |
+| Triode margin over the band | 48.1 mV | 27.8 mV |
+
+Every code oscillates at ss_hot. The larger coupling ratio drives the pair
+harder into its conduction peak, so the triode margins at ff_cold fell: over
+the band from 41.9 to 27.8 mV, and at steady state (startup bench) from 61.3 to
+43.0 mV. Both are still met.
