@@ -1271,3 +1271,19 @@ Every code oscillates at ss_hot. The larger coupling ratio drives the pair
 harder into its conduction peak, so the triode margins at ff_cold fell: over
 the band from 41.9 to 27.8 mV, and at steady state (startup bench) from 61.3 to
 43.0 mV. Both are still met.
+
+### Second circuit fault
+
+The second planted circuit fault takes every varactor feed, and its start-up
+bypass, from the top tap of the string instead of its own staggered tap, in
+the schematic and in the layout script alike, so LVS still matches. All six
+units then sit at the third unit's bias, and at vtune = vdd/2 the tank carries
+less varactor capacitance. The startup bench at tt on the faulted extracted
+core gave a clock of 2.5075 GHz against 2.4646 GHz on the intact core, so
+clock_centre (2.49 GHz at most) catches it (`signoff sim signoff/huskel.toml
+startup --corner tt` on patched and intact copies of commit 804bef4). It moves
+the tuning curve, which is what the model bench compares. A first candidate,
+the IREF,N mirror drawn with 22 fingers instead of 11, raised the power at tt
+only from 2.66 to 3.05 mW, because the triode-sensing units held the core
+current back; it pushed MN 22.6 mV into triode, which only a project row
+catches, so it was not kept.
