@@ -2,9 +2,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/huskel.toml
 
-.PHONY: all layout extracted picture sim test measure-test signoff pending crossings clean
+.PHONY: all layout extracted picture sim test measure-test model model-test model-curves model-supply signoff pending crossings clean
 
-all: layout measure-test
+all: layout measure-test model
 
 # Drawn core, into build/layout (never committed)
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,6 +39,35 @@ crossings:
 measure-test:
 	tclsh tests/all.tcl
 
+# Real-number model, compiled alone, and its self-checking testbench on
+# synthetic parameters (MODEL_PARAMETERS may name a model bench run's file)
+MODEL_PARAMETERS ?= model/huskel_vco_tb.params
+model: build/model/huskel_vco.vvp
+
+build/model/huskel_vco.vvp: model/huskel_vco.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $<
+
+build/model/huskel_vco_tb.vvp: model/huskel_vco.sv model/huskel_vco_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+build/model/driver.vvp: model/huskel_vco.sv benches/model/driver.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+model-test: build/model/huskel_vco_tb.vvp
+	vvp -n $< +huskel_vco_parameters=$(MODEL_PARAMETERS)
+
+# Records too long for CI, from the parameters that model bench runs wrote:
+# every huskel_vco.params under MODEL_RUNS (signoff sim ... model --out DIR)
+MODEL_RUNS ?= build/signoff
+model-curves model-supply: build/model/driver.vvp
+	@found=0; for parameters in $$(find $(MODEL_RUNS) -name huskel_vco.params | sort); do \
+	    found=1; corner=$$(basename $$(dirname $$parameters)); \
+	    tclsh benches/model/curves.tcl $(subst model-,,$@) $< $$parameters build/model/$(subst model-,,$@)_$$corner.txt || exit 1; \
+	done; [ $$found = 1 ] || { echo "no huskel_vco.params under $(MODEL_RUNS)"; exit 1; }
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
@@ -49,7 +78,7 @@ pending:
 # Every configuration runs, pending is printed whatever the verdicts, and the
 # first failing verdict's exit status is kept
 CONFIGS := signoff/huskel.toml signoff/core.toml
-test: extracted measure-test
+test: extracted measure-test model-test
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || { code=$$?; [ $$status -ne 0 ] || status=$$code; }; \
 	done; \
