@@ -1199,3 +1199,176 @@ switch with the fixed MIM re-centred for its off capacitance, or a stronger
 coupling ratio), which moves the drawn core and every row with it. It has not
 been tried, and the three band rows stay on the pending list with their
 figures at the other corners.
+
+## Model
+
+model/huskel_vco.sv is a real-number SystemVerilog model of the macro, for the
+records that are too long for the transistors and for the band-select logic to
+come. It takes en, vtune, band[1:0], vdd and iref, and gives the clock as an edge
+beside its frequency and phase (in cycles since start-up), the differential
+amplitude and the supply current. It reads its parameters at start from a file
+that the model bench writes at one corner (`+huskel_vco_parameters=FILE`).
+
+### Equations
+
+The tank resonates where the imaginary part of its admittance is zero. For an
+inductor L with series resistance R across a capacitance C that gives
+
+    f = sqrt(1 / (L C) - (R / L)^2) / (2 pi)
+
+which is 1 / (2 pi sqrt(L C)) less about 0.3% for the inductor's loss at Q = 12.
+The capacitance is the sum of three parts:
+
+    C = C_bank(code) + C_var(vtune, a) + C_dev
+    C_var(vtune, a) = mean over theta of C_ss(vtune - a sin(theta)) 2 cos^2(theta)
+    a = k A / 2
+
+C_ss is the tank's small-signal differential capacitance against vtune at
+code 1, C_bank each code's offset from code 1, A the differential amplitude,
+k the share of a tank node's swing (A / 2) that reaches the varactor gates, and
+C_dev the pair's large-signal capacitance. Each PMOS unit's capacitance follows
+its gate minus vtune. The gate sits at its tap behind 5 Mohm, so its mean does
+not move with the swing, and it swings by k A / 2 about it. Moving vtune by
+-a sin(theta) moves every unit's gate-to-vtune voltage as the swing does, so one
+small-signal sweep over a wider vtune range covers all three units at once.
+The fundamental of i = C(v) dv/dt under a sinusoid weights C by 2 cos^2(theta),
+the square of the normalised slew (E. Hegazi and A. A. Abidi, "Varactor
+characteristics, oscillator tuning curves, and AM-FM conversion", IEEE Journal
+of Solid-State Circuits, 2003). A plain mean over the cycle would weight the
+peaks, where no charge moves, as much as the crossings. For example, a quadratic
+C-V c0 + c2 v^2 averages to c0 + c2 (vtune^2 + a^2 / 4), where a plain mean
+gives a^2 / 2; the tcltests hold both this and the weight of an ideal step.
+
+Once en is high and the reference has arrived (iref within 10% of its value
+at the corner), the amplitude rises as a delayed exponential,
+
+    A(t) = A_f (1 - exp(-(t - t_start - t_dead) / tau))
+
+where t_start is the later of the two events. The clock toggles from
+t_start + t_dead at the tank frequency of the present amplitude, and stops and
+parks low in the same time step as en falls or the reference leaves. The supply
+current is I_off with en low, and I_off + (I_on + G (vdd - vdd_corner) - I_off)
+iref / iref_corner with en high, because the mirrors scale with the reference.
+The model takes the same delay from the reference's arrival as from enable. The
+sequence bench shows the transistors start sooner after a slow reference ramp
+(0.35 to 101.6 ns from the ramp's end against 66 to 150 ns from enable, CI run
+of commit 09c8c5e), so the model is the slower of the two there.
+
+### Where each parameter comes from
+
+Every parameter comes from a simulation that the model bench runs at the
+corner it is given, on the extracted core.
+
+| Parameter | Run | Reading |
+|---|---|---|
+| A_f, f0, I_on, iref_corner | Start-up transient of 300 ns from enable at 5 ns, code 1, vtune at vdd/2 | Means over whole cycles of the last 30 ns |
+| t_dead, tau | The same | Fitted through the envelope's 10% and 90% times from enable |
+| I_off | The same | Mean supply current 1 to 4.5 ns, before enable |
+| C_ss(vtune) | AC at f0 with the inductor replaced by an open, the pair held off through its bias nets, each tank node held at its mean through 10 Mohm, code 1, vtune from -0.5 V to vdd + 0.5 V in 25 mV steps | Im(Y) / omega of the differential admittance |
+| C_bank(code) | The same fixture, every code at 0.1 V, vdd/2 and vdd - 0.1 V | Mean offset from code 1, which must hold to 0.2% over the three points |
+| k | The same twelve points | Mean over every varactor gate of its voltage over its tank node's |
+| L, R | The same fixture with the inductor in place, code 1, vdd/2 | 1 / (Y_with - Y_without) |
+| G | Operating points with the pair held off at vdd +-50 mV | Slope of the supply current |
+| C_dev | Calibration at one point: the start-up run's f0 against the passive tank at code 1 and vdd/2 | 1 / (L (omega^2 + (R/L)^2)) - C_bank - C_var |
+
+C_dev is the only calibration, and it uses the start-up run alone. It came to
+3.8 to 4.9 fF over the corners, 0.3% of the tank. The bank offsets held to
+0.1 fF over the tuning points at tt, so bank and varactors add. The amplitude is
+held at code 1's over every code, although the transistors' swing falls from
+0.62 V at code 0 to 0.41 V at code 3 at tt. Running the tt parameters with
+0.43 V moved code 3's frequencies by under 0.01%, so the model does not follow
+the swing per code.
+
+### The comparison
+
+Each of the twelve points (codes 0 to 3 at 0.1 V, vdd/2 and vdd - 0.1 V)
+restores the start-up run's last state with the new code and vtune, as the
+phase-noise bench restores its steady state. The bank's nets and vtune are left
+for the operating point to set, and the inductor keeps its current through a
+copy that holds its saved voltage for 10 fs. The frequency is read over whole
+cycles from 10 to 15 ns. The model runs in Icarus on the same points, driven by
+benches/model/driver.sv, and the bench fails if the model's clock edges depart
+from its frequency output by more than 0.01%.
+
+**Settle comparison.** At tt, the frequencies after each settle were compared
+with those after 150 ns from the same restored state (hand run of the model
+bench with `--settle 150e-9 --settle-check "2e-9 5e-9 10e-9 15e-9 20e-9 30e-9
+60e-9 100e-9"` and the SIGNOFF_ variables of a `signoff sim` run at tt,
+extracted core, the bench as in commit 0380a99 but for its default settle):
+
+| Settle | 2 ns | 5 ns | 10 ns | 15 ns | 20 ns | 30 ns | 60 ns | 100 ns |
+|---|---|---|---|---|---|---|---|---|
+| Largest change against 150 ns | 0.047% | 0.061% | 0.062% | 0.059% | 0.053% | 0.041% | 0.012% | 0.003% |
+
+The shortest settle within 0.1% is 2 ns. The frequency moves away and comes back
+as the amplitude loop settles at the new code, most at the middle of codes 2
+and 3, where the tuning gain and so the amplitude's pull on the varactors are
+largest. The bench takes 10 ns to keep room at corners where the swing moves
+more between codes.
+
+### Figures at the corners
+
+`signoff sim signoff/huskel.toml model --corner CORNER --out DIR --samples 0 -j 1`
+on commit 0380a99, extracted core, two corners at once on a shared machine.
+CPU is the bench's own count of its simulations and Tcl.
+
+| Corner | freq_error_pct | Worst point | Supply, transistors and model | Amplitude | amp90, transistors and model | CPU | Wall |
+|---|---|---|---|---|---|---|---|
+| tt | 0.141 | code 3, 0.1 V | 2.207 and 2.207 mA | 0.563 and 0.563 V | 90.0 and 90.1 ns | 3.8 min | 3 min 53 s |
+| ss_cold | 0.129 | code 3, 0.1 V | 1.806 and 1.806 mA | 0.408 and 0.408 V | 135.6 and 135.7 ns | 3.6 min | 3 min 40 s |
+| ss_hot | 0.155 | code 3, 0.1 V | 1.931 and 1.931 mA | 0.367 and 0.367 V | 151.4 and 151.6 ns | 4.2 min | 4 min 17 s |
+| ff_cold | 0.197 | code 3, 1.22 V | 2.499 and 2.499 mA | 0.736 and 0.736 V | 68.2 and 68.2 ns | 4.7 min | 4 min 45 s |
+
+The model row is met at every corner with at least five times margin. Supply,
+amplitude and amp90 agree by construction, because their parameters come from
+the same start-up run, and are printed for the record. The errors follow one
+pattern at every corner: the model is right within 0.02% at mid-range and
+falls 0.1 to 0.2% low at both ends of the tuning range, more so at codes 2 and
+3, the farthest from the calibration point. At ss_hot the restored swing of
+code 3 decays from 0.37 V to 0.12 to 0.15 V by the read window, as the band
+bench's dead code-3 point there predicts, so those three points compare the
+model with a decaying ring, and the model, which holds code 1's amplitude,
+still matches it within 0.16%.
+
+### Records from the model
+
+`make model-curves MODEL_RUNS="DIR ..."` writes build/model/curves_CORNER.txt,
+the tuning curve of every code at 50 mV steps from 0.1 V to vdd - 0.1 V, from
+each huskel_vco.params that a model bench run left under the folders given.
+`make model-supply MODEL_RUNS="DIR ..."` writes build/model/supply_CORNER.txt,
+the supply current from 1.08 to 1.32 V at code 1. From the four runs above:
+
+| Corner | Coverage | Smallest overlap | Steepest gain | Supply at 1.08 and 1.32 V |
+|---|---|---|---|---|
+| tt | 2.249 to 2.586 GHz | 21.2 MHz | -193 MHz/V | 2.140 and 2.274 mA |
+| ss_cold | 2.177 to 2.507 GHz | 10.8 MHz | -205 MHz/V | 1.806 and 1.992 mA |
+| ss_hot | 2.179 to 2.504 GHz | 7.2 MHz | -178 MHz/V | 1.931 and 2.108 mA |
+| ff_cold | 2.332 to 2.676 GHz | 32.3 MHz | -201 MHz/V | 2.365 and 2.499 mA |
+
+The ss_hot coverage is the model's: its code 3 assumes a swing that the
+transistors do not keep there (see "The lowest band at ss_hot on the extracted
+core").
+
+### Failures met
+
+- **The tuning curve is not monotonic at its low end.** Every code at every
+  corner rises in frequency from 0.1 V to about 0.2 V (to 0.25 V at ss_cold)
+  before it falls, by about 1 MHz at tt, because the tank's small-signal
+  capacitance has its minimum near 0.25 V and rises again below it (1.2486 pF
+  at 0.225 V and 1.2513 pF at 0.075 V at code 0, tt). The transistors show the
+  same: at tt and code 1 they give 2.4935, 2.4942, 2.4941, 2.4929 and
+  2.4903 GHz at 0.1, 0.15, 0.2, 0.25 and 0.3 V (hand runs from the restored
+  state, read from 15 to 20 ns, the 0.1 V point from the settle comparison),
+  against the model's 2.4925, 2.4933, 2.4935, 2.4924 and 2.4898 GHz.
+  The model's testbench checks monotonic tuning on synthetic parameters
+  (model/huskel_vco_tb.params), and fails that check, as it should, when run on
+  a corner's parameters (`make model-test MODEL_PARAMETERS=...`). A band-select
+  search must not assume that the frequency falls everywhere in vtune. The
+  circuit is not changed here.
+- **The tank sweep cost a minute and a half.** The first sweep ran an operating
+  point and then an AC analysis at each of 388 points (83 CPU seconds at tt).
+  An AC analysis finds its own operating point, so the bench runs it alone, and
+  sweeps vtune at code 1 only, with the other codes at the three tuning points,
+  because the bank offsets do not move with vtune.
+- **A one-row table was refused.** The measure package's table reader needs two
+  rows, so the inductor branch's single admittance is written as figures.
