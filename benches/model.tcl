@@ -100,7 +100,7 @@ set tanks {xdut.tank_p xdut.tank_n}
 set gates [dict create]
 set varactors [dict create p {} n {}]
 set bank {band0 band1}
-set coupling_caps {}
+set capacitors {}
 set feeds {}
 set inductors {}
 foreach leaf $leaves {
@@ -119,7 +119,7 @@ foreach leaf $leaves {
             lappend bank $drain $source
         }
     } elseif {[string match cap_* $model]} {
-        lappend coupling_caps [lrange $nets 0 1]
+        lappend capacitors [lrange $nets 0 1]
     } elseif {$model eq "rppd"} {
         lappend feeds [lrange $nets 0 1]
     } elseif {[string match xdut.xind.* $path] && [string match l* [lindex [split $path .] end]]} {
@@ -135,7 +135,7 @@ if {![info exists varactor_gates]} {
 
 # Each varactor gate belongs to the tank side that its coupling capacitor reaches
 foreach gate [lsort -unique $varactor_gates] {
-    foreach pair $coupling_caps {
+    foreach pair $capacitors {
         foreach tank $tanks side {p n} {
             if {$gate in $pair && $tank in $pair && $gate ni [dict get $varactors $side]} {
                 dict lappend varactors $side $gate

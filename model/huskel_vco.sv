@@ -23,9 +23,9 @@ module huskel_vco #(
     input  real        iref,
     output logic       clock,
     output real        frequency,
-    output real        phase,
-    output real        amplitude,
-    output real        supply_current
+    output real        phase,          // cycles since start-up
+    output real        amplitude,      // differential peak, V
+    output real        supply_current  // from vdd, iref excluded, A
 );
 
     localparam real PI = 3.141592653589793;
