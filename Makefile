@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/huskel.toml
 
-.PHONY: all layout extracted picture sim test measure-test model model-test model-curves model-supply signoff pending crossings clean
+.PHONY: all layout extracted picture plots sim test measure-test model model-test model-curves model-supply signoff pending crossings clean
 
 all: layout measure-test model
 
@@ -86,3 +86,12 @@ test: extracted measure-test model-test
 
 clean:
 	rm -rf build
+
+# Datasheet plots from a sign-off run's folder, outside CI
+RUN ?= build/signoff/huskel
+LABEL ?= run in $(RUN)
+plots: layout
+	$(MAKE) model-curves MODEL_RUNS="$(RUN)"
+	tclsh doc/scripts/startup.tcl $(RUN) tt "$(LABEL)" doc/startup.png
+	tclsh doc/scripts/tuning.tcl doc/tuning.png "$(LABEL)" tt $(RUN) ss_hot $(RUN) ff_cold $(RUN)
+	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png

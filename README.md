@@ -114,6 +114,10 @@ The project needs these tools, which the chip machine image provides:
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI models).
 - tclsh 8.6 with its tcltest package, for the measurements and their tests.
 - Magic 8.3 and KLayout's Python module ($PYTHON_EXE), for the layout.
+- Icarus Verilog 13 (iverilog and vvp), for the real-number model and its
+  testbench.
+- gnuplot (the Debian package gnuplot-nox), for the datasheet's plots only;
+  CI does not draw them.
 
 `.ci/run` installs the Debian packages it needs (tcl, make, patch)
 and then runs `make test`.
@@ -128,6 +132,12 @@ and then runs `make test`.
 | `make sim` | Remakes the merged netlist, runs the startup bench at the typical corner and prints its figures |
 | `make test` | Draws and extracts the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
 | `make crossings` | Runs the startup and band benches at the three crossing corners (benches/crossings.toml), outside CI |
+| `make model` | Compiles the real-number model |
+| `make model-test` | Runs the model's self-checking testbench on synthetic parameters (part of `make test`) |
+| `make model-curves MODEL_RUNS="DIR ..."` | Tuning curves of the model at 50 mV steps, from the parameters that model bench runs wrote under DIR |
+| `make model-supply MODEL_RUNS="DIR ..."` | Supply current of the model from 1.08 to 1.32 V, from the same parameters |
+| `make plots RUN=DIR LABEL="..."` | Redraws the datasheet's plots from a sign-off run's folder (build/signoff/huskel), outside CI |
+| `signoff sim benches/design.toml start_gain --corner C` | Net conductance across the tank at resonance at every band point, for sizing, outside CI |
 
 The CI run took 37 minutes of wall time and 232 CPU minutes on this machine's
 eight cores (commit 805ccd1, with the same table as above), and 108 minutes
@@ -142,9 +152,10 @@ design notes give every run's times.
 | benches/ | ngspice decks (startup, sequence, disturb, band, balance), their Tcl post scripts, the divider-load fixture, the bench harness, the triode probe (replicas of MN and MP) and the phase-noise command bench |
 | measure/ | Tcl package huskel_measure of waveform measurements |
 | layout/ | Magic script of the core, the EXTBlock, netlist merging and picture scripts |
+| model/ | Real-number SystemVerilog model of the macro and its testbench |
 | signoff/ | The sign-off configurations (macro and drawn core), the locked limits and the pending list |
 | tests/ | tcltest suites, inputs made here (cases/), planted faults (faults/) |
-| doc/ | Design notes and the design review table |
+| doc/ | Datasheet, design notes, the design review table, plots and the scripts that make them (doc/scripts/) |
 
 ## Open items
 
