@@ -278,14 +278,16 @@ own. Figures quoted here name their run in the design notes.
      - On the extracted core with the tank-route loss, code 3 at ss_hot
        barely oscillates, and the band bench finds no value there.
      - major
-     - Not fixed yet: more start-up gain at the low band is needed (a
-       lower-loss bit-1 switch, or a stronger coupling ratio), which moves
-       the drawn core.
-     - band at ss_hot in the CI run of commit 27d7081; the three band rows
-       are on the pending list.
+     - Bank switches doubled to 4 um fingers and the coupling ratio raised
+       about 10%, with the fixed MIMs re-centred and the core redrawn: the
+       net conductance at code 3 and ss_hot went from +0.05 to -0.42 mS
+       (design notes, start-up gain of the lowest band).
+     - band and the start_gain deck at ss_hot on the redrawn extracted core;
+       band at every corner in CI.
    * - 33
      - At the ff_hot_low crossing the band's largest-swing point leaves MN
-       or MP 11 mV into triode.
+       or MP 11 mV into triode, and 32.6 mV after the coupling ratio was
+       raised for case 32.
      - minor
      - Not fixed yet; listed on the pending list.
      - band at ff_hot_low through benches/crossings.toml, outside CI.

@@ -1169,6 +1169,37 @@ pending list (crossing_ff_hot_low). The clock row judges tt alone, and the
 crossings' clock figures are printed for the record. The disabled current at
 ff_hot_low is the leakage of fast devices at 85 C.
 
+### Crossings on the redrawn core
+
+After the bank switches and the coupling ratio changed (see "Start-up gain of
+the lowest band"), startup, band and sequence ran again at the three crossings
+on the extracted core (`signoff sim benches/crossings.toml BENCH --corner
+CORNER`, commit 804bef4, the cuts for two cores in):
+
+| Figure | ss_bcs_cold | ff_wcs_cold | ff_hot_low |
+|---|---|---|---|
+| startup amp90 | 77.3 ns | 74.0 ns | 76.0 ns |
+| startup vgn and vgp settling | 96.7 and 106.6 ns | 155.7 and 101.1 ns | 119.4 and 90.0 ns |
+| Envelope ripple | 0.10% | 0.10% | 0.11% |
+| Triode margin at code 1 | 99.5 mV | 69.1 mV | 5.5 mV |
+| Adaptive action | 155.4 mV | 185.4 mV | 111.7 mV |
+| Clock at code 1 | 2.557 GHz | 2.374 GHz | 2.544 GHz |
+| Disabled current | 0.002 uA | 0.09 uA | 8.6 uA |
+| Band coverage | 2.365 to 2.689 GHz | 2.188 to 2.509 GHz | 2.362 to 2.677 GHz |
+| Smallest band overlap | 36.0 MHz | 25.7 MHz | 31.1 MHz |
+| Band triode margin | 86.0 mV | 48.5 mV | -32.6 mV |
+| Re-enable and late-reference amp90 | 79.8 and 14.9 ns | 74.1 and 8.4 ns | 74.5 and 0.3 ns |
+
+Every block still works at every crossing. The larger coupling ratio drives
+the pair deeper into its conduction peak, so at ff_hot_low the band's triode
+row now misses by 32.6 mV at code 0 and 0.1 V (by 23.2, 15.9 and 5.7 mV at the
+next three points, and met from code 2 on), against 11.1 mV before, and the
+steady triode margin at code 1 fell from 20.4 to 5.5 mV. The case stays on
+the pending list. The start-up gain at ss_hot and the triode margin at
+ff_hot_low pull the coupling ratio in opposite directions, and a fix needs the
+amplitude loop to pull the swing back harder where the window is narrowest,
+not a smaller ratio, which would leave code 3 dead at ss_hot again.
+
 ### Run time on the extracted core
 
 The first CI run with every bench on the extracted core (`bash .ci/run` in a
