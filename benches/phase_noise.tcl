@@ -23,8 +23,9 @@ set t_enable 1e-9
 set kick_start 15e-9
 # The steady run starts from the operating point with en high, where the
 # bias already sits at its starting values, and the envelope settles within
-# about 150 ns of the kick.
-set settle_time 250e-9
+# about 150 ns of the kick. 200 ns against 250 ns moved the estimate by under
+# 0.05 dB at every corner (design notes, phase-noise bench for two cores).
+set settle_time 200e-9
 set settle_step 4e-12
 set steady_window 50e-9
 set steady_limit 0.01
@@ -32,30 +33,38 @@ set phases 16
 set charge_fraction 0.01
 set pulse_edge 1e-12
 set pulse_flat 4e-12
-# T/500 gave Gamma rms within 0.01% of T/1000, and T/250 moved the estimate
-# by far less than its margin (design notes, phase-noise step check).
-set step_divider 250
+# T/500 gave Gamma rms within 0.01% of T/1000 (design notes, phase-noise
+# step check). T/125 with the phase read 10 cycles after the injection
+# instead of 20 moved Gamma rms by under 0.2% (design notes, phase-noise
+# bench for two cores).
+set step_divider 125
 set lead_cycles 1.5
-set delay_cycles 20
+set delay_cycles 10
 set read_cycles 3.2
 set offset 1e6
 set noise_factor 2
 # The FM runs take the settling step: at tt a 2 ps step moved the estimate
 # by 0.02 dB and each FM term by under 0.2 dB (design notes, run time).
 set fm_step 4e-12
-set fm_windows {iref_n {40e-9 80e-9} iref_p {40e-9 80e-9} vtune {25e-9 50e-9}
-    varactor_p {25e-9 50e-9} varactor_n {25e-9 50e-9}}
+# The bias current's FM grows over the whole run, so its window is part of
+# the estimate and stays as it was. A gate step acts at once, and reading it
+# from 15 ns instead of 25 ns moved the gate slopes by under 0.2%.
+set fm_windows {iref_n {40e-9 80e-9} iref_p {40e-9 80e-9}
+    varactor_p {15e-9 27e-9} varactor_n {15e-9 27e-9}}
 set parallel 1
 # 1% of the 50 uA reference
 set current_step 0.5e-6
 set voltage_step 10e-3
 # The tuning curve is read at seven points from 0.1 V to vdd - 0.1 V, each
-# settled for 35 ns from the restored state, and the FM terms of vtune and
+# settled for 20 ns from the restored state, and the FM terms of vtune and
 # the varactor gates are scaled to its steepest segment. Its points lie tens
-# of MHz apart, so they take the settling step, which keeps the bench inside
-# its time-out on a loaded machine.
+# of MHz apart, so they take an 8 ps step. That reads every point about
+# 0.4% low, which cancels in the ratio, and with the shorter settling it
+# moved the ratio by under 0.3% (design notes, phase-noise bench for two
+# cores).
 set tune_points 7
-set tune_window {35e-9 55e-9}
+set tune_step 8e-12
+set tune_window {20e-9 32e-9}
 
 # The step-cap check outside CI runs with --step-divider 500, and
 # --parallel 2 trades CPU time for wall time
@@ -176,11 +185,15 @@ if {[dict size $biases] != 2} {
 }
 
 # Varactor gates: MOS with source and drain on vtune, listed by the tank side
-# that their coupling capacitor reaches
+# that their coupling capacitor reaches. The vtune slope is taken from the
+# gate slopes, which needs the bulk on vtune too.
 set varactors [dict create]
 foreach leaf $mos {
-    lassign [dict get $leaf nets] drain gate source
+    lassign [dict get $leaf nets] drain gate source bulk
     if {$drain eq "vtune" && $source eq "vtune"} {
+        if {$bulk ne "vtune"} {
+            fail "varactor [dict get $leaf path] has its bulk on $bulk, not on vtune"
+        }
         foreach capacitor $capacitors {
             set nets [lrange [dict get $capacitor nets] 0 1]
             if {$gate in $nets} {
@@ -649,45 +662,47 @@ foreach k $runs {
 }
 
 # Frequency slopes
-# Each source is stepped both ways from the restored state. The varactor
-# gates are stepped through their .ic and relax through their bias resistor,
-# which is slow, so every run's frequency is corrected for the varactor gate
-# voltages that it reads, using the slopes of the varactor runs.
-set fm_vectors [join [lmap net [concat xdut.tank_p xdut.tank_n vtune {*}[dict values $varactors]] {
+# Each source is stepped up once from the restored state and read against a
+# reference run in which nothing is stepped, over the source's own window.
+# One-sided steps moved each slope by under 4% of the bias terms and 0.2% of
+# the gate slopes against steps both ways (design notes, phase-noise bench
+# for two cores). The varactor gates are stepped through their .ic and relax
+# through their bias resistor, which is slow, so every run's frequency is
+# corrected for the varactor gate voltages that it reads, using the slopes of
+# the varactor runs.
+set fm_vectors [join [lmap net [concat xdut.tank_p xdut.tank_n {*}[dict values $varactors]] {
     string cat v( $net )
 }]]
-set fm_runs {}
-foreach source {iref_n iref_p vtune varactor_p varactor_n} {
-    foreach sign {1 -1} {
-        set name fm_${source}_[expr {$sign > 0 ? "up" : "down"}]
-        set elements ""
-        set control ""
-        set overrides {}
-        switch -glob -- $source {
-            iref_n {
-                set bias [dict get $biases [dict get $gate_of n]]
-                set elements "IFM 0 $bias dc [expr {$sign * $current_step}]\n"
-            }
-            iref_p {
-                # IREF,P sinks from vgp
-                set bias [dict get $biases [dict get $gate_of p]]
-                set elements "IFM $bias 0 dc [expr {$sign * $current_step}]\n"
-            }
-            vtune {
-                set control "alter @vtune\[dc\] = [expr {$vdd / 2 + $sign * $voltage_step}]\n"
-            }
-            varactor_* {
-                # every gate of one side together
-                foreach net [dict get $varactors [string index $source end]] {
-                    dict set overrides $net [expr {[dict get $state $net] + $sign * $voltage_step}]
-                }
+set fm_sources [dict keys $fm_windows]
+set reference_from [tcl::mathfunc::min {*}[lmap source $fm_sources {lindex [dict get $fm_windows $source] 0}]]
+set reference_stop [tcl::mathfunc::max {*}[lmap source $fm_sources {lindex [dict get $fm_windows $source] 1}]]
+restored_deck fm_reference "reference for the frequency slopes" "" "" \
+    $fm_vectors $fm_step $reference_stop [expr {$reference_from - 1e-9}]
+set fm_runs fm_reference
+foreach source $fm_sources {
+    set elements ""
+    set overrides {}
+    switch -glob -- $source {
+        iref_n {
+            set bias [dict get $biases [dict get $gate_of n]]
+            set elements "IFM 0 $bias dc $current_step\n"
+        }
+        iref_p {
+            # IREF,P sinks from vgp
+            set bias [dict get $biases [dict get $gate_of p]]
+            set elements "IFM $bias 0 dc $current_step\n"
+        }
+        varactor_* {
+            # every gate of one side together
+            foreach net [dict get $varactors [string index $source end]] {
+                dict set overrides $net [expr {[dict get $state $net] + $voltage_step}]
             }
         }
-        lassign [dict get $fm_windows $source] from length
-        restored_deck $name "$source stepped [expr {$sign > 0 ? "up" : "down"}]" $elements $control \
-            $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
-        lappend fm_runs $name
     }
+    lassign [dict get $fm_windows $source] from length
+    restored_deck fm_$source "$source stepped up" $elements "" \
+        $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
+    lappend fm_runs fm_$source
 }
 
 # Tuning sweep
@@ -698,7 +713,7 @@ for {set k 0} {$k < $tune_points} {incr k} {
     lappend tune_voltages $voltage
     lassign $tune_window from length
     restored_deck tune_$k "vtune at $voltage V" "" "alter @vtune\[dc\] = $voltage\n" \
-        $fm_vectors $settle_step $length [expr {$from - 1e-9}]
+        $fm_vectors $tune_step $length [expr {$from - 1e-9}]
     lappend tune_runs tune_$k
 }
 
@@ -824,7 +839,6 @@ proc fm_reading {name window} {
     set reading [dict create frequency [measure::frequency $time $difference $fm_settle $fm_stop]]
     set rises [measure::crossings {*}[measure::window $time $difference $fm_settle $fm_stop] 0 rise]
     set whole [list [lindex $rises 0] [lindex $rises end]]
-    dict set reading vtune [dict get [lindex [measure::cycle_stats $time [measure::column $data v(vtune)] $whole] 0] mean]
     # a side's gates are read as their average
     foreach side {p n} {
         set sum 0.0
@@ -837,11 +851,11 @@ proc fm_reading {name window} {
 }
 
 set change [dict create]
-foreach source {iref_n iref_p vtune varactor_p varactor_n} {
-    set up [fm_reading fm_${source}_up [dict get $fm_windows $source]]
-    set down [fm_reading fm_${source}_down [dict get $fm_windows $source]]
-    foreach key {frequency vtune p n} {
-        dict set change $source $key [expr {[dict get $up $key] - [dict get $down $key]}]
+dict for {source window} $fm_windows {
+    set stepped [fm_reading fm_$source $window]
+    set reference [fm_reading fm_reference $window]
+    foreach key {frequency p n} {
+        dict set change $source $key [expr {[dict get $stepped $key] - [dict get $reference $key]}]
     }
 }
 
@@ -850,13 +864,16 @@ set gate_slopes [measure::gate_slopes [lmap source {varactor_p varactor_n} {
 }]]
 set slopes [dict create varactor_p [lindex $gate_slopes 0] varactor_n [lindex $gate_slopes 1]]
 
-# Vtune is read at the centre of its range, where the estimate is made
-foreach source {iref_n iref_p vtune} {
-    set step_size [expr {$source eq "vtune" ? [dict get $change vtune vtune] : 2 * $current_step}]
-    set run [list [dict get $change $source frequency] $step_size \
+foreach source {iref_n iref_p} {
+    set run [list [dict get $change $source frequency] $current_step \
         [dict get $change $source p] [dict get $change $source n]]
     dict set slopes $source [measure::corrected_slope $run {*}$gate_slopes]
 }
+
+# Every varactor terminal but the gate sits on vtune, so with the gates held
+# vtune moves the frequency by minus the sum of the gate slopes. The stepped
+# vtune runs that this replaces read 1 to 2% less.
+dict set slopes vtune [expr {-([lindex $gate_slopes 0] + [lindex $gate_slopes 1])}]
 
 # The bias currents count the bias devices alone, each device's share
 # being its own entry in the .noise summary.
