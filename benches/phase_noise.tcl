@@ -23,9 +23,10 @@ set t_enable 1e-9
 set kick_start 15e-9
 # The steady run starts from the operating point with en high, where the
 # bias already sits at its starting values, and the envelope settles within
-# about 150 ns of the kick. 200 ns against 250 ns moved the estimate by under
-# 0.05 dB at every corner (design notes, phase-noise bench for two cores).
-set settle_time 200e-9
+# about 150 ns of the kick. Ending it at 200 ns moved the gate slopes by up
+# to 8%, because a gate step applied at another phase of the cycle injects
+# another charge (design notes, phase-noise bench for two cores).
+set settle_time 250e-9
 set settle_step 4e-12
 set steady_window 50e-9
 set steady_limit 0.01
@@ -56,7 +57,7 @@ set parallel 1
 set current_step 0.5e-6
 set voltage_step 10e-3
 # The tuning curve is read at seven points from 0.1 V to vdd - 0.1 V, each
-# settled for 20 ns from the restored state, and the FM terms of vtune and
+# settled for 30 ns from the restored state, and the FM terms of vtune and
 # the varactor gates are scaled to its steepest segment. Its points lie tens
 # of MHz apart, so they take an 8 ps step. That reads every point about
 # 0.4% low, which cancels in the ratio, and with the shorter settling it
@@ -64,7 +65,7 @@ set voltage_step 10e-3
 # cores).
 set tune_points 7
 set tune_step 8e-12
-set tune_window {20e-9 32e-9}
+set tune_window {30e-9 42e-9}
 
 # The step-cap check outside CI runs with --step-divider 500, and
 # --parallel 2 trades CPU time for wall time
@@ -662,47 +663,45 @@ foreach k $runs {
 }
 
 # Frequency slopes
-# Each source is stepped up once from the restored state and read against a
-# reference run in which nothing is stepped, over the source's own window.
-# One-sided steps moved each slope by under 4% of the bias terms and 0.2% of
-# the gate slopes against steps both ways (design notes, phase-noise bench
-# for two cores). The varactor gates are stepped through their .ic and relax
-# through their bias resistor, which is slow, so every run's frequency is
-# corrected for the varactor gate voltages that it reads, using the slopes of
-# the varactor runs.
+# The varactor gates are stepped both ways from the restored state. Each bias
+# current is stepped up once and read against a reference run in which
+# nothing is stepped. One-sided gate steps misread the gate slopes by over
+# 1% at ss_cold, and every bias slope is corrected with them, while the bias
+# runs alone moved their slopes by under 10% (design notes, phase-noise bench
+# for two cores). The gates are stepped through their .ic and relax through
+# their bias resistor, which is slow, so every run's frequency is corrected
+# for the varactor gate voltages that it reads, using the gate slopes.
 set fm_vectors [join [lmap net [concat xdut.tank_p xdut.tank_n {*}[dict values $varactors]] {
     string cat v( $net )
 }]]
-set fm_sources [dict keys $fm_windows]
-set reference_from [tcl::mathfunc::min {*}[lmap source $fm_sources {lindex [dict get $fm_windows $source] 0}]]
-set reference_stop [tcl::mathfunc::max {*}[lmap source $fm_sources {lindex [dict get $fm_windows $source] 1}]]
-restored_deck fm_reference "reference for the frequency slopes" "" "" \
+set currents {iref_n iref_p}
+set reference_from [tcl::mathfunc::min {*}[lmap source $currents {lindex [dict get $fm_windows $source] 0}]]
+set reference_stop [tcl::mathfunc::max {*}[lmap source $currents {lindex [dict get $fm_windows $source] 1}]]
+restored_deck fm_reference "reference for the bias current steps" "" "" \
     $fm_vectors $fm_step $reference_stop [expr {$reference_from - 1e-9}]
 set fm_runs fm_reference
-foreach source $fm_sources {
-    set elements ""
-    set overrides {}
-    switch -glob -- $source {
-        iref_n {
-            set bias [dict get $biases [dict get $gate_of n]]
-            set elements "IFM 0 $bias dc $current_step\n"
-        }
-        iref_p {
-            # IREF,P sinks from vgp
-            set bias [dict get $biases [dict get $gate_of p]]
-            set elements "IFM $bias 0 dc $current_step\n"
-        }
-        varactor_* {
-            # every gate of one side together
-            foreach net [dict get $varactors [string index $source end]] {
-                dict set overrides $net [expr {[dict get $state $net] + $voltage_step}]
-            }
-        }
-    }
+foreach source $currents {
+    # IREF,N feeds vgn and IREF,P sinks from vgp
+    set bias [dict get $biases [dict get $gate_of [string index $source end]]]
+    set elements [expr {$source eq "iref_n" ? "IFM 0 $bias" : "IFM $bias 0"}]
     lassign [dict get $fm_windows $source] from length
-    restored_deck fm_$source "$source stepped up" $elements "" \
-        $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
+    restored_deck fm_$source "$source stepped up" "$elements dc $current_step\n" "" \
+        $fm_vectors $fm_step $length [expr {$from - 1e-9}]
     lappend fm_runs fm_$source
+}
+foreach source {varactor_p varactor_n} {
+    foreach sign {1 -1} {
+        set name fm_${source}_[expr {$sign > 0 ? "up" : "down"}]
+        # every gate of one side together
+        set overrides {}
+        foreach net [dict get $varactors [string index $source end]] {
+            dict set overrides $net [expr {[dict get $state $net] + $sign * $voltage_step}]
+        }
+        lassign [dict get $fm_windows $source] from length
+        restored_deck $name "$source stepped [expr {$sign > 0 ? "up" : "down"}]" "" "" \
+            $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
+        lappend fm_runs $name
+    }
 }
 
 # Tuning sweep
@@ -852,10 +851,15 @@ proc fm_reading {name window} {
 
 set change [dict create]
 dict for {source window} $fm_windows {
-    set stepped [fm_reading fm_$source $window]
-    set reference [fm_reading fm_reference $window]
+    if {$source in $currents} {
+        set from [fm_reading fm_reference $window]
+        set to [fm_reading fm_$source $window]
+    } else {
+        set from [fm_reading fm_${source}_down $window]
+        set to [fm_reading fm_${source}_up $window]
+    }
     foreach key {frequency p n} {
-        dict set change $source $key [expr {[dict get $stepped $key] - [dict get $reference $key]}]
+        dict set change $source $key [expr {[dict get $to $key] - [dict get $from $key]}]
     }
 }
 
@@ -864,7 +868,7 @@ set gate_slopes [measure::gate_slopes [lmap source {varactor_p varactor_n} {
 }]]
 set slopes [dict create varactor_p [lindex $gate_slopes 0] varactor_n [lindex $gate_slopes 1]]
 
-foreach source {iref_n iref_p} {
+foreach source $currents {
     set run [list [dict get $change $source frequency] $current_step \
         [dict get $change $source p] [dict get $change $source n]]
     dict set slopes $source [measure::corrected_slope $run {*}$gate_slopes]
