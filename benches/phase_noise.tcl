@@ -67,12 +67,19 @@ set tune_points 7
 set tune_step 8e-12
 set tune_window {30e-9 42e-9}
 
-# The step-cap check outside CI runs with --step-divider 500, and
-# --parallel 2 trades CPU time for wall time
+# The step-cap check outside CI runs with --step-divider 500, --parallel 2
+# trades CPU time for wall time, and --offset reads the estimate at another
+# offset for the datasheet's plot, whose figures keep their 1 MHz names
 foreach {option value} $argv {
     switch -- $option {
         --step-divider {
             set step_divider $value
+        }
+        --offset {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "--offset needs a positive frequency in Hz, got \"$value\""
+            }
+            set offset $value
         }
         --parallel {
             set parallel $value
@@ -942,6 +949,7 @@ measure::report l_1mhz_dbc $total
 measure::report l_centre_dbc [measure::phase_noise $gammas $densities $qmax $offset $flicker $centre_density]
 measure::report fom_dbc [measure::fom $total $f0 [expr {$core_power * 1e3}]]
 measure::report f0_ghz [expr {$f0 / 1e9}]
+measure::report offset_hz $offset
 measure::report gamma_rms [measure::gamma_rms $gammas]
 measure::report gamma_dc [measure::gamma_dc $gammas]
 measure::report white_dbc [measure::phase_noise $gammas $densities $qmax $offset]
