@@ -673,11 +673,12 @@ foreach k $runs {
 # The varactor gates are stepped both ways from the restored state. Each bias
 # current is stepped up once and read against a reference run in which
 # nothing is stepped. One-sided gate steps misread the gate slopes by over
-# 1% at ss_cold, and every bias slope is corrected with them, while the bias
-# runs alone moved their slopes by under 10% (design notes, phase-noise bench
-# for two cores). The gates are stepped through their .ic and relax through
-# their bias resistor, which is slow, so every run's frequency is corrected
-# for the varactor gate voltages that it reads, using the gate slopes.
+# 1% at ss_cold, and every bias slope is corrected with them, while one-sided
+# bias steps moved the bias slopes by at most 1.3 kHz/uA (design notes,
+# phase-noise bench for two cores). The gates are stepped through their .ic
+# and relax through their bias resistor, which is slow, so every run's
+# frequency is corrected for the varactor gate voltages that it reads, using
+# the gate slopes.
 set fm_vectors [join [lmap net [concat xdut.tank_p xdut.tank_n {*}[dict values $varactors]] {
     string cat v( $net )
 }]]
@@ -883,7 +884,8 @@ foreach source $currents {
 
 # Every varactor terminal but the gate sits on vtune, so with the gates held
 # vtune moves the frequency by minus the sum of the gate slopes. The stepped
-# vtune runs that this replaces read 1 to 2% less.
+# vtune runs that this replaces read from 2.7% less to 0.8% more (design
+# notes, phase-noise bench for two cores).
 dict set slopes vtune [expr {-([lindex $gate_slopes 0] + [lindex $gate_slopes 1])}]
 
 # The bias currents count the bias devices alone, each device's share
