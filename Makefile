@@ -87,11 +87,14 @@ test: extracted measure-test model-test
 clean:
 	rm -rf build
 
-# Datasheet plots from a sign-off run's folder, outside CI
+# Datasheet plots from a sign-off run's folder, outside CI; OFFSET_RUNS are the
+# --out folders of the design configuration's phase-noise runs at ss_hot
 RUN ?= build/signoff/huskel
 LABEL ?= run in $(RUN)
+OFFSET_RUNS ?=
 plots: layout
 	$(MAKE) model-curves MODEL_RUNS="$(RUN)"
 	tclsh doc/scripts/startup.tcl $(RUN) tt "$(LABEL)" doc/startup.png
 	tclsh doc/scripts/tuning.tcl doc/tuning.png "$(LABEL)" tt $(RUN) ss_hot $(RUN) ff_cold $(RUN)
+	tclsh doc/scripts/phase_noise.tcl doc/phase_noise.png "$(LABEL)" ss_hot $(RUN) $(OFFSET_RUNS)
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png

@@ -48,7 +48,7 @@ puts "### Supply, disabled current and pushing\n"
 puts "| Corner | Supply power (mW) | Core current (mA) | Disabled current, iref excluded (uA) | Supply pushing (MHz/V) | Differential amplitude (V) |"
 puts "|---|---|---|---|---|---|"
 foreach corner $corners {
-    puts "| $corner | [value $data(startup,$corner) power_mw] | [value $data(startup,$corner) core_ma] | [value $data(startup,$corner) disabled_ua] | [value $data(disturb,$corner) pushing_mhz_per_v] | [value $data(startup,$corner) amplitude_diff_v] |"
+    puts "| $corner | [value $data(startup,$corner) power_mw 1 %.2f] | [value $data(startup,$corner) core_ma 1 %.3f] | [value $data(startup,$corner) disabled_ua] | [value $data(disturb,$corner) pushing_mhz_per_v 1 %.1f] | [value $data(startup,$corner) amplitude_diff_v 1 %.3f] |"
 }
 
 puts "\n### Tuning gain per band code\n"

@@ -40,7 +40,11 @@ foreach log $logs {
     # the flicker upconversion is what the total holds beyond white and FM
     dict with figures {
         set rest [expr {[dbc $l_1mhz_dbc] - [dbc $white_dbc] - [dbc $push_dbc]}]
-        set flicker [expr {$rest > 0 ? 10.0 * log10($rest) : "NaN"}]
+        # rounding of the printed terms leaves nothing to plot where it is negligible
+        set flicker NaN
+        if {$rest > 1e-3 * [dbc $l_1mhz_dbc]} {
+            set flicker [expr {10.0 * log10($rest)}]
+        }
         set varactors [expr {10.0 * log10([dbc $push_varactor_p_dbc] + [dbc $push_varactor_n_dbc])}]
         lappend rows [list $offset_hz $l_1mhz_dbc $white_dbc $flicker $push_iref_n_dbc $push_iref_p_dbc $push_vtune_dbc $varactors]
     }
@@ -53,7 +57,12 @@ close $channel
 
 set script [file join $folder phase_noise.gp]
 set channel [open $script w]
-puts $channel [string map [list @PNG@ $png @DAT@ $table @TITLE@ "Phase noise estimate at $corner, $label"] {
+# The flicker upconversion is drawn only where it shows in the total
+set flicker_line ""
+if {[llength [lsearch -all -not -exact [lmap row $rows {lindex $row 3}] NaN]]} {
+    set flicker_line "     \"\" using 1:4 with linespoints title \"Flicker upconversion\", \\\n"
+}
+puts $channel [string map [list @PNG@ $png @DAT@ $table @FLICKER@ $flicker_line @TITLE@ "Phase-noise estimate at $corner\\n$label"] {
 set terminal pngcairo noenhanced size 720,460 font ",10"
 set output "@PNG@"
 set title "@TITLE@"
@@ -66,8 +75,7 @@ set key outside right
 set datafile missing "NaN"
 plot "@DAT@" using 1:2 with linespoints lw 2 title "Total", \
      "" using 1:3 with linespoints title "White (ISF)", \
-     "" using 1:4 with linespoints title "Flicker upconversion", \
-     "" using 1:5 with linespoints title "IREF,N FM", \
+@FLICKER@     "" using 1:5 with linespoints title "IREF,N FM", \
      "" using 1:6 with linespoints title "IREF,P FM", \
      "" using 1:7 with linespoints title "vtune FM", \
      "" using 1:8 with linespoints title "Varactor gates FM"

@@ -42,7 +42,7 @@ close $channel
 
 set script [file join $folder startup.gp]
 set channel [open $script w]
-puts $channel [string map [list @PNG@ $png @ENV@ $table @BIAS@ $bias @TITLE@ "Start-up at $corner, $label"] {
+puts $channel [string map [list @PNG@ $png @ENV@ $table @BIAS@ $bias @TITLE@ "Start-up at $corner\\n$label"] {
 set terminal pngcairo noenhanced size 720,420 font ",10"
 set output "@PNG@"
 set title "@TITLE@"

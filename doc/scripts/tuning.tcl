@@ -75,7 +75,7 @@ set script [file join $folder tuning.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo noenhanced size 720,480 font \",10\""
 puts $channel "set output \"$png\""
-puts $channel "set title \"Tuning at band codes 0 (top) to 3, $label\""
+puts $channel "set title \"Tuning at band codes 0 (top) to 3\\n$label\""
 puts $channel "set xlabel \"vtune (V)\""
 puts $channel "set ylabel \"Frequency (GHz)\""
 puts $channel "set grid"

@@ -40,47 +40,47 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run of commit 09c8c5e
-(`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-23), which ended
-SIGNOFF OPEN on signoff/huskel.toml and SIGNOFF PASS on signoff/core.toml, with
-every failing row on signoff/pending. Every figure comes from the extracted
-core (the merged netlist of the drawn core, with the tank-route resistance in
-the macro netlist). signoff marks the rows "on the schematic" because the
-buffer, which is not drawn, is simulated from its schematic. The phase-noise and
-FoM figures are estimates, from the ISF and .noise densities with the bias FM
-terms at the steepest tuning point. The band rows have no value because the
-bench stops at ss_hot, where code 3 barely oscillates (see signoff/pending for
-their figures at the other corners), and the model row has no model yet.
+The datasheet, doc/datasheet.md, gives every row with its least, typical and
+greatest value, the figures beyond the rows and the plots. The table below is
+signoff's spec/table.md from the CI run of commit 6798468 (`bash .ci/run` in a
+fresh clone with an empty HOME, 2026-12-24), which ended SIGNOFF OPEN on
+signoff/huskel.toml, with adaptive_action the one row missed and on
+signoff/pending, and SIGNOFF PASS on signoff/core.toml. Every figure comes
+from the extracted core (the merged netlist of the drawn core, with the
+tank-route resistance in the macro netlist), and the model row compares the
+real-number model with it. signoff marks the rows "on the schematic" because
+the buffer, which is not drawn, is simulated from its schematic. The
+phase-noise and FoM figures are estimates, from the ISF and .noise densities
+with the bias FM terms at the steepest tuning point.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 |  | GHz |  |  |  | not measured |
-| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 |  | GHz |  |  |  | not measured |
-| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -113.37 | dBc/Hz | ss_hot | -116.97 | -113.37 | met |
-| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.23 | dBc/Hz | tt | -183.23 | -183.23 | met (stretch) |
-| Enable to differential amplitude at 90% of its final value | at most 300 | 150.32 | ns | ss_hot | 65.867 | 150.32 | met on the schematic |
-| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 176.74 | ns | ss_cold | 114.65 | 176.74 | met on the schematic |
-| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 157.93 | ns | ss_hot | 83.985 | 157.93 | met on the schematic |
+| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 | 2.3567 | GHz | ff_cold | 2.2012 | 2.3567 | met on the schematic |
+| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 | 2.5124 | GHz | ss_hot | 2.5124 | 2.6822 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -114.63 | dBc/Hz | ss_hot | -117.14 | -114.63 | met |
+| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.69 | dBc/Hz | tt | -183.69 | -183.69 | met (stretch) |
+| Enable to differential amplitude at 90% of its final value | at most 300 | 116.36 | ns | ss_hot | 61.733 | 116.36 | met on the schematic |
+| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 137.1 | ns | ss_cold | 98.71 | 137.1 | met on the schematic |
+| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 140.04 | ns | ss_cold | 82.969 | 140.04 | met on the schematic |
 | Times the differential envelope falls below half its final value after first reaching 90% | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 45.576 | mV | ss_hot | 45.576 | 145.61 | missed on the schematic |
-| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 2.1345 | % | ff_cold | 1.0437 | 2.1345 | met on the schematic |
-| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.6864 | % | tt sample 4 | 1.1155 | 1.6864 | met on the schematic |
-| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 14.29 | % | ss_cold | 4.4441 | 14.29 | met on the schematic |
-| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.6826 | mW | tt | 2.6826 | 2.6826 | met on the schematic |
-| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.4504 | GHz | tt | 2.4504 | 2.4504 | met on the schematic |
-| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 918.49 | mV | ss_hot | 918.49 | 1140.4 | met on the schematic |
-| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 |  | % |  |  |  | not measured |
-| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 61.296 | mV | ff_cold | 61.296 | 146.52 | met on the schematic |
-| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 185.44 | ns | ss_hot | 66.645 | 185.44 | met on the schematic |
-| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 101.6 | ns | ss_hot | 0.35221 | 101.6 | met on the schematic |
-| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 |  | mV |  |  |  | not measured |
-| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.13833 | % | ss_hot | 0.086211 | 0.13833 | met on the schematic |
+| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 77.618 | mV | ss_hot | 77.618 | 185.33 | missed on the schematic |
+| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 1.9736 | % | ff_cold | 1.1006 | 1.9736 | met on the schematic |
+| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.7436 | % | tt sample 11 | 1.1921 | 1.7436 | met on the schematic |
+| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 14.277 | % | ss_cold | 2.6025 | 14.277 | met on the schematic |
+| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.6649 | mW | tt | 2.6649 | 2.6649 | met on the schematic |
+| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.4646 | GHz | tt | 2.4646 | 2.4646 | met on the schematic |
+| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 984.77 | mV | ss_cold | 984.77 | 1149.9 | met on the schematic |
+| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 | 0.16837 | % | ff_cold | 0.11225 | 0.16837 | met |
+| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 43.02 | mV | ff_cold | 43.02 | 115.46 | met on the schematic |
+| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 128.07 | ns | ss_hot | 62.117 | 128.07 | met on the schematic |
+| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 84.605 | ns | ss_hot | 0.26101 | 84.605 | met on the schematic |
+| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 27.75 | mV | ff_cold | 27.75 | 94.913 | met on the schematic |
+| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.11823 | % | ff_cold | 0.10363 | 0.11823 | met on the schematic |
 
-Beyond the rows, the whole run of commit 64e7de7 (schematic, before the fixed
-MIMs were split into units) printed a disabled supply current of 0.002 to
-0.69 uA (iref excluded) and a supply pushing of +110 to +118 MHz/V at the slow
-corners, from a 10 mV step. The tuning gain at code 1 peaks near 205 MHz/V at
-tt, and the frequency falls as vtune rises.
+Beyond the rows, the same run printed a disabled supply current of 0.002 to
+0.69 uA (iref excluded), a supply pushing of +78 to +106 MHz/V from a 10 mV
+step, and a mean tuning gain of -87 to -118 MHz/V per code, with the frequency
+falling as vtune rises.
 
 ## Layout
 
@@ -94,9 +94,10 @@ makes from Magic's by merging parallel fingers and series resistor segments and
 moving couplings under 1 fF to ground (layout/merge.tcl). It must be remade
 after any change to the layout or the circuits, and `make test` does so.
 
-The drawing is that of the revision 2 circuits with the fixed MIMs re-centred
-for the drawn wiring, on which `signoff run signoff/core.toml` ends SIGNOFF PASS
-(commit 5752d2f, 246.3 x 434.5 um, 107,017 um^2, 2.7 times the area goal). The
+The drawing is that of the revision 2 circuits, with the bank switches on
+4 um fingers, the larger coupling MIMs and the fixed MIMs re-centred, on which
+`signoff run signoff/core.toml` ends SIGNOFF PASS (CI run of commit 6798468,
+246.3 x 434.5 um, 107,017 um^2, 2.7 times the area goal). The
 loss of the tank routes enters the macro netlist as 0.13 ohm in series with each
 tank pin, computed from the drawn geometry. The design notes ("Layout of the
 core" and "Revision 2 on the extracted core") give the floorplan, the extracted
@@ -160,6 +161,6 @@ design notes give every run's times.
 ## Open items
 
 signoff/pending lists every row that is not met, with its best figure, and every
-part of the specification that is not built yet. The band rows at ss_hot,
-adaptive_action, the real-number model, the datasheet and the planted fault that
-must move a model figure are among them.
+part of the specification that is not built yet. adaptive_action and the band's
+triode row at the ff_hot_low crossing are the misses left. The datasheet is in
+doc/datasheet.md.

@@ -1219,10 +1219,78 @@ noise bench and band.
 | `bash .ci/run`, fresh clone, empty HOME | 27d7081 | 2 (taskset -c 0,1), beside the runs on the other six | 107 min 38 s | 206 min | huskel FAIL (the same), core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 09c8c5e | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 42 min 16 s | 203 min | huskel OPEN, core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 805ccd1 (documents only after 09c8c5e) | all 8, nothing else heavy running | 36 min 53 s | 232 min | huskel OPEN, core PASS, the same table |
+| `bash .ci/run`, fresh clone, empty HOME | 6798468 (model bench, second circuit fault, short phase-noise bench) | 6 of 8 (taskset -c 2-7), beside the 2-core run, four phase-noise design runs and a helper's runs | 62 min 52 s | 221 min | huskel OPEN (adaptive_action only), core PASS |
 
 The run pinned to two cores took 107.6 minutes, inside the 120 minutes of a
 landing but over the 100 minutes asked for, so the 2-core goal is not met. The
 8-core goal of 60 minutes is met: 36.9 minutes on all eight.
+
+### Phase-noise bench for two cores
+
+The phase-noise bench took 14 to 17.5 CPU minutes a corner alone on this
+machine, the largest part of a CI run. Its short form keeps every term of the
+estimate and cuts the simulated time:
+
+- The 16 ISF injections run at a step of T/125 and read the phase 10 cycles
+  after the injection instead of 20 at T/250, which moved Gamma rms by under
+  0.2%.
+- The FM runs step each bias current once, against one reference run in which
+  nothing is stepped, instead of both ways. The varactor gates are still
+  stepped both ways, because one-sided gate steps misread the gate slopes by
+  over 1% at ss_cold and every bias slope is corrected with them. One-sided
+  bias steps moved the bias slopes by at most 1.3 kHz/uA.
+- The gate steps are read from 15 ns instead of 25 ns, which moved the gate
+  slopes by under 0.2%.
+- The stepped vtune run is dropped: every varactor terminal but the gate sits
+  on vtune, so with the gates held, vtune moves the frequency by minus the sum
+  of the gate slopes. The stepped vtune runs that this replaces read from 2.7%
+  less to 0.8% more.
+- The seven tuning points settle for 30 ns at an 8 ps step. That reads every
+  point about 0.4% low, which cancels in the steepest-segment ratio that the
+  estimate uses, and moved the ratio by under 0.3%.
+- The steady run stays at 250 ns. Ending it at 200 ns moved the gate slopes by
+  up to 8%, because a gate step applied at another phase of the cycle injects
+  another charge.
+
+Both forms ran on the extracted core of commit 53e4cfe (`signoff sim
+signoff/huskel.toml phase_noise --corner CORNER --samples 0 -j 1`, the long
+form as in commit 53e4cfe, the short form as in commit be70db8), two
+simulations at once:
+
+| Corner | L(1 MHz), long and short | FoM, long and short | White, long and short | FM, long and short | CPU, long and short |
+|---|---|---|---|---|---|
+| tt | -116.233 and -116.229 dBc/Hz | -183.232 and -183.227 | -118.423 and -118.430 | -120.256 and -120.233 | 838 and 512 s |
+| ss_cold | -115.196 and -115.180 dBc/Hz | -183.356 and -183.340 | -116.753 and -116.754 | -120.406 and -120.352 | 1048 and 507 s |
+| ss_hot | -113.371 and -113.389 dBc/Hz | -181.174 and -181.192 | -114.580 and -114.594 | -119.517 and -119.544 | 848 and 504 s |
+| ff_cold | -116.970 and -116.985 dBc/Hz | -183.246 and -183.262 | -120.703 and -120.711 | -119.361 and -119.381 | 1043 and 592 s |
+
+Every figure moved by under 0.06 dB, against a margin of 1.4 dB on the
+phase-noise row at ss_hot. The bench's CPU fell by about 40%, some 28 CPU
+minutes over the four corners. The times are from a shared machine, so they
+are only a guide.
+
+### The phase-noise estimate against offset
+
+The bench takes `--offset F` to give the estimate at another offset, with
+its figures keeping their 1 MHz names and offset_hz printed beside them. The
+design configuration runs it at 100 kHz, 300 kHz, 3 MHz and 10 MHz
+(`signoff sim benches/design.toml phase_noise_100khz --corner ss_hot`, and so
+on, commit 6798468, extracted core). At ss_hot:
+
+| Offset | Estimate | White (ISF) | IREF,P FM | Varactor gates FM, each side | vtune FM |
+|---|---|---|---|---|---|
+| 100 kHz | -80.9 dBc/Hz | -96.3 | -90.2 | -84.8 and -84.6 | -105.2 |
+| 300 kHz | -98.8 dBc/Hz | -105.9 | -107.3 | -103.9 and -103.7 | -114.8 |
+| 3 MHz | -125.2 dBc/Hz | -125.9 | -144.2 | -143.9 and -143.7 | -134.8 |
+| 10 MHz | -135.8 dBc/Hz | -136.3 | -157.3 | -162.4 and -162.2 | -145.8 |
+
+Above 1 MHz the tank's white noise sets the estimate, falling 20 dB a decade.
+Below it, the noise of the 5 Mohm varactor feeds takes over: it is filtered by
+the gate node only above about 35 kHz, so the gates' FM falls 40 dB a decade
+and reaches the white term near 500 kHz. The loop of the synthesiser must
+therefore suppress the oscillator's own noise up to about 300 kHz, or the
+feeds must be made quieter (a larger gate capacitance or a lower feed
+resistance with its own settling), which this design has not done.
 
 ### The lowest band at ss_hot on the extracted core
 
@@ -1437,6 +1505,12 @@ CPU is the bench's own count of its simulations and Tcl.
 | ss_cold | 0.129 | code 3, 0.1 V | 1.806 and 1.806 mA | 0.408 and 0.408 V | 135.6 and 135.7 ns | 3.6 min | 3 min 40 s |
 | ss_hot | 0.155 | code 3, 0.1 V | 1.931 and 1.931 mA | 0.367 and 0.367 V | 151.4 and 151.6 ns | 4.2 min | 4 min 17 s |
 | ff_cold | 0.197 | code 3, 1.22 V | 2.499 and 2.499 mA | 0.736 and 0.736 V | 68.2 and 68.2 ns | 4.7 min | 4 min 45 s |
+
+These runs were on the core before its bank switches and coupling ratio
+changed (see "Start-up gain of the lowest band"). On the redrawn core the CI
+run of commit 6798468 gave 0.120% at tt, 0.112% at ss_cold, 0.143% at ss_hot
+and 0.168% at ff_cold, with no dead point; the datasheet tables its supply,
+amplitude and amp90 beside the model's.
 
 The model row is met at every corner with at least five times margin. Supply,
 amplitude and amp90 agree by construction, because their parameters come from
