@@ -180,8 +180,10 @@ The ISF runs cap the step at T/1000. The same bench at T/500 gave Gamma rms
 -120.14 dBc/Hz at T/1000 (signoff sim phase_noise at tt, the first with the
 command's --step-divider 500 on commit 2bf3177, the second on commit 221d694,
 whose circuits are the same). The difference, under 0.01%, is far inside the
-architecture's 5%. The injections now run at T/250, which left the estimate at ss_hot
-unchanged to 0.01 dB (see "Cuts for two cores").
+architecture's 5%. The injections then went to T/250, which left the estimate at ss_hot
+unchanged to 0.01 dB (see "Cuts for two cores"), and now run at T/125 with the
+phase read 10 cycles after the injection (see "Phase-noise bench for two
+cores").
 
 ## Start-up from the thermal current
 
@@ -1245,7 +1247,8 @@ estimate and cuts the simulated time:
   on vtune, so with the gates held, vtune moves the frequency by minus the sum
   of the gate slopes. The stepped vtune runs that this replaces read from 2.7%
   less to 0.8% more.
-- The seven tuning points settle for 30 ns at an 8 ps step. That reads every
+- The seven tuning points settle for 30 ns at an 8 ps step (read from 30 to
+  42 ns instead of 35 to 55 ns at 4 ps). That reads every
   point about 0.4% low, which cancels in the steepest-segment ratio that the
   estimate uses, and moved the ratio by under 0.3%.
 - The steady run stays at 250 ns. Ending it at 200 ns moved the gate slopes by
@@ -1264,8 +1267,20 @@ simulations at once:
 | ss_hot | -113.371 and -113.389 dBc/Hz | -181.174 and -181.192 | -114.580 and -114.594 | -119.517 and -119.544 | 848 and 504 s |
 | ff_cold | -116.970 and -116.985 dBc/Hz | -183.246 and -183.262 | -120.703 and -120.711 | -119.361 and -119.381 | 1043 and 592 s |
 
-Every figure moved by under 0.06 dB, against a margin of 1.4 dB on the
-phase-noise row at ss_hot. The bench's CPU fell by about 40%, some 28 CPU
+Every figure in the table moved by under 0.06 dB, against a margin of 1.4 dB
+on the phase-noise row at ss_hot. The bias-current terms moved more, up to
+11.6 dB for IREF,N at ss_hot, but every term that moved over 0.25 dB lies 27 dB
+or more below the total. Their slopes are small remainders after the gate
+correction: at tt, 199 of the 206 kHz shift of the IREF,N step comes through
+the varactor gates, so a 1% error in a gate slope moves a bias slope by 20 to
+30%. This fragility is in the long form as well.
+
+Tried and dropped: ending the steady run at 200 ns (see above), one-sided
+gate steps (the bias slopes moved by up to 46% at ss_cold), FM runs at an 8 ps
+step (gate slopes 1.2% low at tt), tuning points read from 20 ns (ratio 1.1%
+low at ss_cold), fewer tuning points (the steepest segment moves between
+corners) and KLU for the transient runs (ngspice stops on the restored runs'
+.ic lines). The bench's CPU fell by about 40%, some 28 CPU
 minutes over the four corners. The times are from a shared machine, so they
 are only a guide.
 
