@@ -140,9 +140,11 @@ and then runs `make test`.
 | `make plots RUN=DIR LABEL="..."` | Redraws the datasheet's plots from a sign-off run's folder (build/signoff/huskel), outside CI |
 | `signoff sim benches/design.toml start_gain --corner C` | Net conductance across the tank at resonance at every band point, for sizing, outside CI |
 
-The CI run took 37 minutes of wall time and 232 CPU minutes on this machine's
-eight cores (commit 805ccd1, with the same table as above), and 108 minutes
-pinned to two cores (commit 27d7081), over the 100 minutes aimed at there. The
+The CI run of commit 6798468 took 63 minutes of wall time and 221 CPU minutes
+pinned to six of this machine's eight cores, beside other runs, and 109 minutes
+and 211 CPU minutes pinned to two cores, the same table, inside a landing's 120
+minutes but over the 100 minutes aimed at there. The run of commit b209180,
+with the same table, took 44 minutes and 211 CPU minutes on six cores. The
 design notes give every run's times.
 
 ## Files

@@ -1222,9 +1222,21 @@ noise bench and band.
 | `bash .ci/run`, fresh clone, empty HOME | 09c8c5e | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 42 min 16 s | 203 min | huskel OPEN, core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 805ccd1 (documents only after 09c8c5e) | all 8, nothing else heavy running | 36 min 53 s | 232 min | huskel OPEN, core PASS, the same table |
 | `bash .ci/run`, fresh clone, empty HOME | 6798468 (model bench, second circuit fault, short phase-noise bench) | 6 of 8 (taskset -c 2-7), beside the 2-core run, four phase-noise design runs and a helper's runs | 62 min 52 s | 221 min | huskel OPEN (adaptive_action only), core PASS |
+| `bash .ci/run`, fresh clone, empty HOME | 6798468 | 2 (taskset -c 0,1), beside the run above, the design runs and a helper's runs | 109 min 8 s | 211 min | huskel OPEN (adaptive_action only), core PASS, the same table |
+| `bash .ci/run`, fresh clone, empty HOME | b209180 (datasheet, plot scripts, README and pending after 6798468) | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 44 min 16 s | 211 min | huskel OPEN (adaptive_action only), core PASS, the same table |
 
 The run pinned to two cores took 107.6 minutes, inside the 120 minutes of a
-landing but over the 100 minutes asked for, so the 2-core goal is not met. The
+landing but over the 100 minutes asked for, so the 2-core goal is not met.
+With the model bench (about 18 CPU minutes), the second circuit fault (about
+6) and the shorter phase-noise bench (about 26 fewer), the run of commit
+6798468 took 109.1 minutes and 211 CPU minutes pinned to two cores, still
+inside a landing's 120 and still over the 100 asked for. The other cores were
+busy with the 6-core run, so both figures are from a loaded machine. The
+largest parts left are the band bench (eight 120 ns points a corner, about 10
+CPU minutes a corner), the phase-noise bench (about 8.5) and startup and
+sequence; the next cut would take the band points from a restored steady
+state, as the model bench does, which needs its triode readings compared
+against the present form first. The
 8-core goal of 60 minutes is met: 36.9 minutes on all eight.
 
 ### Phase-noise bench for two cores
