@@ -163,6 +163,7 @@ design notes give every run's times.
 ## Open items
 
 signoff/pending lists every row that is not met, with its best figure, and every
-part of the specification that is not built yet. adaptive_action and the band's
-triode row at the ff_hot_low crossing are the misses left. The datasheet is in
+part of the specification that is not built yet. adaptive_action, the band's
+triode row at the ff_hot_low crossing and the CI's time on two cores are the
+misses left. The datasheet is in
 doc/datasheet.md.
