@@ -7,6 +7,7 @@ if {$argc != 2} {
     exit 2
 }
 lassign $argv run label
+source [file join [file dirname [info script]] runs.tcl]
 set corners {tt ss_cold ss_hot ff_cold}
 
 # name = value lines of a bench's figures at one corner
@@ -19,15 +20,7 @@ proc figures {run bench corner} {
         puts stderr "no figures of $bench at $corner under $run"
         exit 1
     }
-    set channel [open $path]
-    set result [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    close $channel
-    return $result
+    return [run_figures $path]
 }
 
 proc value {figures name {scale 1} {format %.3g}} {

@@ -5,6 +5,7 @@
 # gives its offset (offset_hz) and the estimate's terms there.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] runs.tcl]
 if {$argc < 4} {
     puts stderr "usage: tclsh doc/scripts/phase_noise.tcl OUT.png LABEL CORNER RUN_FOLDER..."
     exit 2
@@ -25,12 +26,7 @@ proc dbc {value} {expr {10.0 ** ($value / 10.0)}}
 
 set rows {}
 foreach log $logs {
-    set channel [open $log]
-    set figures [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
-    }
-    close $channel
+    set figures [run_figures $log]
     foreach name {offset_hz l_1mhz_dbc white_dbc push_dbc push_iref_n_dbc push_iref_p_dbc push_vtune_dbc push_varactor_p_dbc push_varactor_n_dbc} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             puts stderr "$log gives no $name"

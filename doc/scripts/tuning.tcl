@@ -6,6 +6,7 @@
 # run's build/signoff/huskel; the curves are read from build/model/curves_CORNER.txt.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] runs.tcl]
 if {$argc < 4 || ($argc - 2) % 2} {
     puts stderr "usage: tclsh doc/scripts/tuning.tcl OUT.png LABEL CORNER RUN_FOLDER ..."
     exit 2
@@ -22,16 +23,7 @@ set index 0
 foreach {corner run} [lrange $argv 2 end] {
     # transistor points from the bench's printed figures
     set log [file join $run spec model $corner command.log]
-    if {![file isfile $log]} {
-        puts stderr "no model bench log $log"
-        exit 1
-    }
-    set channel [open $log]
-    set figures [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set figures $name $value}
-    }
-    close $channel
+    set figures [run_figures $log]
     set curves [file join $root build model curves_$corner.txt]
     if {![file isfile $curves]} {
         puts stderr "no model curves $curves; run make model-curves first"
