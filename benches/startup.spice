@@ -20,9 +20,12 @@ save v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) 
 save @iref[current] @rref[i] @cref[i]
 save @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss]
 save @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
+* conduction of the replicas; PSP gives the PMOS's values as magnitudes
+save @n.xprobemn.nsg13_lv_nmos[vgs] @n.xprobemn.nsg13_lv_nmos[vth] @n.xprobemn.nsg13_lv_nmos[ids]
+save @n.xprobemp.nsg13_lv_pmos[vgs] @n.xprobemp.nsg13_lv_pmos[vth] @n.xprobemp.nsg13_lv_pmos[ids]
 tran 5p 0.72u 0 5p
 * what VDD sends into the iref pin, so that the macro's own current can be told apart
 let reference = @iref[current] + @rref[i] + @cref[i]
-wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) reference l.xdut.xind.l1#branch @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss]
+wrdata startup.dat v(en) v(xdut.tank_p) v(xdut.tank_n) v(vgn) v(vgp) v(clk_p) v(clk_n) i(vdd) reference l.xdut.xind.l1#branch @n.xprobemn.nsg13_lv_nmos[vds] @n.xprobemn.nsg13_lv_nmos[vdss] @n.xprobemp.nsg13_lv_pmos[vds] @n.xprobemp.nsg13_lv_pmos[vdss] @n.xprobemn.nsg13_lv_nmos[vgs] @n.xprobemn.nsg13_lv_nmos[vth] @n.xprobemn.nsg13_lv_nmos[ids] @n.xprobemp.nsg13_lv_pmos[vgs] @n.xprobemp.nsg13_lv_pmos[vth] @n.xprobemp.nsg13_lv_pmos[ids]
 .endc
 .end

@@ -85,6 +85,18 @@ foreach device {mn mp} {
     set margin_$device [measure::triode_margin $vds $vdsat]
 }
 
+# conduction of the core devices over whole cycles of the last 50 ns, from the
+# replicas' own Vgs, Vth and Ids
+set conduction_bounds [measure::last_cycles $t $diff 50e-9]
+foreach device {mn mp} instance {n.xprobemn.nsg13_lv_nmos n.xprobemp.nsg13_lv_pmos} {
+    set replica [measure::replica $data $instance]
+    set vgs [dict get $replica vgs]
+    set vth [dict get $replica vth]
+    set conduction($device) [measure::conduction_deg $t $vgs $vth $conduction_bounds]
+    set current($device) [measure::current_deg $t [dict get $replica ids] $conduction_bounds]
+    set gate_bias($device) [measure::gate_bias $t $vgs $vth $conduction_bounds]
+}
+
 # buffered clock
 set clock_frequency [measure::frequency $t $clock $final_from $end]
 set clock_bounds [lmap bound [measure::cycles $t $clock] {expr {$bound >= $final_from ? $bound : [continue]}}]
@@ -115,3 +127,10 @@ measure::report triode_margin_mv [expr {min($margin_mn, $margin_mp) * 1e3}]
 measure::report tank_cm_mv [expr {$common_mode * 1e3}]
 measure::report disabled_ua [expr {$disabled * 1e6}]
 measure::report cm_error_mv [expr {($common_mode - $vdd / 2) * 1e3}]
+measure::report mn_conduction_deg $conduction(mn)
+measure::report mp_conduction_deg $conduction(mp)
+measure::report conduction_deg [measure::worst_conduction $conduction(mn) $conduction(mp)]
+measure::report mn_current_deg $current(mn)
+measure::report mp_current_deg $current(mp)
+measure::report mn_gate_bias_mv [expr {$gate_bias(mn) * 1e3}]
+measure::report mp_gate_bias_mv [expr {$gate_bias(mp) * 1e3}]

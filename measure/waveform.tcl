@@ -154,8 +154,8 @@ proc ::measure::Stats {t v bounds} {
     return $stats
 }
 
-proc ::measure::cycle_stats {t v bounds} {
-    Trace $t $v
+# Cycle bounds for a trace's time grid: at least one whole cycle, inside it
+proc ::measure::Bounds {t bounds} {
     Numbers "cycle bounds" $bounds
     if {[llength $bounds] < 2} {
         Fail "cycle bounds hold [llength $bounds] times, a whole cycle needs 2"
@@ -164,5 +164,11 @@ proc ::measure::cycle_stats {t v bounds} {
     if {[lindex $bounds 0] < [lindex $t 0] || [lindex $bounds end] > [lindex $t end]} {
         Fail "cycle bounds [lindex $bounds 0] s to [lindex $bounds end] s reach outside the trace, [lindex $t 0] s to [lindex $t end] s"
     }
+    return $bounds
+}
+
+proc ::measure::cycle_stats {t v bounds} {
+    Trace $t $v
+    Bounds $t $bounds
     Stats $t $v $bounds
 }
