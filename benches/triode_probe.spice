@@ -10,5 +10,5 @@ EPTP probe_tank_p 0 xdut.tank_p 0 1
 EPVDD probe_vdd 0 vdd 0 1
 
 * replicas
-XPROBEMN probe_tank_n probe_gn 0 0 sg13_lv_nmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-XPROBEMP probe_tank_p probe_gp probe_vdd probe_vdd sg13_lv_pmos w=192u l=0.13u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+XPROBEMN probe_tank_n probe_gn 0 0 sg13_lv_nmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
+XPROBEMP probe_tank_p probe_gp probe_vdd probe_vdd sg13_lv_pmos w=384u l=0.13u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u

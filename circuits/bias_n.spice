@@ -63,10 +63,10 @@ XTIN tfast ttimer vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.6
 XTIP tfast ttimer vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * modified mirror
-* M4 is two of MN's 4 um fingers and senses the swing at gn, so its average current
+* M4 is two of MN's fingers and senses the swing at gn, so its average current
 * pins MN at 12 x IREF,N. M1n only sets the starting bias.
 XM1N vgn vgn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 vgn gn vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM4 vgn gn vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * Cn of 0.5 pF: at 1 pF the envelope rang at 80 MHz at ss_cold and never settled
 * The series resistor puts a zero below the 108 MHz limit cycle of ff against wcs
 * passives, and the small MIM on vgn takes the f0 ripple.

@@ -6,9 +6,9 @@
 XMNP vgp nref vss vss sg13_lv_nmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * modified mirror
-* M3 is four of MP's 4 um fingers, so MP settles at 12 x IREF,P
+* M3 is four of MP's fingers, so MP settles at 12 x IREF,P
 XM1P vgp vgp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 vgp gp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XM3 vgp gp vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRDP vgp dampp vss rppd w=1u l=23u b=0
 XCP dampp vdd cap_cmim w=18u l=18u
 XCSP vgp vdd cap_cmim w=8u l=8u

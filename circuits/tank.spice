@@ -6,14 +6,14 @@
 * fixed MIM, split for equal swings
 * Sized for the extracted core, whose wiring adds about 0.17 pF a node, 37 fF
 * more on tank_p than on tank_n.
-XCFP1 tank_p vss cap_cmim w=15.15u l=15.15u
-XCFP2 tank_p vss cap_cmim w=15.15u l=15.15u
-XCFP3 tank_p vss cap_cmim w=15.15u l=15.15u
-XCFP4 tank_p vss cap_cmim w=15.15u l=15.15u
-XCFN1 tank_n vss cap_cmim w=15.1u l=15.1u
-XCFN2 tank_n vss cap_cmim w=15.1u l=15.1u
-XCFN3 tank_n vss cap_cmim w=15.1u l=15.1u
-XCFN4 tank_n vss cap_cmim w=15.1u l=15.1u
+XCFP1 tank_p vss cap_cmim w=14.3u l=14.3u
+XCFP2 tank_p vss cap_cmim w=14.3u l=14.3u
+XCFP3 tank_p vss cap_cmim w=14.3u l=14.3u
+XCFP4 tank_p vss cap_cmim w=14.3u l=14.3u
+XCFN1 tank_n vss cap_cmim w=13.5u l=13.5u
+XCFN2 tank_n vss cap_cmim w=13.5u l=13.5u
+XCFN3 tank_n vss cap_cmim w=13.5u l=13.5u
+XCFN4 tank_n vss cap_cmim w=13.5u l=13.5u
 
 * varactors
 * Three PMOS units a side, gates AC coupled from the tank and biased from a

@@ -2,21 +2,22 @@
 
 .subckt vco_pair tank_p tank_n gn gp vgn vgp vdd vss
 
-* core devices, 4 um fingers
+* core devices, 8 um fingers
 * MN near 0.2 V peak overdrive at 5 mA, the class-C peak of 1 mA average
-XMN tank_n gn vss vss sg13_lv_nmos w=96u l=0.13u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+XMN tank_n gn vss vss sg13_lv_nmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
 * MP twice MN for the same peak overdrive
-XMP tank_p gp vdd vdd sg13_lv_pmos w=192u l=0.13u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+XMP tank_p gp vdd vdd sg13_lv_pmos w=384u l=0.13u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u
 
 * gate coupling, k near 0.65
 * Raised from the first cut's 0.6, so that the lowest band starts at ss_hot. A larger
 * k squegged at 0.7 mA: Rb loaded the tank harder and the bias lagged the envelope.
-XCCN tank_p gn cap_cmim w=15.5u l=15.5u
-XCCP tank_n gp cap_cmim w=21u l=23u
+XCCN tank_p gn cap_cmim w=20.4u l=20.4u
+XCCP1 tank_n gp cap_cmim w=18.7u l=18.7u
+XCCP2 tank_n gp cap_cmim w=18.7u l=18.7u
 
 * gate bias feeds, about 1.5 kohm
-XRBN vgn gn vss rppd w=1u l=5.5u b=0
-XRBP vgp gp vss rppd w=1u l=5.5u b=0
+XRBN vgn gn vss rppd w=1u l=3.7u b=0
+XRBP vgp gp vss rppd w=1u l=4.24u b=0
 
 * triode sensing
 * Each unit conducts when its pair device's gate-drain voltage nears a threshold

@@ -6,6 +6,17 @@ file mkdir $out
 cd $out
 foreach file [glob -nocomplain *.mag *.gds] {file delete $file}
 
+# Sizes under tuning, in um
+# The finger width of MN and MP may lie between 6 and 8 um. The generator draws
+# MIM units of at most 30 um a side.
+set finger 8.0
+set ccn_side 20.4
+set ccp_side 18.7
+set cfp_side 14.3
+set cfn_side 13.5
+set rbn_length 3.7
+set rbp_length 4.24
+
 # Drawing primitives, coordinates in um
 
 proc grid {value} {
@@ -64,6 +75,17 @@ proc shift {r dx dy} {
     return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
 }
 
+# A coordinate of a cell: its origin, or the edge named (left, right, bottom,
+# top) at the value given
+proc align {value low high} {
+    lassign $value edge at
+    switch $edge {
+        left - bottom {return [expr {$at - $low}]}
+        right - top {return [expr {$at - $high}]}
+        default {return $value}
+    }
+}
+
 # Devices: one generated cell each, with its origin at x y, or GAP right of the
 # last device when x is +GAP
 proc place {name device params x y} {
@@ -80,6 +102,8 @@ proc place {name device params x y} {
     if {[string index $x 0] eq "+"} {
         set x [grid [expr {$::cursor + [string range $x 1 end] - [lindex $local 0]}]]
     }
+    set x [grid [align $x [lindex $local 0] [lindex $local 2]]]
+    set y [grid [align $y [lindex $local 1] [lindex $local 3]]]
     set ::cursor [expr {$x + [lindex $local 2]}]
     load core -silent
     box values 0 0 0 0
@@ -106,6 +130,7 @@ proc rhigh {name params x y} {place $name rhigh [dict merge {bar 0 guard 0} $par
 proc mim {name params x y} {
     place $name cap_cmim [dict merge {guard 0} $params] $x $y
     set x [dict get $::dev($name) x]
+    set y [dict get $::dev($name) y]
     set g [dict get $::dev($name) geometry]
     set plates [bbox [dict get $g metal5]]
     rect m5 {*}[shift $plates $x $y]
@@ -121,6 +146,20 @@ proc mim {name params x y} {
     }
     dict set ::dev($name) top [list $x1 $y1 $x2 $y2]
     dict set ::dev($name) plate [shift $plates $x $y]
+}
+
+# Plate centre of a MIM, and the centres of its unit columns
+proc centre {name} {
+    lassign [dict get $::dev($name) plate] x1 - x2 -
+    return [expr {($x1 + $x2) / 2}]
+}
+
+proc unit_columns {name} {
+    set xs {}
+    foreach r [rects $name mimcapcontact] {
+        lappend xs [format %.3f [expr {([lindex $r 0] + [lindex $r 2]) / 2}]]
+    }
+    return [lsort -real -unique $xs]
 }
 
 proc rects {name layer} {
@@ -542,7 +581,7 @@ set yF  114.0
 set yV   52.0
 set yA    2.0
 set yB  -18.5
-set yP  -50.0
+set yP  -47.0
 set yQ1 -72.0
 set yQ2 -105.0
 set yR  -162.0
@@ -553,13 +592,15 @@ proc half {s n} {expr {($n * ($s + 1.2) + ($n - 1) * 0.6) / 2.0}}
 
 # Tank MIMs above the buses, top plates on the tank nets
 # The fixed MIMs sit on the axis with one bottom plate, so the differential
-# current between them never leaves Metal5
-mim xcfp {w 15.15 l 15.15 nx 2 ny 2}    -18.7  [expr {$yA + [half 15.15 2]}]
-mim xcfn {w 15.1 l 15.1 nx 2 ny 2}   18.45 [expr {$yA + [half 15.1 2]}]
-lassign [dict get $dev(xcfp) plate] - bottom x1 -
-lassign [dict get $dev(xcfn) plate] x2 - - top
-rect m5 $x1 $bottom $x2 $top
-mim_bottom xcfp vss s 18.7
+# current between them never leaves Metal5. They grow outwards from 1.5 um
+# either side of the axis and have room up to a side of 16.8 um.
+set y [list bottom [expr {$yA - 0.3}]]
+mim xcfp [list w $cfp_side l $cfp_side nx 2 ny 2] {right -1.5} $y
+mim xcfn [list w $cfn_side l $cfn_side nx 2 ny 2] {left 1.5} $y
+lassign [dict get $dev(xcfp) plate] - bottom x1 top
+lassign [dict get $dev(xcfn) plate] x2 - - other
+rect m5 $x1 $bottom $x2 [expr {min($top, $other)}]
+mim_bottom xcfp vss s [expr {-[centre xcfp]}]
 tie xcfp.vss C0
 
 set yC [expr {$yA + 2 * [half 16.5 2] - [half 21.5 1]}]
@@ -669,12 +710,15 @@ foreach {name net y dx} {xct2 tap2 152.4 -6.0  xct1 tap1 127.2 -2.0  xct0 tap0 1
 }
 
 # Bank and coupling MIMs below the buses, bank switch 0 on the axis
-mim xccn  {w 15.5 l 15.5} -58.5 $yB
 mim xcb1p {w 17 l 17} -37.9 $yB
 mim xcb0p {w 12 l 12} -16.1 $yB
 mim xcb0n {w 12 l 12}  16.1 $yB
 mim xcb1n {w 17 l 17}  37.9 $yB
-mim xccp  {w 21 l 23}  58.5 $yB
+
+# The coupling MIMs grow outwards from the bank, towards the sense resistors,
+# and their gate routes pass under them at fixed x
+mim xccn [list w $ccn_side l $ccn_side] {right -50.5} $yB
+mim xccp [list w $ccp_side l $ccp_side nx 2 ny 1] {left 50.5} $yB
 foreach {name net} {xccn gn xcb1p sw1p xcb0p sw0p xcb0n sw0n xcb1n sw1n xccp gp} {
     mim_bottom $name $net s 0
     tie $name.$net CC
@@ -699,7 +743,7 @@ rect m5 4.3 [expr {$y - 2.7}] [lindex [dict get $dev(xcb0n) plate] 0] [expr {$y 
 foreach {name x a b l} {
     xr0p -25.2 band0_b sw0p 9.5  xr1p -49.3 band1_b sw1p 9.5
     xr0n  24.0 sw0n band0_b 9.5  xr1n  48.1 sw1n band1_b 9.5
-    xrsp -71.5  cm tank_p 19     xrsn  70.3 tank_n cm 19
+    xrsp -100.7 cm tank_p 19     xrsn  99.5 tank_n cm 19
 } {
     series $name [list w 0.5 l $l] 2 1.2 $x $yB
     head ${name}_0 top $a
@@ -710,7 +754,7 @@ foreach {name x a b l} {
 
 # Core pair: M3 at the centroid of MP, M4 at the centroid of MN, each triode
 # unit beside its pair device on the same drain bar
-pmos xmp {w 4 l 0.13 nf 52} -42.0 $yP
+pmos xmp [list w $finger l 0.13 nf 52] -42.0 $yP
 band xmp tank_p 0 3 [odd 0 52 {25 27}]
 band xmp vgp_inner 1 3 {25 27}
 band xmp vdd 2 3 [even 0 52]
@@ -732,7 +776,7 @@ tie xmpt.gate.gp CC
 tie xmpt.vgp_inner CD 1.5
 tie xmpt.ring.vdd CD
 
-nmos xmn {w 4 l 0.13 nf 26} 34.0 $yP
+nmos xmn [list w $finger l 0.13 nf 26] 34.0 $yP
 band xmn tank_n 0 3 [odd 0 26 13]
 band xmn vgn_inner 1 3 13
 band xmn vss 2 3 [even 0 26]
@@ -753,10 +797,10 @@ tie xmnt.gate.gn CC
 tie xmnt.vgn_inner CD 1.5
 tie xmnt.ring.vss CD
 
-rppd xrbp {w 1 l 5.5} -78.0 $yP
+rppd xrbp [list w 1 l $rbp_length] -78.0 $yP
 head xrbp top gp;           tie xrbp.gp CC
 head xrbp bottom vgp_inner; tie xrbp.vgp_inner CD
-rppd xrbn {w 1 l 5.5}  57.5 $yP
+rppd xrbn [list w 1 l $rbn_length]  57.5 $yP
 head xrbn top gn;           tie xrbn.gn CC
 head xrbn bottom vgn_inner; tie xrbn.vgn_inner CD
 
@@ -799,14 +843,16 @@ foreach {n p x bit} {xi0n xi0p -11.0 0  xi1n xi1p 11.0 1} {
 
 # Tank nets on TopMetal1: the buses, pins on them, and straps up into the
 # tank MIMs and down into the bank and to the pair
-rect m6 -114.0 -3.0 -2.0 0.0
-rect m6 2.0 -3.0 114.0 0.0
+rect m6 -102.5 -3.0 -2.0 0.0
+rect m6 2.0 -3.0 102.5 0.0
 proc strap {x y} {segment m6 $x $y $x -1.5 3.0}
 # Each strap enters its MIMs across their edges, at a unit's centre
-foreach {x name} {-27.175 xcfp  -10.225 xcfp  10.0 xcfn  26.9 xcfn
-                  -100.95 xcv2p  -75.75 xcv1p  -50.55 xcv0p  50.05 xcv0n  75.25 xcv1n  100.45 xcv2n
-                  -58.5 xccn  -14.6 xcb0p  14.6 xcb0n  56.0 xccp} {
+foreach {x name} {-100.95 xcv2p  -75.75 xcv1p  -50.55 xcv0p  50.05 xcv0n  75.25 xcv1n  100.45 xcv2n
+                  -14.6 xcb0p  14.6 xcb0n} {
     strap $x [dict get $dev($name) y]
+}
+foreach name {xcfp xcfn xccn xccp} {
+    foreach x [unit_columns $name] {strap $x [dict get $dev($name) y]}
 }
 
 # Drain straps of the pair: stacks along the band, a TopMetal1 bar over them,
@@ -821,9 +867,11 @@ proc drain {name net stacks straps} {
 }
 set y [drain xmp tank_p {-53.0 -47.5 -41.0 -34.5 -29.5} {-34.5 -29.5}]
 set yt [drain xmpt tank_p {-70.0} {}]
+segment m6 -70.0 $yt -70.0 $y 2.3
 segment m6 -70.0 $y -53.0 $y 2.3
 set y [drain xmn tank_n {28.5 34.5 39.8} {28.5 34.5}]
-drain xmnt tank_n {48.5} {}
+set yt [drain xmnt tank_n {48.5} {}]
+segment m6 48.5 $yt 48.5 $y 2.3
 segment m6 39.8 $y 48.5 $y 2.3
 
 # Coupling MIMs to the pair's bottom gate bars on Metal5, 4 um wide under the
