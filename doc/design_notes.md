@@ -1017,6 +1017,106 @@ break it: a gate-bias resistor drawn as two segments would map the gate to the
 segments' midpoint instead of vgn or vgp, and the triode-sensing fingers, with
 a source on a tank node, will be counted as pair fingers (on the schematic too).
 
+### The drawing for the class-C pair
+
+The class-C cut doubles the pair's finger width to 8 um (MN 24 fingers with M4's
+two at the centroid, MP 48 with M3's four), grows the coupling MIMs (XCCN one
+20.4 um unit, XCCP two 18.7 um units), shrinks the fixed MIM units to 14.3 um
+(tank_p) and 13.5 um (tank_n) and shortens XRBN and XRBP to 3.7 um and 4.24 um.
+The floorplan, the axis, the common-centroid arrays, the tank pins on the buses
+and the TopMetal1 straps are as before. The sizes that are still being tuned are
+variables at the top of layout/core.tcl (finger, ccn_side, ccp_side, cfp_side,
+cfn_side, rbn_length and rbp_length), and each block that holds one is placed by
+the edge that faces its neighbours, so it grows away from them:
+
+- MN and MP keep their finger counts and grow only in height, by 4 um. The pair
+  row moved up by 3 um, which keeps the top gate bars clear of channel CC and the
+  bottom ones clear of CD at any finger width from 6 to 8 um. The drain bands are
+  now 2.4 um tall instead of 1.0 um, so each drain stack has 15 Via3 cuts where it
+  had 8, and each drain strip 6 Via2 cuts where it had 2. The triode units keep
+  their 4 um fingers and reach the pair's drain bar through a 1.6 um TopMetal1
+  step.
+- The fixed MIMs grow outwards from 1.5 um either side of the axis.
+- XCCN's inner edge and XCCP's sit 50.5 um from the axis, clear of the bank
+  feeds, and the units grow outwards. XCCP is a 2 x 1 array with a strap into each
+  unit. The common-mode sense resistors moved out to 100 um from the axis to
+  make room, and the gate routes under the MIMs stay where they were.
+- The Rb resistors stay centred on the pair row.
+
+The ranges below were checked by changing the variables and the circuit files
+together, then `make layout` and `signoff run signoff/core.toml --only drc,lvs`
+(on the script of commit 510b78f, every case clean and matched, the circuit
+files restored afterwards). None of them moves another block.
+
+| Variable | Drawn | Checked |
+|---|---|---|
+| finger | 8 um | 6 to 8 um |
+| ccn_side | 20.4 um | 17.4 to 26 um |
+| ccp_side | 18.7 um | 15.7 to 24 um |
+| cfp_side, cfn_side | 14.3 um, 13.5 um | 11.3 um and 10.5 um to 16.8 um |
+| rbn_length, rbp_length | 3.7 um, 4.24 um | 2 um to 6.7 um and 7.24 um |
+
+The fixed MIMs have the least room. At 16.8 um the tank_n array comes within
+0.6 um of the innermost varactor MIM, and both arrays within 0.7 um of the
+gate-zone routes on Metal5 above them.
+
+| Figure | Value | Run |
+|---|---|---|
+| Core size | 244.1 x 434.5 um, 106,061 um^2 | `signoff run signoff/core.toml`, commit 510b78f |
+| DRC (kit deck, one thread), LVS, planted fault | clean, matched, caught by LVS | the same run |
+| Tank resonance, pair off, code 1, vtune = vdd/2, merged netlist | 2.419 (tt), 2.362 (ss_cold), 2.361 (ss_hot), 2.490 (ff_cold) GHz | the same run |
+| The same on the schematic | 2.501, 2.442, 2.441, 2.575 GHz | `signoff sim signoff/core.toml tank --schematic`, commit 510b78f |
+| Wiring capacitance on tank_p and tank_n | 214 fF (120 fF to vdd) and 146 fF (106 fF to vss) | merged netlist of `make extracted`, commit 510b78f |
+
+The width is set by the outer varactor MIMs (to 111.8 um on the right) and the
+Metal4 risers on the left edge (to -132.3 um). The buses now stop just past the
+outer varactor straps, 102.5 um from the axis, instead of running on to 114 um,
+which took 2.2 um off the width. The height is set by the varactor feeds above
+the buses (17 segments of 100 um rhigh each) and the three bias rows and bias
+MIMs below the pair, and did not change: the pair row had 13 um between channels
+CC and CD, and the taller arrays use 10.1 um of it.
+
+The wiring on tank_p grew from 149 fF and on tank_n from 113 fF (merged netlist
+of `make extracted` on the parent commit). Nearly all of the increase is the
+pair's own drain strips beside their source strips, which are twice as long, so
+it goes to vdd on tank_p and to vss on tank_n, and tank_p now carries 68 fF more
+than tank_n where it carried 37 fF more. The merged tank resonates 3.3% below
+the schematic (3.0% on the revision 2 drawing of commit 7b25a98), and the row's
+window of 2.305 to 2.525 GHz holds with 56 MHz to spare at ss_hot and 35 MHz at
+ff_cold.
+
+No tank net became longer where it carries the pair's current. The drain bands
+of the taller arrays sit 4.3 um higher, so the drain straps are 42.9 um long
+instead of 47.2 um. The gp route from XCCP is 2.2 um longer on Metal5 and its
+TopMetal1 crossing 1 um longer, and XCCP's second unit adds some spreading in
+the shared bottom plate. With the same sheet and via values as in "Resistance
+of the tank nets", and the cut counts of the drawing, the paths that changed are
+listed below. Each drain stack has 9 Via4 cuts, not the 16 counted before, which
+puts the previous drawing's drain paths at 1.2 and 1.8 ohm.
+
+| Path, per side | tank_p | tank_n |
+|---|---|---|
+| Pin to the pair's drains | 0.86 ohm | 1.26 ohm |
+| Fixed MIM, bus, straps, top plate and half of the shared bottom plate | 0.15 ohm | 0.15 ohm |
+| Coupling MIM to the opposite pair gate | 5.8 ohm | 6.1 ohm (6.0 before) |
+
+The varactor and bank paths are unchanged. On the drawing of commit 510b78f the
+loss at 2.44 GHz, code 1, is
+18.6 kohm (tank_p) and 23.4 kohm (tank_n) for the fixed MIMs of 1.24 and 1.10 pF
+(the kit's area and edge terms), 13.4 kohm for the varactors and 16 kohm for
+bank bit 0, as before, and 26.6 kohm (tank_p) and 9.2 kohm (tank_n) for the
+coupling paths. The coupling MIMs of 0.63 and 1.06 pF are in series with
+0.23 pF of gate on gn and 0.37 pF on gp, from a hand AC run at tt of MN, M4 and
+MNT and of MP, M3 and MPT at the tank bench's bias (gn at vss, gp at vdd, the
+tank nodes at vdd/2), on the schematic sizes of commit 510b78f. Together that is 4.4 kohm on tank_p and 3.5 kohm
+on tank_n, or 7.8 kohm differential, and (w L)^2 / R_p = 46^2 / 7840 = 0.27 ohm,
+so the 0.13 ohm a pin in circuits/huskel.spice still stands. The loss has moved
+from the fixed MIMs to the gp coupling path, which now has 0.28 pF in series
+where the revision 2 drawing had 0.12 and 0.15 pF in its two, and is the
+largest term on tank_n. About 3 ohm of its 6.1 ohm is the Metal5 route from
+XCCP's plate to the crossing (131 um, 3 and 4 um wide), so a wider route there is
+the layout change that would pay most.
+
 ## Run time of revision 2
 
 This machine (8 cores, Intel Xeon at 2.0 GHz) runs the startup bench at about
