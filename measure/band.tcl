@@ -61,3 +61,48 @@ proc ::measure::band_coverage {edges} {
     return [dict create cover_low [lindex $longest 0] cover_high [lindex $longest 1] \
             min_overlap $overlap]
 }
+
+# One band point over its read window: the frequency, the smallest cycle
+# peak, and how far the frequency and the mean cycle peak move between the
+# window's halves, each over its value on the whole window
+proc ::measure::band_point {t v t0 t1} {
+    Trace $t $v
+    set t0 [Number "window start" $t0]
+    set t1 [Number "window end" $t1]
+    if {$t0 >= $t1} {
+        Fail "window starts at $t0 s, not before its end at $t1 s"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
+    }
+    set middle [expr {0.5 * ($t0 + $t1)}]
+
+    # frequency
+    set frequency [frequency $t $v $t0 $t1]
+    set drift [expr {abs([frequency $t $v $middle $t1] - [frequency $t $v $t0 $middle]) / $frequency}]
+
+    # cycle peaks, each in the half that holds the middle of its cycle
+    set first {}
+    set second {}
+    foreach point [envelope {*}[Window $t $v $t0 $t1]] {
+        lassign $point time peak
+        if {$time < $middle} {
+            lappend first $peak
+        } else {
+            lappend second $peak
+        }
+    }
+    if {[llength $first] == 0 || [llength $second] == 0} {
+        Fail "window $t0 s to $t1 s holds no whole cycle in one of its halves"
+    }
+    set peaks [concat $first $second]
+    set mean [expr {[tcl::mathop::+ {*}$peaks] / double([llength $peaks])}]
+    if {$mean <= 0} {
+        Fail "mean cycle peak from $t0 s to $t1 s is $mean V, not positive"
+    }
+    set swing_drift [expr {abs([tcl::mathop::+ {*}$second] / double([llength $second])
+            - [tcl::mathop::+ {*}$first] / double([llength $first])) / $mean}]
+
+    dict create frequency $frequency drift $drift smallest [tcl::mathfunc::min {*}$peaks] \
+            swing_drift $swing_drift
+}

@@ -90,4 +90,94 @@ test band_coverage-2.5 {a code listed twice fails} -body {
     measure::band_coverage {{0 2.5e9 2.65e9} {0 2.4e9 2.56e9}}
 } -returnCodes error -result {measure: code 0 is listed twice}
 
+# Band points
+# A trace from 0 to 60 ns read from 10 to 50 ns. Outside the window the tank
+# runs at 2.2 GHz with a 0.3 V peak, so a reading that leaks past either end
+# moves. Inside it the frequency steps by 0.1% at 30 ns, without a phase jump,
+# and the peak moves linearly between 0.5 and 0.4 V.
+proc band_trace {f_first f_second peak_start peak_end {seed 3}} {
+    global pi
+    set times [uneven_times 0 60e-9 [expr {1 / $f_first / 50}] $seed]
+    set values {}
+    foreach time $times {
+        if {$time < 10e-9} {
+            set phase [expr {2.2e9 * $time}]
+            set peak 0.3
+        } elseif {$time < 30e-9} {
+            set phase [expr {2.2e9 * 10e-9 + $f_first * ($time - 10e-9)}]
+            set peak [expr {$peak_start + ($peak_end - $peak_start) * ($time - 10e-9) / 40e-9}]
+        } elseif {$time <= 50e-9} {
+            set phase [expr {2.2e9 * 10e-9 + $f_first * 20e-9 + $f_second * ($time - 30e-9)}]
+            set peak [expr {$peak_start + ($peak_end - $peak_start) * ($time - 10e-9) / 40e-9}]
+        } else {
+            set phase [expr {2.2e9 * 10e-9 + ($f_first + $f_second) * 20e-9 + 2.2e9 * ($time - 50e-9)}]
+            set peak 0.3
+        }
+        lappend values [expr {$peak * sin(2 * $pi * $phase)}]
+    }
+    list $times $values
+}
+
+proc reading {trace t0 t1} {
+    set result [measure::band_point {*}$trace $t0 $t1]
+    list [dict get $result frequency] [dict get $result drift] [dict get $result smallest] \
+            [dict get $result swing_drift]
+}
+
+set rising [band_trace 2.44e9 2.44244e9 0.5 0.4]
+set falling [band_trace 2.44244e9 2.44e9 0.4 0.5]
+
+# Over whole cycles the halves' mean peaks are about 0.475 and 0.425 V, 11%
+# of their mean apart.
+test band_point-1.1 {a window whose frequency rises and swing falls} -body {
+    lassign [reading $rising 10e-9 50e-9] frequency drift smallest swing_drift
+    list [expr {$frequency / 1e9}] [expr {$drift * 1e3}] $smallest [expr {$swing_drift * 10}]
+} -match within -result {{2.44122 1.0 0.40 1.10} 0.02}
+
+test band_point-1.2 {the same with the frequency falling and the swing growing} -body {
+    lassign [reading $falling 10e-9 50e-9] frequency drift smallest swing_drift
+    list [expr {$frequency / 1e9}] [expr {$drift * 1e3}] $smallest [expr {$swing_drift * 10}]
+} -match within -result {{2.44122 1.0 0.40 1.10} 0.02}
+
+test band_point-1.3 {a steady half reads its own frequency and a drift under 5 ppm} -body {
+    lassign [reading $rising 30e-9 50e-9] frequency drift
+    list [expr {$frequency / 1e3}] [expr {$drift * 1e6}]
+} -match within -result {{2.44244e6 0} 5}
+
+test band_point-1.4 {the frequency is read to within 20 kHz} -body {
+    lassign [reading $rising 10e-9 30e-9] frequency
+    expr {$frequency / 1e3}
+} -match within -result {2.44e6 20}
+
+test band_point-1.5 {a steady swing reads no swing drift} -body {
+    set times [uneven_times 0 40e-9 [expr {1 / 2.44e9 / 50}] 4]
+    set values [sampled $times {0.45 * sin(2 * $pi * 2.44e9 * $time)}]
+    lassign [reading [list $times $values] 0 39e-9] frequency drift smallest swing_drift
+    list [expr {$smallest * 1e3}] [expr {$swing_drift * 1e4}]
+} -match within -result {{450 0} 3}
+
+test band_point-2.1 {a window past the end of the trace fails} -body {
+    measure::band_point {*}$rising 30e-9 70e-9
+} -returnCodes error -match glob -result {measure: window 3e-8 s to 7e-8 s reaches outside the trace*}
+
+test band_point-2.2 {a window before the start of the trace fails} -body {
+    measure::band_point {*}$rising -10e-9 30e-9
+} -returnCodes error -match glob -result {measure: window -1e-8 s to 3e-8 s reaches outside the trace*}
+
+test band_point-2.3 {a reversed window fails} -body {
+    measure::band_point {*}$rising 50e-9 10e-9
+} -returnCodes error -match glob -result {measure: window starts at 5e-8 s, not before its end*}
+
+test band_point-2.4 {a garbled window end fails} -body {
+    measure::band_point {*}$rising 10e-9 5.0e-8x
+} -returnCodes error -result {measure: window end is not a finite number: "5.0e-8x"}
+
+test band_point-2.5 {a flat trace fails} -body {
+    measure::band_point {0 1e-9 2e-9 3e-9} {0.1 0.1 0.1 0.1} 0 3e-9
+} -returnCodes error -match glob -result {measure: frequency needs at least 3 rising crossings*}
+
+test band_point-2.6 {a truncated signal fails} -body {
+    measure::band_point [lindex $rising 0] [lrange [lindex $rising 1] 0 end-1] 10e-9 50e-9
+} -returnCodes error -match glob -result {measure: time has * samples but the signal has *}
+
 cleanupTests
