@@ -1,4 +1,4 @@
-# Band figures from the eight runs of band.spice
+# Band figures from the two runs of band.spice and their read windows
 
 lappend auto_path [file join [pwd] measure]
 package require huskel_measure
@@ -7,54 +7,89 @@ if {![info exists env(SIGNOFF_DIR)]} {
     error "SIGNOFF_DIR is not set, so there is no run folder to read"
 }
 
-# A run whose frequency still moves more than this between the halves of
+# A point whose frequency still moves more than this between the halves of
 # its window has not settled, and its edge would read high.
 set drift_limit 5e-4
-set window 40e-9
+# After a code step the frequency settles within a few ns, but the bias loops
+# take tens of ns to bring the swing, and with it the triode margin, to the
+# new code's. A point whose mean cycle peak still moves more than this
+# between the halves of its window has not settled either.
+set swing_limit 1e-2
 set amplitude_limit 0.1
 
+# Read windows, one for each code at each tuning end
+set points [measure::read_wrdata [file join $env(SIGNOFF_DIR) band_points.dat]]
+set windows [dict create]
+foreach code [measure::column $points code] tune_high [measure::column $points tune_high] \
+        start [measure::column $points start] end [measure::column $points end] {
+    set key [format %g/%g $code $tune_high]
+    if {[dict exists $windows $key]} {
+        error "band_points.dat lists code $code at tune_high $tune_high twice"
+    }
+    dict set windows $key [list $start $end]
+}
+if {[dict size $windows] != 8} {
+    error "band_points.dat lists [dict size $windows] points, the bench needs 8"
+}
+
+# Runs, one for each tuning end
+foreach tune_high {0 1} {
+    set run [measure::read_wrdata [file join $env(SIGNOFF_DIR) band_${tune_high}.dat]]
+    set times($tune_high) [measure::column $run time]
+    set differentials($tune_high) [lmap p [measure::column $run v(xdut.tank_p)] \
+            n [measure::column $run v(xdut.tank_n)] {expr {$p - $n}}]
+    foreach device {mn mp} type {nmos pmos} {
+        set prefix @n.xprobe${device}.nsg13_lv_${type}
+        set drains($tune_high,$device) [measure::column $run $prefix\[vds\]]
+        set saturations($tune_high,$device) [measure::column $run $prefix\[vdss\]]
+    }
+}
+
+# Points
 set edges {}
 set worst_drift 0.0
+set worst_swing_drift 0.0
 set worst_margin {}
 set unsettled {}
 foreach code {0 1 2 3} {
     set frequencies {}
     foreach tune_high {0 1} end {low high} {
-        set path [file join $env(SIGNOFF_DIR) band_${code}_${tune_high}.dat]
-        set data [measure::read_wrdata $path]
-        set t [measure::column $data time]
-        set differential [lmap p [measure::column $data v(xdut.tank_p)] \
-                n [measure::column $data v(xdut.tank_n)] {expr {$p - $n}}]
+        if {![dict exists $windows $code/$tune_high]} {
+            error "band_points.dat has no window for code $code at tune_high $tune_high"
+        }
+        lassign [dict get $windows $code/$tune_high] t0 t1
+        set t $times($tune_high)
+        set differential $differentials($tune_high)
 
         # steadiness
-        set t1 [lindex $t end]
-        set t0 [expr {$t1 - $window}]
-        set middle [expr {$t1 - $window / 2}]
-        lassign [measure::window $t $differential $t0 $t1] t_window v_window
-        set smallest [tcl::mathfunc::min {*}[lmap point [measure::envelope $t_window $v_window] {
-            lindex $point 1
-        }]]
+        set reading [measure::band_point $t $differential $t0 $t1]
+        set smallest [dict get $reading smallest]
         if {$smallest < $amplitude_limit} {
             error [format "code %d, tuning %s: differential peak falls to %.3g V, the tank is not oscillating" \
                     $code $end $smallest]
         }
-        set frequency [measure::frequency $t $differential $t0 $t1]
-        set drift [expr {abs([measure::frequency $t $differential $middle $t1]
-                - [measure::frequency $t $differential $t0 $middle]) / $frequency}]
+        set frequency [dict get $reading frequency]
+        set drift [dict get $reading drift]
         if {$drift > $drift_limit} {
-            lappend unsettled [format "code %d, tuning %s: frequency moves %.0f ppm within the last %.0f ns" \
-                    $code $end [expr {$drift * 1e6}] [expr {$window * 1e9}]]
+            lappend unsettled [format "code %d, tuning %s: frequency moves %.0f ppm within its %.0f ns window" \
+                    $code $end [expr {$drift * 1e6}] [expr {($t1 - $t0) * 1e9}]]
         }
         set worst_drift [expr {max($worst_drift, $drift)}]
+        set swing_drift [dict get $reading swing_drift]
+        if {$swing_drift > $swing_limit} {
+            lappend unsettled [format "code %d, tuning %s: swing moves %.2f%% within its %.0f ns window" \
+                    $code $end [expr {$swing_drift * 100}] [expr {($t1 - $t0) * 1e9}]]
+        }
+        set worst_swing_drift [expr {max($worst_swing_drift, $swing_drift)}]
 
         measure::report f_code${code}_${end}_ghz [expr {$frequency / 1e9}]
 
-        # core devices out of triode over the saved window, from the bench's replicas
+        # core devices out of triode over the read window, from the bench's replicas
         set margins {}
-        foreach device {mn mp} type {nmos pmos} {
-            set prefix @n.xprobe${device}.nsg13_lv_${type}
-            lappend margins [measure::triode_margin [measure::column $data $prefix\[vds\]] \
-                    [measure::column $data $prefix\[vdss\]]]
+        foreach device {mn mp} {
+            lassign [measure::window $t $drains($tune_high,$device) $t0 $t1] - vds
+            lassign [measure::window $t $saturations($tune_high,$device) $t0 $t1] - vdsat
+            lappend margins [measure::triode_margin $vds $vdsat]
         }
         set margin [tcl::mathfunc::min {*}$margins]
         measure::report margin_code${code}_${end}_mv [expr {$margin * 1e3}]
@@ -72,9 +107,10 @@ measure::report cover_low_ghz [expr {[dict get $coverage cover_low] / 1e9}]
 measure::report cover_high_ghz [expr {[dict get $coverage cover_high] / 1e9}]
 measure::report min_overlap_mhz [expr {[dict get $coverage min_overlap] / 1e6}]
 measure::report drift_ppm [expr {$worst_drift * 1e6}]
+measure::report swing_drift_pct [expr {$worst_swing_drift * 100}]
 measure::report triode_margin_mv [expr {$worst_margin * 1e3}]
 
-# Unsettled runs print their figures for the log, then fail.
+# Unsettled points print their figures for the log, then fail.
 if {[llength $unsettled]} {
     error "not settled: [join $unsettled {; }]"
 }
