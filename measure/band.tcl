@@ -106,3 +106,39 @@ proc ::measure::band_point {t v t0 t1} {
     dict create frequency $frequency drift $drift smallest [tcl::mathfunc::min {*}$peaks] \
             swing_drift $swing_drift
 }
+
+# Smallest Vds - Vdsat over a band point's read window and every device, each
+# device given as a pair of Vds and Vdsat lists on the time grid t, and how
+# far that smallest margin moves between the window's halves
+proc ::measure::band_margin {t devices t0 t1} {
+    Numbers time $t
+    set t0 [Number "window start" $t0]
+    set t1 [Number "window end" $t1]
+    if {$t0 >= $t1} {
+        Fail "window starts at $t0 s, not before its end at $t1 s"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
+    }
+    if {[catch {llength $devices} count] || $count == 0} {
+        Fail "band_margin needs at least one device"
+    }
+    set middle [expr {0.5 * ($t0 + $t1)}]
+
+    set halves {}
+    foreach {from to} [list $t0 $middle $middle $t1] {
+        set margins {}
+        foreach device $devices {
+            if {[catch {llength $device} size] || $size != 2} {
+                Fail "device entry is not a pair of Vds and Vdsat lists"
+            }
+            lassign $device vds vdsat
+            lassign [window $t $vds $from $to] - drains
+            lassign [window $t $vdsat $from $to] - saturations
+            lappend margins [triode_margin $drains $saturations]
+        }
+        lappend halves [tcl::mathfunc::min {*}$margins]
+    }
+    lassign $halves first second
+    dict create margin [expr {min($first, $second)}] move [expr {abs($second - $first)}]
+}

@@ -180,4 +180,53 @@ test band_point-2.6 {a truncated signal fails} -body {
     measure::band_point [lindex $rising 0] [lrange [lindex $rising 1] 0 end-1] 10e-9 50e-9
 } -returnCodes error -match glob -result {measure: time has * samples but the signal has *}
 
+# Band margins
+# Device A's margin falls from 100 mV at 0 to 60 mV at 40 ns, device B's
+# stays at 70 mV with a PMOS's negative Vds. The smallest margin is 70 mV in
+# the first half and 60 mV in the second.
+set grid [uneven_times 0 39.9e-9 0.2e-9 6]
+lappend grid 40e-9
+set falling_a [list [lmap time $grid {expr {0.5}}] [sampled $grid {0.4 + 0.04 * $time / 40e-9}]]
+set rising_a [list [lmap time $grid {expr {0.5}}] [sampled $grid {0.44 - 0.04 * $time / 40e-9}]]
+set steady_b [list [lmap time $grid {expr {-0.3}}] [lmap time $grid {expr {-0.23}}]]
+set end [lindex $grid end]
+
+proc margins {devices t0 t1} {
+    global grid
+    set result [measure::band_margin $grid $devices $t0 $t1]
+    list [expr {[dict get $result margin] * 1e3}] [expr {[dict get $result move] * 1e3}]
+}
+
+test band_margin-1.1 {a falling margin, devices in either order} -body {
+    concat [margins [list $falling_a $steady_b] 0 $end] [margins [list $steady_b $falling_a] 0 $end]
+} -match within -result {{60 10 60 10} 0.2}
+
+test band_margin-1.2 {a rising margin moves as far} -body {
+    margins [list $rising_a $steady_b] 0 $end
+} -match within -result {{60 10} 0.2}
+
+test band_margin-1.3 {one device alone, over part of the trace} -body {
+    margins [list $falling_a] 10e-9 30e-9
+} -match within -result {{70 10} 0.2}
+
+test band_margin-2.1 {a window past the end of the trace fails} -body {
+    measure::band_margin $grid [list $falling_a] 10e-9 50e-9
+} -returnCodes error -match glob -result {measure: window 1e-8 s to 5e-8 s reaches outside the trace*}
+
+test band_margin-2.2 {Vds cut short fails} -body {
+    measure::band_margin $grid [list [list [lrange [lindex $falling_a 0] 0 end-1] [lindex $falling_a 1]]] 0 30e-9
+} -returnCodes error -match glob -result {measure: time has * samples but the signal has *}
+
+test band_margin-2.3 {a garbled Vdsat fails} -body {
+    measure::band_margin $grid [list [list [lindex $falling_a 0] [lreplace [lindex $falling_a 1] 3 3 0.4x]]] 0 30e-9
+} -returnCodes error -match glob -result {measure: signal holds "0.4x" at index 3*}
+
+test band_margin-2.4 {no device fails} -body {
+    measure::band_margin $grid {} 0 30e-9
+} -returnCodes error -result {measure: band_margin needs at least one device}
+
+test band_margin-2.5 {a device without its Vdsat fails} -body {
+    measure::band_margin $grid [list [list [lindex $falling_a 0]]] 0 30e-9
+} -returnCodes error -result {measure: device entry is not a pair of Vds and Vdsat lists}
+
 cleanupTests
