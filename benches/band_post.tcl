@@ -15,6 +15,10 @@ set drift_limit 5e-4
 # new code's. A point whose mean cycle peak still moves more than this
 # between the halves of its window has not settled either.
 set swing_limit 1e-2
+# The margin dips for tens of ns after a code step even where the swing has
+# come back, and a point whose smallest margin moves more than this between
+# the halves of its window was read inside that dip.
+set margin_move_limit 10e-3
 set amplitude_limit 0.1
 
 # Read windows, one for each code at each tuning end
@@ -49,6 +53,7 @@ foreach tune_high {0 1} {
 set edges {}
 set worst_drift 0.0
 set worst_swing_drift 0.0
+set worst_margin_move 0.0
 set worst_margin {}
 set unsettled {}
 foreach code {0 1 2 3} {
@@ -85,13 +90,17 @@ foreach code {0 1 2 3} {
         measure::report f_code${code}_${end}_ghz [expr {$frequency / 1e9}]
 
         # core devices out of triode over the read window, from the bench's replicas
-        set margins {}
-        foreach device {mn mp} {
-            lassign [measure::window $t $drains($tune_high,$device) $t0 $t1] - vds
-            lassign [measure::window $t $saturations($tune_high,$device) $t0 $t1] - vdsat
-            lappend margins [measure::triode_margin $vds $vdsat]
+        set devices [lmap device {mn mp} {
+            list $drains($tune_high,$device) $saturations($tune_high,$device)
+        }]
+        set margins [measure::band_margin $t $devices $t0 $t1]
+        set margin [dict get $margins margin]
+        set move [dict get $margins move]
+        if {$move > $margin_move_limit} {
+            lappend unsettled [format "code %d, tuning %s: triode margin moves %.1f mV within its %.0f ns window" \
+                    $code $end [expr {$move * 1e3}] [expr {($t1 - $t0) * 1e9}]]
         }
-        set margin [tcl::mathfunc::min {*}$margins]
+        set worst_margin_move [expr {max($worst_margin_move, $move)}]
         measure::report margin_code${code}_${end}_mv [expr {$margin * 1e3}]
         if {$worst_margin eq "" || $margin < $worst_margin} {
             set worst_margin $margin
@@ -108,6 +117,7 @@ measure::report cover_high_ghz [expr {[dict get $coverage cover_high] / 1e9}]
 measure::report min_overlap_mhz [expr {[dict get $coverage min_overlap] / 1e6}]
 measure::report drift_ppm [expr {$worst_drift * 1e6}]
 measure::report swing_drift_pct [expr {$worst_swing_drift * 100}]
+measure::report margin_move_mv [expr {$worst_margin_move * 1e3}]
 measure::report triode_margin_mv [expr {$worst_margin * 1e3}]
 
 # Unsettled points print their figures for the log, then fail.
