@@ -78,13 +78,14 @@ proc ::measure::band_point {t v t0 t1} {
     set middle [expr {0.5 * ($t0 + $t1)}]
 
     # frequency
-    set frequency [frequency $t $v $t0 $t1]
+    lassign [Window $t $v $t0 $t1] t v
+    set frequency [frequency $t $v]
     set drift [expr {abs([frequency $t $v $middle $t1] - [frequency $t $v $t0 $middle]) / $frequency}]
 
     # cycle peaks, each in the half that holds the middle of its cycle
     set first {}
     set second {}
-    foreach point [envelope {*}[Window $t $v $t0 $t1]] {
+    foreach point [envelope $t $v] {
         lassign $point time peak
         if {$time < $middle} {
             lappend first $peak
@@ -111,7 +112,17 @@ proc ::measure::band_point {t v t0 t1} {
 # device given as a pair of Vds and Vdsat lists on the time grid t, and how
 # far that smallest margin moves between the window's halves
 proc ::measure::band_margin {t devices t0 t1} {
-    Numbers time $t
+    if {[catch {llength $devices} count] || $count == 0} {
+        Fail "band_margin needs at least one device"
+    }
+    foreach device $devices {
+        if {[catch {llength $device} size] || $size != 2} {
+            Fail "device entry is not a pair of Vds and Vdsat lists"
+        }
+        lassign $device vds vdsat
+        Trace $t $vds
+        Trace $t $vdsat
+    }
     set t0 [Number "window start" $t0]
     set t1 [Number "window end" $t1]
     if {$t0 >= $t1} {
@@ -120,21 +131,15 @@ proc ::measure::band_margin {t devices t0 t1} {
     if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
         Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
     }
-    if {[catch {llength $devices} count] || $count == 0} {
-        Fail "band_margin needs at least one device"
-    }
     set middle [expr {0.5 * ($t0 + $t1)}]
 
     set halves {}
     foreach {from to} [list $t0 $middle $middle $t1] {
         set margins {}
         foreach device $devices {
-            if {[catch {llength $device} size] || $size != 2} {
-                Fail "device entry is not a pair of Vds and Vdsat lists"
-            }
             lassign $device vds vdsat
-            lassign [window $t $vds $from $to] - drains
-            lassign [window $t $vdsat $from $to] - saturations
+            lassign [Window $t $vds $from $to] - drains
+            lassign [Window $t $vdsat $from $to] - saturations
             lappend margins [triode_margin $drains $saturations]
         }
         lappend halves [tcl::mathfunc::min {*}$margins]
