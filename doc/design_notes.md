@@ -1064,6 +1064,85 @@ Every figure moved by far less than its margin. The phase-noise bench at
 ss_hot now spends 2.5 minutes on the steady run, 3.8 on the 17 injections, 5.3
 on the ten FM runs and 3.7 on the tuning sweep.
 
+**Band codes stepped within one run.** The band bench ran each of its eight
+points as a run of its own, 120 ns from the operating point with en high. It
+now makes one run for each tuning end. Code 0 is read from 80 to 120 ns as
+before, and the run then steps the bank to codes 1, 2 and 3 through the band
+sources, reading each over 40 ns after a 40 ns settle. That is 720 ns of
+simulated time a corner instead of 960, and two operating points instead of
+eight. vtune is not stepped within a run, because a vtune step couples onto the
+varactor gates, which then take some 5 us to return to their taps. Restoring a
+saved state as the model bench does would also spare the second start-up, but
+ngspice takes a state only as .ic lines in a rewritten netlist with a copy of
+the inductor, which a plain deck cannot make.
+
+After a code step the frequency settles within a few ns, but the swing and the
+triode margins take tens of ns. We take this to be the tank's common mode,
+which the switched plates pull as they move by the full supply, because the
+step from code 1 to 2, where one bit's plates rise as the other's fall, settled
+without the dip at ff_cold. At ff_cold the smallest margin dips 2 to 4 mV below
+its final value 40 to 50 ns after the step and takes some 100 ns to recover.
+The frequency drift check alone passed every point read 5 ns after its step at
+ff_cold, with margins 15 to 40 mV below the 320 ns reference in the table that
+follows. The post script therefore also fails a point whose mean cycle peak
+moves by more than 1% between the halves of its window (swing_drift_pct) or
+whose smallest margin moves by more than 10 mV (margin_move_mv). Applied to the
+waveforms of a trial run with 80 ns settles, read at shorter settles, the three
+checks fail every point read 5 ns after its step at both corners, codes 2 and 3
+read 10 ns after it at ss_hot and code 2 at vdd - 0.1 V read 20 ns after it
+there, and pass every point read 40 ns after it. Over the four sign-off corners
+the short form's worst values were 0.44% and 4.9 mV, both at code 0 and 0.1 V
+at ss_hot, which is read as before, and 0.25% and 1.9 mV over the stepped
+codes.
+
+Three forms ran at ff_cold and ss_hot, two at a time (`signoff sim
+signoff/huskel.toml band --corner CORNER`, on the extracted core that `make
+extracted` gives at commit af0eaf9, whose circuits and layout the cut does not
+change): the deck of commit af0eaf9, the short form of commit 5afbef9 (the
+deck is unchanged since), and as a reference the deck of af0eaf9 run for
+320 ns a point and read over its last 40 ns, where every margin had stopped
+moving to within 0.1 mV. The older post reads each margin over the 42 ns that
+the run saves and the new one over the 40 ns read window.
+
+| Figure | ff_cold, 120 ns a point | ff_cold, stepped | ff_cold, 320 ns a point | ss_hot, 120 ns a point | ss_hot, stepped | ss_hot, 320 ns a point |
+|---|---|---|---|---|---|---|
+| cover_low_ghz | 2.35674 | 2.35675 | 2.35674 | 2.20346 | 2.20354 | 2.20347 |
+| cover_high_ghz | 2.68225 | 2.68225 | 2.68227 | 2.51242 | 2.51242 | 2.51257 |
+| triode_margin_mv | 27.75 | 28.07 | 32.57 | 48.12 | 48.73 | 62.76 |
+| Margin, code 0, 0.1 V | 27.75 | 28.07 | 32.57 | 48.12 | 48.73 | 62.76 |
+| Margin, code 0, vdd - 0.1 V | 34.43 | 35.01 | 37.85 | 62.38 | 62.80 | 73.87 |
+| Margin, code 1, 0.1 V | 40.08 | 40.65 | 42.44 | 75.65 | 84.04 | 84.56 |
+| Margin, code 1, vdd - 0.1 V | 47.73 | 46.54 | 48.57 | 90.70 | 96.32 | 97.24 |
+| Margin, code 2, 0.1 V | 58.37 | 58.05 | 58.07 | 113.63 | 116.99 | 117.04 |
+| Margin, code 2, vdd - 0.1 V | 65.97 | 65.16 | 65.49 | 130.93 | 131.92 | 132.93 |
+| Margin, code 3, 0.1 V | 68.92 | 65.37 | 68.52 | 142.16 | 139.68 | 143.28 |
+| Margin, code 3, vdd - 0.1 V | 77.26 | 73.26 | 76.80 | 161.72 | 157.55 | 162.04 |
+| CPU, from /usr/bin/time | 6.3 min | 3.9 min | 13.6 min | 6.3 min | 3.8 min | 13.4 min |
+
+The covering ends moved by 0.08 MHz at most, and triode_margin_mv by 0.3 and
+0.6 mV, only because code 0's margin is now read over 40 ns instead of 42. The
+stepped codes read up to 4.2 mV below the present form at both corners, which
+is the dip after the step, and at ss_hot up to 8.4 mV above it at code 1.
+Against the reference the stepped codes lie within 4.5 mV at every point, and
+always below it, while the present form reads code 1 at ss_hot 8.9 mV low,
+because 120 ns from the operating point does not settle the bias loops there.
+We took the cut, since the figures that the rows judge moved by under 1 mV
+and 0.1 MHz, and the larger moves bring codes 1 and 2 at ss_hot to their
+settled values. The reference also shows that code 0 reads 4.5 to 4.8 mV
+(ff_cold) and 14.0 to 14.6 mV (ss_hot) below its settled margin in both forms,
+so triode_margin_band is pessimistic by that much. That is left as it was, since
+a settled code 0 would need a longer first run.
+
+The CPU times above are from a shared machine whose load changed between the
+runs. Run side by side on a quieter machine at ff_cold, the deck of af0eaf9
+took 4.4 CPU minutes and the short form of commit 86486b9 3.4, so the cut is
+about a quarter of the bench, some 4 CPU minutes over the four sign-off
+corners at that rate and nearer 10 at the rates of the CI runs. The short form
+at tt and ss_cold (commit 5afbef9) gave cover_low_ghz 2.2734 and 2.2015 and
+triode_margin_mv 38.12 and 95.09 mV, against 2.273 and 2.201 GHz and 37.26 and
+94.91 mV in the CI run of commit 6798468, whose circuits are the same. Its post
+takes about 6 s a corner, where the older one took 2 s.
+
 ## Revision 2 on the schematic
 
 The merged circuits (commit 64e7de7: start-up window, amplitude loop, staggered
