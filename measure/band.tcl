@@ -61,3 +61,89 @@ proc ::measure::band_coverage {edges} {
     return [dict create cover_low [lindex $longest 0] cover_high [lindex $longest 1] \
             min_overlap $overlap]
 }
+
+# One band point over its read window: the frequency, the smallest cycle
+# peak, and how far the frequency and the mean cycle peak move between the
+# window's halves, each over its value on the whole window
+proc ::measure::band_point {t v t0 t1} {
+    Trace $t $v
+    set t0 [Number "window start" $t0]
+    set t1 [Number "window end" $t1]
+    if {$t0 >= $t1} {
+        Fail "window starts at $t0 s, not before its end at $t1 s"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
+    }
+    set middle [expr {0.5 * ($t0 + $t1)}]
+
+    # frequency
+    lassign [Window $t $v $t0 $t1] t v
+    set frequency [frequency $t $v]
+    set drift [expr {abs([frequency $t $v $middle $t1] - [frequency $t $v $t0 $middle]) / $frequency}]
+
+    # cycle peaks, each in the half that holds the middle of its cycle
+    set first {}
+    set second {}
+    foreach point [envelope $t $v] {
+        lassign $point time peak
+        if {$time < $middle} {
+            lappend first $peak
+        } else {
+            lappend second $peak
+        }
+    }
+    if {[llength $first] == 0 || [llength $second] == 0} {
+        Fail "window $t0 s to $t1 s holds no whole cycle in one of its halves"
+    }
+    set peaks [concat $first $second]
+    set mean [expr {[tcl::mathop::+ {*}$peaks] / double([llength $peaks])}]
+    if {$mean <= 0} {
+        Fail "mean cycle peak from $t0 s to $t1 s is $mean V, not positive"
+    }
+    set swing_drift [expr {abs([tcl::mathop::+ {*}$second] / double([llength $second])
+            - [tcl::mathop::+ {*}$first] / double([llength $first])) / $mean}]
+
+    dict create frequency $frequency drift $drift smallest [tcl::mathfunc::min {*}$peaks] \
+            swing_drift $swing_drift
+}
+
+# Smallest Vds - Vdsat over a band point's read window and every device, each
+# device given as a pair of Vds and Vdsat lists on the time grid t, and how
+# far that smallest margin moves between the window's halves
+proc ::measure::band_margin {t devices t0 t1} {
+    if {[catch {llength $devices} count] || $count == 0} {
+        Fail "band_margin needs at least one device"
+    }
+    foreach device $devices {
+        if {[catch {llength $device} size] || $size != 2} {
+            Fail "device entry is not a pair of Vds and Vdsat lists"
+        }
+        lassign $device vds vdsat
+        Trace $t $vds
+        Trace $t $vdsat
+    }
+    set t0 [Number "window start" $t0]
+    set t1 [Number "window end" $t1]
+    if {$t0 >= $t1} {
+        Fail "window starts at $t0 s, not before its end at $t1 s"
+    }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
+        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
+    }
+    set middle [expr {0.5 * ($t0 + $t1)}]
+
+    set halves {}
+    foreach {from to} [list $t0 $middle $middle $t1] {
+        set margins {}
+        foreach device $devices {
+            lassign $device vds vdsat
+            lassign [Window $t $vds $from $to] - drains
+            lassign [Window $t $vdsat $from $to] - saturations
+            lappend margins [triode_margin $drains $saturations]
+        }
+        lappend halves [tcl::mathfunc::min {*}$margins]
+    }
+    lassign $halves first second
+    dict create margin [expr {min($first, $second)}] move [expr {abs($second - $first)}]
+}
