@@ -11,9 +11,9 @@ XIEP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMREF iref iref vss vss sg13_lv_nmos w=12u l=0.5u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XRREF iref nref vss rppd w=1u l=7.5u b=0
 
-* IREF,N = 11/6 of iref, 92 uA, so that MN carries about 1.0 mA; with the degenerated
-* PMOS mirror, 10/6 gave 0.94 mA
-XMNS pbias nref vss vss sg13_lv_nmos w=22u l=0.5u ng=11 as=5.06p ad=4.4p ps=32.36u pd=26.4u
+* IREF,N = 12/6 of iref, 100 uA. XMNS sits at 0.24 V of Vds at ss_cold against its
+* reference's 0.6 V and loses about 14% there, and 11/6 left the pair 0.82 mA.
+XMNS pbias nref vss vss sg13_lv_nmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 * The core current is 12 x IREF,N, so the mirror's 1 MHz noise pushes the frequency.
 * 2.4 kohm source resistors (0.2 V) cut each PMOS's own noise about 3 times, and
 * XMPS's gate is filtered at 40 kHz, which removes the noise of everything before it.

@@ -3,21 +3,24 @@
 .subckt vco_pair tank_p tank_n gn gp vgn vgp vdd vss
 
 * core devices, 8 um fingers
-* MN near 0.2 V peak overdrive at 5 mA, the class-C peak of 1 mA average
+* Twice the revision 2 width, so that 1 mA flows with the steady gate bias 20 to
+* 65 mV under threshold (class C). At 10 um the bias loops rang at tt and ff_cold.
 XMN tank_n gn vss vss sg13_lv_nmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u
 * MP twice MN for the same peak overdrive
 XMP tank_p gp vdd vdd sg13_lv_pmos w=384u l=0.13u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u
 
-* gate coupling, k near 0.65
-* Raised from the first cut's 0.6, so that the lowest band starts at ss_hot. A larger
-* k squegged at 0.7 mA: Rb loaded the tank harder and the bias lagged the envelope.
+* gate coupling, k near 0.63
+* The adaptive action grows with the gate swing, but k near 0.66 rang at tt,
+* ss_cold and ff_cold on the extracted core, and near 0.69 on the schematic.
 XCCN tank_p gn cap_cmim w=20.4u l=20.4u
 XCCP1 tank_n gp cap_cmim w=18.7u l=18.7u
 XCCP2 tank_n gp cap_cmim w=18.7u l=18.7u
 
-* gate bias feeds, about 1.5 kohm
-XRBN vgn gn vss rppd w=1u l=3.7u b=0
-XRBP vgp gp vss rppd w=1u l=4.24u b=0
+* gate bias feeds, 610 and 700 ohm
+* The feed's pole sits inside the amplitude loop, near 0.6 ns at gn and 1.1 ns at
+* gp. At 1 and 1.16 kohm the envelope rang at about 165 MHz on the extracted core.
+XRBN vgn gn vss rppd w=1u l=2.1u b=0
+XRBP vgp gp vss rppd w=1u l=2.45u b=0
 
 * triode sensing
 * Each unit conducts when its pair device's gate-drain voltage nears a threshold

@@ -14,8 +14,8 @@ set ccn_side 20.4
 set ccp_side 18.7
 set cfp_side 14.3
 set cfn_side 13.5
-set rbn_length 3.7
-set rbp_length 4.24
+set rbn_length 2.1
+set rbp_length 2.45
 
 # Drawing primitives, coordinates in um
 
@@ -916,7 +916,7 @@ foreach {type name params d g s b gside} {
 set cursor 2.0
 foreach {type name params d g s b gside} {
     nmos xmref  {w 2 l 0.5 nf 6}  iref      iref      vss  vss top
-    nmos xmns   {w 2 l 0.5 nf 11} pbias     nref      vss  vss top
+    nmos xmns   {w 2 l 0.5 nf 12} pbias     nref      vss  vss top
     nmos xm1n   {w 1 l 0.13 nf 1} vgn_inner vgn_inner vss  vss top
     nmos xoff1  {w 1 l 0.13 nf 1} nref      enb       vss  vss bottom
     nmos xoff2  {w 1 l 0.13 nf 1} vgn_inner enb       vss  vss bottom
