@@ -9,7 +9,7 @@ XMN tank_n gn vss vss sg13_lv_nmos w=192u l=0.13u ng=24 as=38.88p ad=36.48p ps=2
 * MP twice MN for the same peak overdrive
 XMP tank_p gp vdd vdd sg13_lv_pmos w=384u l=0.13u ng=48 as=75.36p ad=72.96p ps=418.8u pd=402.2u
 
-* gate coupling, k near 0.63
+* gate coupling, k of 0.60 to 0.65 over the corners
 * The adaptive action grows with the gate swing, but k near 0.66 rang at tt,
 * ss_cold and ff_cold on the extracted core, and near 0.69 on the schematic.
 XCCN tank_p gn cap_cmim w=20.4u l=20.4u

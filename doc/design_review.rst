@@ -9,7 +9,10 @@ review of the first transistor-level cut found cases 12 to 22, and the plan
 that answers them (design notes, "Revision 2 plan") was read by one more
 reviewer with no part in it, from the specification and that plan alone,
 who found cases 23 to 31 by hand calculation and small decks of their
-own. Figures quoted here name their run in the design notes.
+own. The plan for class C, the divider and the band-select logic (design
+notes, "Class C in fact") was read by one more reviewer from the
+specification and that plan alone, who found cases 34 to 41. Figures quoted
+here name their run in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +294,69 @@ own. Figures quoted here name their run in the design notes.
      - minor
      - Not fixed yet; listed on the pending list.
      - band at ff_hot_low through benches/crossings.toml, outside CI.
+   * - 34
+     - A width estimate that treats the device as off below threshold
+       ignores the subthreshold tail: 2.4 times the width at 0.16 V of gate
+       swing gives about 195 degrees of conduction and 140 to 155 mV of
+       adaptive action at ss_hot, not 170 to 200 mV.
+     - serious
+     - Sized from the kit's device curves at each corner, combining width
+       (8 um fingers, twice the width) with gate swing (k of 0.60 to 0.65),
+       with IREF,N raised to 12/6 of iref for ss_cold. The pair now sits
+       below threshold at every corner, and adaptive_action still misses at
+       ss_cold (design notes, "Class C in fact").
+     - startup at every corner prints conduction_deg, both current angles
+       and both gate biases against threshold; the project's row class_c
+       and adaptive_action.
+   * - 35
+     - Picking the band code nearest the channel at vdd/2 can choose a code
+       that cannot reach it, because f(vdd/2) sits 21 to 28 MHz above the
+       middle of each code's range at ss_cold.
+     - serious
+     - The band-select logic counts each code at both ends of the tuning
+       range and keeps the largest margin.
+     - Comes with the band-select logic and its testbench.
+   * - 36
+     - The second divide-by-two loads one quadrature phase by 10 to 15 fF,
+       4 to 9 degrees against a 2-degree row.
+     - serious
+     - An identical dummy of its clock input on the other phase.
+     - Comes with the divider's quadrature row.
+   * - 37
+     - A tail-less CML latch driven straight from the buffer does not switch
+       at ff_cold.
+     - serious
+     - The latches keep their tails.
+     - Comes with the divider's swing row.
+   * - 38
+     - The CI budget was set against a quiet machine only, and the run took
+       211 CPU minutes beside other runs.
+     - serious
+     - 150 CPU minutes on a quiet machine, a CPU estimate for each new
+       bench, and the band codes stepped within one transient for each
+       tuning end (about a quarter of the band bench's CPU, compared once
+       with the 120 ns and 320 ns forms in the design notes).
+     - The CI run's wall and CPU time, recorded in the design notes. The
+       2-core run on a quiet machine has not been made on the class-C core.
+   * - 39
+     - Scaling the coupling caps and the gates moves the series load on
+       tank_p and tank_n by different amounts, so the fixed MIMs must give
+       back more, and unequally.
+     - minor
+     - The fixed MIM units went from 15.15 and 15.1 um to 14.3 and 13.5 um,
+       and the drawn tank stays inside its row's window at every corner.
+     - tank_resonance on the drawn core, clock_centre, band_low and
+       band_high at every corner.
+   * - 40
+     - Scaling Cc at a fixed Rb slows the gate feeds to 2.2 and 4.5 ns.
+     - minor
+     - Rb set again, to 610 and 700 ohm: at 1.0 and 1.16 kohm the amplitude
+       loop rang at about 165 MHz on the extracted core.
+     - envelope_ripple and disturb at every corner.
+   * - 41
+     - With en high and no clock yet, a CML divider can run on its own at
+       an unrelated rate.
+     - minor
+     - The logic counts only after the macro's start-up time and a settling
+       time after every code or vtune change.
+     - Comes with the band-select logic's testbench.

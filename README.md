@@ -130,7 +130,7 @@ and then runs `make test`.
 | `make layout` | Draws the core into build/layout/core.gds |
 | `make extracted` | Draws the core, extracts it and writes the merged netlist that both configurations simulate |
 | `make picture` | Redraws doc/core_layout.png from the layout |
-| `make sim` | Remakes the merged netlist, runs the startup bench at the typical corner and prints its figures |
+| `make sim` | Remakes the merged netlist, runs the startup bench at the typical corner and prints its figures, then one line a row ("row NAME, met" or "missed"). The exit status is that of `signoff sim`: non-zero, and so make's "Error 1", whenever a row it runs is missed, which is a result of the design and not a broken build |
 | `make test` | Draws and extracts the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
 | `make crossings` | Runs the startup and band benches at the three crossing corners (benches/crossings.toml), outside CI |
 | `make model` | Compiles the real-number model |

@@ -1593,6 +1593,80 @@ only from 2.66 to 3.05 mW, because the triode-sensing units held the core
 current back; it pushed MN 22.6 mV into triode, which only a project row
 catches, so it was not kept.
 
+## Class C in fact
+
+The revision 2 pair ran in class AB: at tt both gates sat 32 mV above
+threshold on average, and MN's gate was above threshold for 202 degrees of the
+cycle (229 at ss_hot). The startup bench now prints, from the probe replicas
+over the last 50 ns, the degrees with Vgs above the replica's own threshold
+(mn_conduction_deg, mp_conduction_deg and the larger, conduction_deg), the
+degrees with the current above 5% of its peak, and the mean of Vgs - Vth. The
+project's row class_c holds conduction_deg at 180 degrees or less.
+
+### Sizing from the device curves
+
+DC sweeps of one 4 um sg13_lv finger at Vds = 0.35 V at each corner, averaged
+over a cosine gate swing, give the gate bias at which the pair carries 1 mA on
+average. Checked against the revision 2 pair (they put MN 38 mV above
+threshold with 120 mV of action at tt, against 32 mV and 132 mV measured), they say that width
+alone buys little: at ss_hot and 0.17 V of gate swing the action grows from
+111 mV at today's width to 144 mV at 2.4 times and 160 mV at 4 times. The
+gate swing is the stronger lever, about 0.5 mV of action per device for each
+mV of swing, so both levers were tried.
+
+### Attempts
+
+Each attempt is a startup run at tt, ss_cold, ss_hot and ff_cold (`signoff
+sim` on the schematic with the replicas' gate nets saved, or on the extracted
+core where named). The coupling ratio k is the gate swing over the tank swing
+at tt.
+
+| Attempt | Pair | k | Rb (gn, gp) | Result |
+|---|---|---|---|---|
+| 1 | 10 um fingers | 0.76 | 1.0, 1.0 kohm | squegs at all four corners (44 to 60): the envelope runs to 1.25 V differential, triode drops the gain and it collapses every 60 to 90 ns |
+| 2 | 8 um fingers | 0.60 to 0.65 | 1.0, 1.16 kohm | steady at all four, class C at all four, but 144 mV at ss_cold, where the core carries 0.82 mA |
+| 3 | 8 um, IREF,N 12/6 of iref | 0.64 | 1.0, 1.16 kohm | schematic: 222, 169, 166 and 277 mV, class C at all four (171 degrees at worst). Extracted: the envelope rings at about 165 MHz at tt, ss_cold and ff_cold (ripple 71 to 117%) |
+| final | as 2, IREF,N 12/6 of iref | 0.60 to 0.65 | 610, 700 ohm | extracted: steady at all four; 146.7 mV at ss_cold |
+
+Between the attempts, runs at tt and ss_hot alone placed the stability edge.
+At 10 um fingers, k of 0.72 with 0.7 kohm and k of 0.66 with 0.85 kohm both
+rang or squegged at tt. At 8 um, k of 0.69 rang at tt (85% ripple) where
+ss_hot was steady with 186 mV, and doubling Cn to 1 pF with a 3 kohm zero
+resistor made it worse (98% at tt, 50% at ss_hot). At 6 um fingers k of 0.70
+was steady with 176 mV at ss_hot but only 4 degrees inside class C there.
+
+The ringing of attempt 3 on the extracted core is the amplitude loop, not
+squegging: the envelope swings between 0.50 and 0.91 V differential with a
+period near 6 ns, and the mean stays put. The gate feed's pole sits inside
+that loop, and M4 and M3, now twice as wide, give the loop twice the gain. On
+the extracted netlist with Rb edited in both netlists (so the check still
+matches them), 610 and 700 ohm steadied tt (0.17%) but left ss_cold at 5% and
+ff_cold at 25%, and 400 and 470 ohm steadied all three but gave 138 mV and
+179 degrees at ss_cold. A smaller damping resistor in Cn's branch (3 kohm)
+made the ringing worse. The final circuit takes 610 and 700 ohm with k back
+at 0.60 to 0.65 (XCCN 20.4 um, XCCP two 18.7 um units): on the edited extraction
+it gave 196.9, 146.7 and 251.6 mV at tt, ss_cold and ff_cold with 0.10 to
+0.19% ripple and 162, 177 and 161 degrees. The figures of the drawn final
+circuit are those of the CI run of commit 4e4c883.
+
+IREF,N moved from 11/6 to 12/6 of iref, because at ss_cold XMNS has 0.24 V of
+Vds against its reference diode's 0.6 V and lost 14% of its current (79 uA
+against 92 uA at the operating point), which left the pair 0.82 mA.
+
+### What limits the adaptive action
+
+ss_cold is the worst corner. There the thresholds are highest, the supply is
+1.08 V and the core carries 0.88 mA, so each tank node swings 0.26 V and MN's
+gate 0.17 V, while 100 mV of triode margin is left unused. Both levers that
+raise the gate swing (k, and the current through IREF,N) make the amplitude
+loop ring at tt and ff_cold first, where the swing is largest and M4 and M3
+have the most gain, and the only cure found, a faster gate feed, loads the
+tank and takes back the swing. The row therefore stays on the pending list
+with its best figure. A loop with less gain at the fast corners (M4 and M3 at
+a smaller share of the pair with a larger IREF, or a damping network sized at
+ff_cold for the wider devices) is the next step, with the layout of the bias
+rows it needs.
+
 ## Model
 
 model/huskel_vco.sv is a real-number SystemVerilog model of the macro, for the
