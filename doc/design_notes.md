@@ -1626,7 +1626,7 @@ at tt.
 | 1 | 10 um fingers | 0.76 | 1.0, 1.0 kohm | squegs at all four corners (44 to 60): the envelope runs to 1.25 V differential, triode drops the gain and it collapses every 60 to 90 ns |
 | 2 | 8 um fingers | 0.60 to 0.65 | 1.0, 1.16 kohm | steady at all four, class C at all four, but 144 mV at ss_cold, where the core carries 0.82 mA |
 | 3 | 8 um, IREF,N 12/6 of iref | 0.64 | 1.0, 1.16 kohm | schematic: 222, 169, 166 and 277 mV, class C at all four (171 degrees at worst). Extracted: the envelope rings at about 165 MHz at tt, ss_cold and ff_cold (ripple 71 to 117%) |
-| final | as 2, IREF,N 12/6 of iref | 0.60 to 0.65 | 610, 700 ohm | extracted: steady at all four; 146.7 mV at ss_cold |
+| final | as 2, IREF,N 12/6 of iref | 0.60 to 0.65 | 610, 700 ohm | extracted (CI run of commit 4e4c883): steady at all four (ripple 0.12 to 0.20%), class C at all four (176.5 degrees at worst, ss_cold), 197.0, 146.8, 141.0 and 251.7 mV at tt, ss_cold, ss_hot and ff_cold |
 
 Between the attempts, runs at tt and ss_hot alone placed the stability edge.
 At 10 um fingers, k of 0.72 with 0.7 kohm and k of 0.66 with 0.85 kohm both
@@ -1646,8 +1646,16 @@ ff_cold at 25%, and 400 and 470 ohm steadied all three but gave 138 mV and
 made the ringing worse. The final circuit takes 610 and 700 ohm with k back
 at 0.60 to 0.65 (XCCN 20.4 um, XCCP two 18.7 um units): on the edited extraction
 it gave 196.9, 146.7 and 251.6 mV at tt, ss_cold and ff_cold with 0.10 to
-0.19% ripple and 162, 177 and 161 degrees. The figures of the drawn final
-circuit are those of the CI run of commit 4e4c883.
+0.19% ripple and 162, 177 and 161 degrees. The drawn final circuit gave the
+same at those corners in the CI run of commit 4e4c883, and 141.0 mV at ss_hot,
+which the edited runs had not reached.
+
+| Corner (CI run of 4e4c883, extracted) | conduction_deg | MN, MP gate bias | MN, MP above 5% of peak | Core current | Amplitude (p, n) | Action |
+|---|---|---|---|---|---|---|
+| tt | 162.1 | -33.2, -39.8 mV | 191, 176 degrees | 1.083 mA | 0.324, 0.351 V | 197.0 mV |
+| ss_cold | 176.5 | -6.1, -22.8 mV | 195, 179 degrees | 0.882 mA | 0.249, 0.271 V | 146.8 mV |
+| ss_hot | 172.6 | -20.0, -15.2 mV | 215, 199 degrees | 0.938 mA | 0.254, 0.276 V | 141.0 mV |
+| ff_cold | 160.6 | -40.9, -65.5 mV | 175, 161 degrees | 1.237 mA | 0.400, 0.431 V | 251.7 mV |
 
 IREF,N moved from 11/6 to 12/6 of iref, because at ss_cold XMNS has 0.24 V of
 Vds against its reference diode's 0.6 V and lost 14% of its current (79 uA
@@ -1655,9 +1663,11 @@ against 92 uA at the operating point), which left the pair 0.82 mA.
 
 ### What limits the adaptive action
 
-ss_cold is the worst corner. There the thresholds are highest, the supply is
-1.08 V and the core carries 0.88 mA, so each tank node swings 0.26 V and MN's
-gate 0.17 V, while 100 mV of triode margin is left unused. Both levers that
+The slow corners are the worst, ss_hot with 141.0 mV and ss_cold with 146.8 mV.
+There the supply is 1.08 V and the core carries 0.88 to 0.94 mA, so each tank
+node swings 0.25 to 0.28 V and MN's gate about 0.17 V, while 73 to 104 mV of
+triode margin is left unused. MN's gate sits only 6 to 20 mV below threshold,
+so the pair is in class C but not deep in it. Both levers that
 raise the gate swing (k, and the current through IREF,N) make the amplitude
 loop ring at tt and ff_cold first, where the swing is largest and M4 and M3
 have the most gain, and the only cure found, a faster gate feed, loads the
