@@ -2,7 +2,7 @@
 .param code=0 tune_high=0
 .param t_enable=1n band1={floor(code/2)} band0={code-2*floor(code/2)} noise_scale=1
 .param vtune={0.1+tune_high*(vdd-0.2)}
-.param t_first=120n t_settle=40n t_window=40n t_edge=100p
+.param t_first=200n t_settle=50n t_window=40n t_edge=100p
 .csparam supply={vdd}
 .csparam t_first={t_first} t_settle={t_settle} t_window={t_window} t_edge={t_edge}
 .include macro_bench.spice
@@ -13,12 +13,13 @@ IKICK xdut.tank_n xdut.tank_p pwl(0 0 5n 0 5.02n 1m 5.2n 1m 5.22n 0)
 
 * Each tuning end is one run from the operating point with en high, where the
 * bias and the varactor gates already sit at their steady values. Code 0, the
-* largest swing, is read over the last 40 ns of the first 120 ns, as a run of
-* its own would be. The run then steps the code to 1, 2 and 3, and reads each
-* over t_window after t_settle, because the bias loops take tens of ns to
-* bring the swing to the new code's. vtune is never stepped within a run, since
-* the varactor gates would take some 5 us to return to their taps behind the
-* 5 Mohm feeds.
+* largest swing, is read over the last 40 ns of the first 200 ns. The run then
+* steps the code to 1, 2 and 3, and reads each over t_window after t_settle,
+* because the bias loops take tens of ns to bring the swing to the new code's.
+* The class-C pair's loops settle more slowly than the revision 2 pair's: at
+* 120 ns and 40 ns its margins still moved by more than 10 mV at tt and
+* ss_cold. vtune is never stepped within a run, since the varactor gates would
+* take some 5 us to return to their taps behind the 5 Mohm feeds.
 .control
 set wr_singlescale
 set wr_vecnames

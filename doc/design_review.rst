@@ -334,8 +334,9 @@ here name their run in the design notes.
      - serious
      - 150 CPU minutes on a quiet machine, a CPU estimate for each new
        bench, and the band codes stepped within one transient for each
-       tuning end (about a quarter of the band bench's CPU, compared once
-       with the 120 ns and 320 ns forms in the design notes).
+       tuning end (compared once with the 120 ns and 320 ns forms in the
+       design notes; the class-C pair's slower bias loops spend the time
+       saved on longer settles).
      - The CI run's wall and CPU time, recorded in the design notes. The
        2-core run on a quiet machine has not been made on the class-C core.
    * - 39

@@ -1243,6 +1243,29 @@ triode_margin_mv 38.12 and 95.09 mV, against 2.273 and 2.201 GHz and 37.26 and
 94.91 mV in the CI run of commit 6798468, whose circuits are the same. Its post
 takes about 6 s a corner, where the older one took 2 s.
 
+**Longer settles for the class-C pair.** The CI run of commit 4e4c883 failed
+the band bench at tt and ss_cold: code 0 at vtune 0.1 V, read over 80 to
+120 ns, moved its triode margin by 10.6 and 10.2 mV between the halves of its
+window, over the 10 mV that the post allows. The wider pair's gate feeds and
+the larger coupling caps make the bias loops slower than the revision 2
+pair's. Code 0 is now read over the last 40 ns of the first 200 ns, and each
+stepped code after a 50 ns settle. Runs of the deck with these times on the
+extracted core of commit 4e4c883 (`signoff sim signoff/huskel.toml band
+--corner CORNER`, one corner at a time) gave:
+
+| Corner | cover_low_ghz | cover_high_ghz | triode_margin_mv | Largest margin move (mV) |
+|---|---|---|---|---|
+| tt | 2.26645 | 2.57973 | 40.69 | 1.50 |
+| ss_cold | 2.20269 | 2.51093 | 63.79 | 6.47 |
+| ss_hot | 2.20542 | 2.50962 | 43.07 | 3.97 |
+| ff_cold | 2.34074 | 2.65743 | 22.62 | 2.38 |
+
+A first try at 160 ns and 40 ns left 9.92 mV of move at ss_cold, too close to
+the check. The simulated time is now 2 x (200 + 3 x 90) = 940 ns a corner,
+about the 960 ns of eight separate 120 ns points, so the CPU that stepping
+the codes saved is spent again on settling the slower loops; the stepped form
+keeps its two operating points instead of eight.
+
 ## Revision 2 on the schematic
 
 The merged circuits (commit 64e7de7: start-up window, amplitude loop, staggered
