@@ -30,7 +30,7 @@ sim: extracted
 
 # Each block's shortest benches at the crossing corners, outside CI
 CROSSINGS := ss_bcs_cold ff_wcs_cold ff_hot_low
-CROSSING_BENCHES ?= startup band
+CROSSING_BENCHES ?= startup band sequence
 crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; \

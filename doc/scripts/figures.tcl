@@ -37,7 +37,21 @@ foreach corner $corners {
     }
 }
 
-puts "### Supply, disabled current and pushing\n"
+puts "### Class C\n"
+puts "The conduction angle is the part of the cycle in which a core device's"
+puts "gate-source voltage exceeds its own threshold, read from the startup bench's"
+puts "replicas of MN and MP over whole cycles of the last 50 ns. Under 180 degrees"
+puts "the steady gate bias sits below threshold. The current above 5% of its peak"
+puts "flows for longer, because the subthreshold tail carries current below"
+puts "threshold.\n"
+puts "| Corner | MN, MP conduction (degrees) | MN, MP gate bias against threshold (mV) | MN, MP current above 5% of peak (degrees) | Core current (mA) |"
+puts "|---|---|---|---|---|"
+foreach corner $corners {
+    set start $data(startup,$corner)
+    puts "| $corner | [value $start mn_conduction_deg 1 %.1f], [value $start mp_conduction_deg 1 %.1f] | [value $start mn_gate_bias_mv 1 %.1f], [value $start mp_gate_bias_mv 1 %.1f] | [value $start mn_current_deg 1 %.1f], [value $start mp_current_deg 1 %.1f] | [value $start core_ma 1 %.3f] |"
+}
+
+puts "\n### Supply, disabled current and pushing\n"
 puts "| Corner | Supply power (mW) | Core current (mA) | Disabled current, iref excluded (uA) | Supply pushing (MHz/V) | Differential amplitude (V) |"
 puts "|---|---|---|---|---|---|"
 foreach corner $corners {

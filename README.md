@@ -132,7 +132,7 @@ and then runs `make test`.
 | `make picture` | Redraws doc/core_layout.png from the layout |
 | `make sim` | Remakes the merged netlist, runs the startup bench at the typical corner and prints its figures, then one line a row ("row NAME, met" or "missed"). The exit status is that of `signoff sim`: non-zero, and so make's "Error 1", whenever a row it runs is missed, which is a result of the design and not a broken build |
 | `make test` | Draws and extracts the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
-| `make crossings` | Runs the startup and band benches at the three crossing corners (benches/crossings.toml), outside CI |
+| `make crossings` | Runs the startup, band and sequence benches at the three crossing corners (benches/crossings.toml), outside CI |
 | `make model` | Compiles the real-number model |
 | `make model-test` | Runs the model's self-checking testbench on synthetic parameters (part of `make test`) |
 | `make model-curves MODEL_RUNS="DIR ..."` | Tuning curves of the model at 50 mV steps, from the parameters that model bench runs wrote under DIR |
@@ -163,7 +163,9 @@ design notes give every run's times.
 ## Open items
 
 signoff/pending lists every row that is not met, with its best figure, and every
-part of the specification that is not built yet. adaptive_action, the band's
-triode row at the ff_hot_low crossing and the CI's time on two cores are the
-misses left. The datasheet is in
+part of the specification that is not built yet. adaptive_action at the slow
+corners and three crossings outside CI (an envelope that rings with fast
+devices and worst-case passives and at the lowest band code with slow devices
+and best-case passives, and MN or MP in triode at ff devices, 85 C and
+1.08 V) are the misses left. The datasheet is in
 doc/datasheet.md.

@@ -108,9 +108,14 @@ Beyond the four sign-off corners, start-up, band and sequence were run once at
 three crossings: slow devices with best-case passives and fast devices with
 worst-case passives at 1.32 V and -20 C, and fast devices with best-case
 passives at 85 C and 1.08 V (`signoff sim benches/crossings.toml`, commit
-804bef4, extracted core). Every block works there, but at the last one, where
-the swing window is narrowest, MN or MP goes up to 32.6 mV into triode at the
-top band codes with vtune low. That case is on the pending list.
+e0f2c5d, extracted core of the class-C pair). The class-C pair does not hold
+at two of them. With fast devices and worst-case passives the amplitude
+never settles: the envelope rings at about 140 MHz between 0.44 and 1.05 V
+differential, and MN or MP runs 97 mV into triode. With slow devices and
+best-case passives the band's lowest code with vtune low rings the same way.
+With fast devices at 85 C and 1.08 V nothing rings, but MN or MP goes up to
+29.9 mV into triode at the lowest code with vtune low. All three cases are on
+the pending list, with the attempts in the design notes.
 
 ## Start-up sequence
 
@@ -127,7 +132,7 @@ every corner and hold with the figures below:
   timers, and the next enable starts the macro again within 62 to 128 ns.
   A 50 ns disable and a start from a long disable were run; other off times
   and shorter disables were not.
-- **Disabled current.** With en low the macro draws 0.002 to 0.69 uA over the corners (8.6 uA at ff devices, 85 C and 1.08 V, a crossing run outside CI) from vdd,
+- **Disabled current.** With en low the macro draws 0.002 to 0.69 uA over the corners (9.0 uA at ff devices, 85 C and 1.08 V, a crossing run outside CI) from vdd,
   iref excluded.
 
 ![Start-up at tt](startup.png)

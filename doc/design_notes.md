@@ -1404,6 +1404,83 @@ ff_hot_low pull the coupling ratio in opposite directions, and a fix needs the
 amplitude loop to pull the swing back harder where the window is narrowest,
 not a smaller ratio, which would leave code 3 dead at ss_hot again.
 
+### Crossings on the class-C pair
+
+startup, band and sequence ran once more at the three crossings on the
+extracted core of the class-C pair (`make extracted`, then `signoff sim
+benches/crossings.toml BENCH --corner CORNER`, commit e0f2c5d, whose circuits
+and layout are those of commit 4e4c883, with the band bench's 200 ns and 50 ns
+settles):
+
+| Figure | ss_bcs_cold | ff_wcs_cold | ff_hot_low |
+|---|---|---|---|
+| startup amp90 | 69.4 ns | 58.2 ns | 56.2 ns |
+| startup vgn and vgp settling | 82.1 and 104.4 ns | 698.2 and 698.2 ns (never) | 70.7 and 83.9 ns |
+| Envelope ripple | 0.36% | 85.6% | 0.13% |
+| Triode margin at code 1 | 94.8 mV | -97.2 mV | -5.0 mV |
+| Adaptive action | 216.3 mV | 243.6 mV | 172.9 mV |
+| conduction_deg | 166.3 | 160.2 | 165.1 |
+| Clock at code 1 | 2.539 GHz | 2.373 GHz | 2.526 GHz |
+| Disabled current | 0.002 uA | 0.10 uA | 9.0 uA |
+| Band coverage | 2.349 to 2.664 GHz | not settled | 2.348 to 2.653 GHz |
+| Smallest band overlap | 33.9 MHz | not settled | 27.5 MHz |
+| Band triode margin | -23.5 mV (code 0, 0.1 V) | not settled | -29.9 mV (code 0, 0.1 V) |
+| Re-enable and late-reference amp90 | 70.3 and 0.2 ns | 57.7 and 0.2 ns | 55.8 and 0.05 ns |
+
+The class-C pair fails two crossings that the revision 2 pair passed. At
+ff_wcs_cold the envelope never settles: it swings between 0.44 and 1.05 V
+differential with a period of about 7 ns (140 MHz, some 17 cycles of the
+carrier), the same limit cycle that attempt 3 showed at the sign-off corners,
+and the band bench's post fails three of its points as unsettled. At
+ss_bcs_cold the band bench's code 0 at 0.1 V, the largest swing, rings the
+same way (0.58 to 0.95 V) and reads -23.5 mV of triode margin over the ring,
+while its other seven points are steady with 48.8 mV or more. The band post's
+settle checks compare the halves of the read window, so a steady limit cycle
+passes them and shows only as a triode margin. At ff_hot_low nothing rings:
+fast devices at 1.08 V leave the narrowest window, and the swing runs MN or MP
+29.9 mV into triode at code 0 and 0.1 V and 5.0 mV at code 1 in startup,
+against 32.6 mV and a 5.5 mV margin on the revision 2 core. Sequence holds at
+all three: every restart, and the late reference, reaches 90% of its swing.
+
+Three attempts on the ringing, each a startup run at ff_wcs_cold on the
+extracted netlist with the named devices edited in it and in the schematic
+alike, and the promising ones again at ss_hot and ss_cold, where class C is
+shallowest (`signoff sim`, one run folder each, run side by side):
+
+| Attempt | Change | ff_wcs_cold ripple | ss_hot action, conduction | ss_cold action, conduction |
+|---|---|---|---|---|
+| 1, the loop's own node | Rdn 15 or 35 um (about 4 and 10 kohm), Cn 12 um, Csn 12 um | 92%, 84%, 96%, 118% | not run | not run |
+| 1 | the triode sensors XMNT, XMPT or both cut to 1 um, XMNT halved | 100%, 91%, 105%, 97% | not run | not run |
+| 2, the gate feed | Rb 500 and 575 ohm | 67% | not run | not run |
+| 2 | Rb 400 and 470 ohm | 45% | 126.1 mV, 176.8 degrees | not run |
+| 2 | Rb 350 and 410 ohm | 10.7% | 120.4 mV, 178.6 degrees | not run |
+| 2 | Rb 300 and 350 ohm | 0.14% | 113.7 mV, 180.9 degrees | 121.1 mV, 186.2 degrees |
+| 2 | Rb 250 and 290 ohm | 0.10% | not run | not run |
+| 3, the gate feed with more coupling | Rb 300 and 350 ohm, XCCN and XCCP 1 um wider | 70% | 121.7 mV, 178.2 degrees | not run |
+| 3 | Rb 300 and 350 ohm, XCCN and XCCP 2 um wider | 114% | 129.1 mV, 175.7 degrees | not run |
+
+Neither the bias node's damping network nor the triode sensors set the ring:
+cutting the sensors made it worse, and vgn and vgp move by only 6 to 7 mV over
+it. The gate feed does. We take the ring to be the feed's own loop: the
+gate's mean is set through Rb against about 1 pF of coupling cap and gate
+capacitance of the wider pair, whose charge shifts with the envelope as the
+devices turn on and off, so the feed is a bias loop of its own
+with a time constant (0.6 ns at gn, 1.1 ns at gp) close to the tank's envelope
+time constant, and it limit-cycles where the gain is highest: fast devices,
+the largest swing and the worst-case resistors, which lengthen Rb. Only a feed
+at or under 300 ohm stops it at ff_wcs_cold, and that feed loads the gates at
+f0 and takes back their swing: class C is lost at ss_hot (180.9 degrees) and
+ss_cold (186.2), which the class_c row holds at every sign-off corner, and
+the action falls further. A wider coupling cap that gives the swing back
+brings the ring back. The sign-off corners are steady (0.12 to 0.20% ripple
+in the CI run of commit 4e4c883), so the circuit stays as it is, and
+crossing_ff_wcs_cold and crossing_ss_bcs_cold join crossing_ff_hot_low on the
+pending list with these attempts. The next step is a gate feed whose
+impedance is low at the envelope's 100 to 200 MHz but high at f0, for example
+the feed resistor split with a small capacitor to ground at its midpoint, or a
+pair whose gate capacitance falls with a shorter finger, and then the triode
+sensors set again for ff_hot_low.
+
 ### Run time on the extracted core
 
 The first CI run with every bench on the extracted core (`bash .ci/run` in a
