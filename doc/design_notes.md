@@ -1458,28 +1458,37 @@ shallowest (`signoff sim`, one run folder each, run side by side):
 | 2 | Rb 250 and 290 ohm | 0.10% | not run | not run |
 | 3, the gate feed with more coupling | Rb 300 and 350 ohm, XCCN and XCCP 1 um wider | 70% | 121.7 mV, 178.2 degrees | not run |
 | 3 | Rb 300 and 350 ohm, XCCN and XCCP 2 um wider | 114% | 129.1 mV, 175.7 degrees | not run |
+| 3 | one feed at 300 or 350 ohm, the other at 610 or 700 | 43% (gn low), 59% (gp low) | not run | not run |
+| 3 | each feed a triode MOS with its gate at the far rail, whose resistance falls with fast devices and cold: NMOS 1.5 or 3 um, PMOS 4 or 8 um | 109%, 41% | rings (129%, 18%) | rings (748%, 237%) |
 
-Neither the bias node's damping network nor the triode sensors set the ring:
-cutting the sensors made it worse, and vgn and vgp move by only 6 to 7 mV over
-it. The gate feed does. We take the ring to be the feed's own loop: the
-gate's mean is set through Rb against about 1 pF of coupling cap and gate
-capacitance of the wider pair, whose charge shifts with the envelope as the
-devices turn on and off, so the feed is a bias loop of its own
-with a time constant (0.6 ns at gn, 1.1 ns at gp) close to the tank's envelope
-time constant, and it limit-cycles where the gain is highest: fast devices,
-the largest swing and the worst-case resistors, which lengthen Rb. Only a feed
-at or under 300 ohm stops it at ff_wcs_cold, and that feed loads the gates at
-f0 and takes back their swing: class C is lost at ss_hot (180.9 degrees) and
-ss_cold (186.2), which the class_c row holds at every sign-off corner, and
-the action falls further. A wider coupling cap that gives the swing back
-brings the ring back. The sign-off corners are steady (0.12 to 0.20% ripple
-in the CI run of commit 4e4c883), so the circuit stays as it is, and
-crossing_ff_wcs_cold and crossing_ss_bcs_cold join crossing_ff_hot_low on the
-pending list with these attempts. The next step is a gate feed whose
-impedance is low at the envelope's 100 to 200 MHz but high at f0, for example
-the feed resistor split with a small capacitor to ground at its midpoint, or a
-pair whose gate capacitance falls with a shorter finger, and then the triode
-sensors set again for ff_hot_low.
+Neither the bias node's damping network nor the triode sensors set the ring,
+and both feeds take part in it: cutting the sensors made it worse, and vgn and
+vgp move by only 6 to 7 mV over it. The gate feed does. We take the ring to be
+the feed's own loop: the gate's mean is set through Rb against about 1 pF of
+coupling cap and gate capacitance of the wider pair, whose charge shifts with
+the envelope as the devices turn on and off, so the feed is a bias loop of its
+own with a time constant (0.6 ns at gn, 1.1 ns at gp) close to the tank's
+envelope time constant, and it limit-cycles where the gain is highest: fast
+devices, the largest swing and the worst-case resistors, which lengthen Rb.
+Only feeds at or under 300 ohm stop it at ff_wcs_cold, and such a feed loads
+the gates at f0 and takes back their swing: class C is lost at ss_hot (180.9
+degrees) and ss_cold (186.2), which the class_c row holds at every sign-off
+corner, and the action falls further. A wider coupling cap that gives the
+swing back brings the ring back. A MOS feed, meant to be low at fast corners
+and high at slow ones, is too high at the slow corners and rings there as
+well. The sign-off corners are steady (0.12 to 0.20% ripple in the CI run of
+commit 4e4c883), so the circuit stays as it is, and crossing_ff_wcs_cold and
+crossing_ss_bcs_cold join crossing_ff_hot_low on the pending list with these
+attempts.
+
+A feed of resistors and capacitors cannot be low at the envelope's 140 MHz
+and high at f0, since its impedance only falls with frequency. The next step
+is therefore to lower the gain of the feed's loop rather than its time
+constant: a smaller share of the pair's nonlinear gate capacitance on the gate
+node (a linear MIM from each gate to its rail, with the coupling cap grown to
+keep k, and the fixed MIMs giving back the difference), checked at ff_wcs_cold
+and at the slow corners together, and then the triode sensors set again for
+ff_hot_low.
 
 ### Run time on the extracted core
 
