@@ -1460,6 +1460,9 @@ shallowest (`signoff sim`, one run folder each, run side by side):
 | 3 | Rb 300 and 350 ohm, XCCN and XCCP 2 um wider | 114% | 129.1 mV, 175.7 degrees | not run |
 | 3 | one feed at 300 or 350 ohm, the other at 610 or 700 | 43% (gn low), 59% (gp low) | not run | not run |
 | 3 | each feed a triode MOS with its gate at the far rail, whose resistance falls with fast devices and cold: NMOS 1.5 or 3 um, PMOS 4 or 8 um | 109%, 41% | rings (129%, 18%) | rings (748%, 237%) |
+| 3 | a linear MIM on each gate (11.5 um to vss, 14.1 um to vdd) with XCCN 25.2 and XCCP 22.6 um to keep k, fixed MIMs 13.56 and 12.34 um, Rb 400 and 470 ohm to keep the feed's time constant | 155% (40% at tt) | 121.4 mV, 179.8 degrees | rings (52%) |
+| 3 | the same with Rb 610 and 700 ohm | 169% | not run | not run |
+| 3 | twice the linear MIM (16.3 and 20 um), XCCN 29.1 and XCCP 25.9 um, fixed MIMs 12.8 and 11.0 um, Rb 300 and 360 ohm | 198% | 109.6 mV, 184.6 degrees | rings (117%) |
 
 Neither the bias node's damping network nor the triode sensors set the ring,
 and both feeds take part in it: cutting the sensors made it worse, and vgn and
@@ -1482,13 +1485,18 @@ crossing_ss_bcs_cold join crossing_ff_hot_low on the pending list with these
 attempts.
 
 A feed of resistors and capacitors cannot be low at the envelope's 140 MHz
-and high at f0, since its impedance only falls with frequency. The next step
-is therefore to lower the gain of the feed's loop rather than its time
-constant: a smaller share of the pair's nonlinear gate capacitance on the gate
-node (a linear MIM from each gate to its rail, with the coupling cap grown to
-keep k, and the fixed MIMs giving back the difference), checked at ff_wcs_cold
-and at the slow corners together, and then the triode sensors set again for
-ff_hot_low.
+and high at f0, since its impedance only falls with frequency. Linear
+capacitance on the gate nodes, with the coupling caps grown to keep k and Rb
+cut to keep the feed's time constant, made the ring worse, not better (the
+last three rows of the table): the ring grows with the coupling caps and the
+gate node's capacitance as well as with Rb. An ideal common-mode damper on the
+tank (behavioural sources, 500 ohm a side above 160 kHz, added by hand to the
+generated ff_wcs_cold startup deck, outside the kit's devices and so outside
+`signoff sim`) left the ring as it was, so the tank's common mode is not part
+of it. The next step is a model of the envelope loop (the tank's amplitude
+against the gate nodes' mean, with the feed) fitted to these runs, to find
+which lever moves it without the gate swing that class C needs, and then the
+triode sensors set again for ff_hot_low.
 
 ### Run time on the extracted core
 
