@@ -49,6 +49,16 @@ foreach tune_high {0 1} {
     }
 }
 
+# A point whose figure moves more than its limit within its window is listed
+# as unsettled, and the largest move of each kind is reported.
+proc settle {value limit message worst_name} {
+    upvar unsettled unsettled $worst_name worst
+    if {$value > $limit} {
+        lappend unsettled $message
+    }
+    set worst [expr {max($worst, $value)}]
+}
+
 # Points
 set edges {}
 set worst_drift 0.0
@@ -75,17 +85,11 @@ foreach code {0 1 2 3} {
         }
         set frequency [dict get $reading frequency]
         set drift [dict get $reading drift]
-        if {$drift > $drift_limit} {
-            lappend unsettled [format "code %d, tuning %s: frequency moves %.0f ppm within its %.0f ns window" \
-                    $code $end [expr {$drift * 1e6}] [expr {($t1 - $t0) * 1e9}]]
-        }
-        set worst_drift [expr {max($worst_drift, $drift)}]
+        settle $drift $drift_limit [format "code %d, tuning %s: frequency moves %.0f ppm within its %.0f ns window" \
+                $code $end [expr {$drift * 1e6}] [expr {($t1 - $t0) * 1e9}]] worst_drift
         set swing_drift [dict get $reading swing_drift]
-        if {$swing_drift > $swing_limit} {
-            lappend unsettled [format "code %d, tuning %s: swing moves %.2f%% within its %.0f ns window" \
-                    $code $end [expr {$swing_drift * 100}] [expr {($t1 - $t0) * 1e9}]]
-        }
-        set worst_swing_drift [expr {max($worst_swing_drift, $swing_drift)}]
+        settle $swing_drift $swing_limit [format "code %d, tuning %s: swing moves %.2f%% within its %.0f ns window" \
+                $code $end [expr {$swing_drift * 100}] [expr {($t1 - $t0) * 1e9}]] worst_swing_drift
 
         measure::report f_code${code}_${end}_ghz [expr {$frequency / 1e9}]
 
@@ -96,11 +100,8 @@ foreach code {0 1 2 3} {
         set margins [measure::band_margin $t $devices $t0 $t1]
         set margin [dict get $margins margin]
         set move [dict get $margins move]
-        if {$move > $margin_move_limit} {
-            lappend unsettled [format "code %d, tuning %s: triode margin moves %.1f mV within its %.0f ns window" \
-                    $code $end [expr {$move * 1e3}] [expr {($t1 - $t0) * 1e9}]]
-        }
-        set worst_margin_move [expr {max($worst_margin_move, $move)}]
+        settle $move $margin_move_limit [format "code %d, tuning %s: triode margin moves %.1f mV within its %.0f ns window" \
+                $code $end [expr {$move * 1e3}] [expr {($t1 - $t0) * 1e9}]] worst_margin_move
         measure::report margin_code${code}_${end}_mv [expr {$margin * 1e3}]
         if {$worst_margin eq "" || $margin < $worst_margin} {
             set worst_margin $margin

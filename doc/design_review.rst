@@ -337,8 +337,9 @@ here name their run in the design notes.
        tuning end (compared once with the 120 ns and 320 ns forms in the
        design notes; the class-C pair's slower bias loops spend the time
        saved on longer settles).
-     - The CI run's wall and CPU time, recorded in the design notes. The
-       2-core run on a quiet machine has not been made on the class-C core.
+     - The CI run's wall and CPU time, recorded in the design notes: 67.5
+       minutes and 133 CPU minutes pinned to two cores on a quiet machine
+       (CI run of commit 2854a44).
    * - 39
      - Scaling the coupling caps and the gates moves the series load on
        tank_p and tank_n by different amounts, so the fixed MIMs must give

@@ -67,14 +67,7 @@ proc ::measure::band_coverage {edges} {
 # window's halves, each over its value on the whole window
 proc ::measure::band_point {t v t0 t1} {
     Trace $t $v
-    set t0 [Number "window start" $t0]
-    set t1 [Number "window end" $t1]
-    if {$t0 >= $t1} {
-        Fail "window starts at $t0 s, not before its end at $t1 s"
-    }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
-        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
-    }
+    lassign [Span $t0 $t1 $t] t0 t1
     set middle [expr {0.5 * ($t0 + $t1)}]
 
     # frequency
@@ -123,14 +116,7 @@ proc ::measure::band_margin {t devices t0 t1} {
         Trace $t $vds
         Trace $t $vdsat
     }
-    set t0 [Number "window start" $t0]
-    set t1 [Number "window end" $t1]
-    if {$t0 >= $t1} {
-        Fail "window starts at $t0 s, not before its end at $t1 s"
-    }
-    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} {
-        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
-    }
+    lassign [Span $t0 $t1 $t] t0 t1
     set middle [expr {0.5 * ($t0 + $t1)}]
 
     set halves {}

@@ -12,11 +12,7 @@ proc ::measure::Series {times values} {
 # Every sample weighs the same, which suits one value a cycle.
 proc ::measure::settled_mean {times values t0 t1} {
     Series $times $values
-    set t0 [Number "window start" $t0]
-    set t1 [Number "window end" $t1]
-    if {$t0 >= $t1} {
-        Fail "window starts at $t0 s, not before its end at $t1 s"
-    }
+    lassign [Span $t0 $t1] t0 t1
     set inside [lmap time $times value $values {
         if {$time < $t0 || $time > $t1} continue
         set value

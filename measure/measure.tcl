@@ -69,6 +69,20 @@ proc ::measure::Trace {t v} {
     Increasing time $t
 }
 
+# A read window from t0 to t1, as two numbers in order, and inside the time
+# grid t when one is given
+proc ::measure::Span {t0 t1 {t {}}} {
+    set t0 [Number "window start" $t0]
+    set t1 [Number "window end" $t1]
+    if {$t0 >= $t1} {
+        Fail "window starts at $t0 s, not before its end at $t1 s"
+    }
+    if {[llength $t] && ($t0 < [lindex $t 0] || $t1 > [lindex $t end])} {
+        Fail "window $t0 s to $t1 s reaches outside the trace, [lindex $t 0] s to [lindex $t end] s"
+    }
+    return [list $t0 $t1]
+}
+
 # Sign-off output
 
 proc ::measure::report {name value} {

@@ -42,8 +42,8 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
 
 The datasheet, doc/datasheet.md, gives every row with its least, typical and
 greatest value, the figures beyond the rows and the plots. The table below is
-signoff's spec/table.md from the CI run of commit 6798468 (`bash .ci/run` in a
-fresh clone with an empty HOME, 2026-12-24), which ended SIGNOFF OPEN on
+signoff's spec/table.md from the CI run of commit 2854a44 (`bash .ci/run` in a
+fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which ended SIGNOFF OPEN on
 signoff/huskel.toml, with adaptive_action the one row missed and on
 signoff/pending, and SIGNOFF PASS on signoff/core.toml. Every figure comes
 from the extracted core (the merged netlist of the drawn core, with the
@@ -55,32 +55,34 @@ with the bias FM terms at the steepest tuning point.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 | 2.3567 | GHz | ff_cold | 2.2012 | 2.3567 | met on the schematic |
-| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 | 2.5124 | GHz | ss_hot | 2.5124 | 2.6822 | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -114.63 | dBc/Hz | ss_hot | -117.14 | -114.63 | met |
-| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.69 | dBc/Hz | tt | -183.69 | -183.69 | met (stretch) |
-| Enable to differential amplitude at 90% of its final value | at most 300 | 116.36 | ns | ss_hot | 61.733 | 116.36 | met on the schematic |
-| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 137.1 | ns | ss_cold | 98.71 | 137.1 | met on the schematic |
-| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 140.04 | ns | ss_cold | 82.969 | 140.04 | met on the schematic |
+| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.39 | 2.3407 | GHz | ff_cold | 2.2027 | 2.3407 | met on the schematic |
+| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.49 | 2.5096 | GHz | ss_hot | 2.5096 | 2.6574 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -114.65 | dBc/Hz | ss_hot | -117.23 | -114.65 | met |
+| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.05 | dBc/Hz | tt | -183.05 | -183.05 | met (stretch) |
+| Enable to differential amplitude at 90% of its final value | at most 300 | 97.502 | ns | ss_cold | 53.817 | 97.502 | met on the schematic |
+| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 108 | ns | ss_cold | 69.563 | 108 | met on the schematic |
+| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 137.38 | ns | ss_cold | 83.269 | 137.38 | met on the schematic |
 | Times the differential envelope falls below half its final value after first reaching 90% | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 77.618 | mV | ss_hot | 77.618 | 185.33 | missed on the schematic |
-| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 1.9736 | % | ff_cold | 1.1006 | 1.9736 | met on the schematic |
-| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.7436 | % | tt sample 11 | 1.1921 | 1.7436 | met on the schematic |
-| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 14.277 | % | ss_cold | 2.6025 | 14.277 | met on the schematic |
-| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.6649 | mW | tt | 2.6649 | 2.6649 | met on the schematic |
-| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.4646 | GHz | tt | 2.4646 | 2.4646 | met on the schematic |
-| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 984.77 | mV | ss_cold | 984.77 | 1149.9 | met on the schematic |
-| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 | 0.16837 | % | ff_cold | 0.11225 | 0.16837 | met |
-| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 43.02 | mV | ff_cold | 43.02 | 115.46 | met on the schematic |
-| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 128.07 | ns | ss_hot | 62.117 | 128.07 | met on the schematic |
-| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 84.605 | ns | ss_hot | 0.26101 | 84.605 | met on the schematic |
-| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 27.75 | mV | ff_cold | 27.75 | 94.913 | met on the schematic |
-| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.11823 | % | ff_cold | 0.10363 | 0.11823 | met on the schematic |
+| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 141.04 | mV | ss_hot | 141.04 | 251.74 | missed on the schematic |
+| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 2.1387 | % | ff_cold | 1.3382 | 2.1387 | met on the schematic |
+| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.9157 | % | tt sample 11 | 1.3007 | 1.9157 | met on the schematic |
+| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 2.4938 | % | ss_cold | 0.35805 | 2.4938 | met on the schematic |
+| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.8218 | mW | tt | 2.8218 | 2.8218 | met on the schematic |
+| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.39, at most 2.49 | 2.456 | GHz | tt | 2.456 | 2.456 | met on the schematic |
+| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 1030 | mV | ss_cold | 1030 | 1168.3 | met on the schematic |
+| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1 | 0.17243 | % | ff_cold | 0.13923 | 0.17243 | met |
+| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 35.326 | mV | ff_cold | 35.326 | 104 | met on the schematic |
+| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 93.598 | ns | ss_cold | 52.74 | 93.598 | met on the schematic |
+| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 6.7054 | ns | ss_cold | 0.035676 | 6.7054 | met on the schematic |
+| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 22.621 | mV | ff_cold | 22.621 | 63.785 | met on the schematic |
+| Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 176.51 | degrees | ss_cold | 160.6 | 176.51 | met on the schematic |
+| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.20153 | % | ff_cold | 0.11579 | 0.20153 | met on the schematic |
 
 Beyond the rows, the same run printed a disabled supply current of 0.002 to
-0.69 uA (iref excluded), a supply pushing of +78 to +106 MHz/V from a 10 mV
-step, and a mean tuning gain of -87 to -118 MHz/V per code, with the frequency
-falling as vtune rises.
+0.70 uA (iref excluded), a supply pushing of +56 to +100 MHz/V from a 10 mV
+step, a mean tuning gain of -82 to -112 MHz/V per code, with the frequency
+falling as vtune rises, and conduction angles of 154 to 177 degrees, with
+every steady gate bias 6 to 66 mV below its device's threshold.
 
 ## Layout
 
@@ -94,14 +96,16 @@ makes from Magic's by merging parallel fingers and series resistor segments and
 moving couplings under 1 fF to ground (layout/merge.tcl). It must be remade
 after any change to the layout or the circuits, and `make test` does so.
 
-The drawing is that of the revision 2 circuits, with the bank switches on
-4 um fingers, the larger coupling MIMs and the fixed MIMs re-centred, on which
-`signoff run signoff/core.toml` ends SIGNOFF PASS (CI run of commit 6798468,
-246.3 x 434.5 um, 107,017 um^2, 2.7 times the area goal). The
-loss of the tank routes enters the macro netlist as 0.13 ohm in series with each
-tank pin, computed from the drawn geometry. The design notes ("Layout of the
-core" and "Revision 2 on the extracted core") give the floorplan, the extracted
-tank's shift, the route resistance and the merged netlist's run time.
+The drawing is that of the class-C pair, with MN and MP on 8 um fingers in
+common-centroid arrays, their sensing fingers at the centroid, the coupling
+MIMs grown and the fixed MIMs shrunk, on which `signoff run signoff/core.toml`
+ends SIGNOFF PASS (CI run of commit 2854a44, 244.1 x 434.5 um, 106,061 um^2,
+2.7 times the area goal). The loss of the tank routes enters the macro netlist
+as 0.13 ohm in series with each tank pin, computed from the drawn geometry
+(0.135 ohm on this drawing). The design notes ("Layout of the core", "The
+drawing for the class-C pair" and "Revision 2 on the extracted core") give the
+floorplan, what sets the area, the extracted tank's shift, the route
+resistance and the merged netlist's run time.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -140,12 +144,10 @@ and then runs `make test`.
 | `make plots RUN=DIR LABEL="..."` | Redraws the datasheet's plots from a sign-off run's folder (build/signoff/huskel), outside CI |
 | `signoff sim benches/design.toml start_gain --corner C` | Net conductance across the tank at resonance at every band point, for sizing, outside CI |
 
-The CI run of commit 6798468 took 63 minutes of wall time and 221 CPU minutes
-pinned to six of this machine's eight cores, beside other runs, and 109 minutes
-and 211 CPU minutes pinned to two cores, the same table, inside a landing's 120
-minutes but over the 100 minutes aimed at there. The run of commit b209180,
-with the same table, took 44 minutes and 211 CPU minutes on six cores. The
-design notes give every run's times.
+The CI run of commit 2854a44 took 67.5 minutes of wall time and 133 CPU
+minutes pinned to two of this machine's eight cores, with nothing else heavy
+running, inside the 100 minutes and 150 CPU minutes aimed at there. The design
+notes give every run's times.
 
 ## Files
 
@@ -167,5 +169,7 @@ part of the specification that is not built yet. adaptive_action at the slow
 corners and three crossings outside CI (an envelope that rings with fast
 devices and worst-case passives and at the lowest band code with slow devices
 and best-case passives, and MN or MP in triode at ff devices, 85 C and
-1.08 V) are the misses left. The datasheet is in
+1.08 V) are the misses left, and the specification's later work, the
+divide-by-two quadrature stage and the band-select search in logic, is not
+built yet. The datasheet is in
 doc/datasheet.md.

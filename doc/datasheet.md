@@ -13,7 +13,7 @@ cover 2.39 to 2.49 GHz at every corner, and a CML buffer drives the divider's
 clock inputs.
 
 Every figure below names the run that made it and says whether it comes from
-the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 6798468 (`bash .ci/run` in a fresh clone with an empty HOME, 2026-12-24), in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core.
+the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 2854a44 (`bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores, 2026-12-24), in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core.
 
 ## The published design, and what changed
 
@@ -123,49 +123,51 @@ The macro starts from enable with no other sequencing. These cases were run at
 every corner and hold with the figures below:
 
 - **Enable.** The differential amplitude reaches 90% of its final value within
-  62 to 116 ns of the enable edge, and both gate-bias nodes settle within 5 mV
-  by 140 ns.
+  54 to 98 ns of the enable edge, and both gate-bias nodes settle within 5 mV
+  by 138 ns.
 - **Late reference.** The reference may arrive after enable. With iref ramping
   from zero to 50 uA between 100 and 300 ns after enable, the amplitude reaches
-  90% within 0.3 to 85 ns of the end of the ramp.
+  90% within 0.04 to 6.7 ns of the end of the ramp: the oscillation starts on
+  the rising reference and its amplitude follows the ramp.
 - **Short disable.** A disable of 50 ns at steady state empties the start-up
-  timers, and the next enable starts the macro again within 62 to 128 ns.
+  timers, and the next enable starts the macro again within 53 to 94 ns.
   A 50 ns disable and a start from a long disable were run; other off times
   and shorter disables were not.
-- **Disabled current.** With en low the macro draws 0.002 to 0.69 uA over the corners (9.0 uA at ff devices, 85 C and 1.08 V, a crossing run outside CI) from vdd,
+- **Disabled current.** With en low the macro draws 0.002 to 0.70 uA over the corners (9.0 uA at ff devices, 85 C and 1.08 V, a crossing run outside CI) from vdd,
   iref excluded.
 
 ![Start-up at tt](startup.png)
 
 ## Specification rows
 
-The first fifteen rows are the specification's; the last five are the project's own, which hold the start-up sequence, the triode margins and the bias loops' ripple. The least and greatest values run over the four corners (over the 32 fixed-seed mismatch samples for the mismatch row). Only adaptive_action is missed: Vg,p - Vg,n moves by 77.6 to 185.3 mV against the 150 mV asked for, because the triode-sensing units hold the amplitude below what the slow corners' window would allow. It stands on the pending list with its recorded attempts.
+The first sixteen rows are the specification's (the FoM row is a stretch goal); the last six are the project's own, which hold the triode margins, the start-up sequence, class C and the bias loops' ripple. The least and greatest values run over the four corners (over the 32 fixed-seed mismatch samples for the mismatch row). Only adaptive_action is missed: Vg,p - Vg,n moves by 141.0 to 251.7 mV against the 150 mV asked for, and by less than 150 mV at ss_hot and ss_cold, where the core carries 0.88 to 0.94 mA at 1.08 V and the gates swing about 0.17 V. It stands on the pending list with its recorded attempts.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.390 | 2.201 | 2.273 | 2.357 | GHz | 4 | extracted core | met |
-| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.490 | 2.512 | 2.593 | 2.682 | GHz | 4 | extracted core | met |
-| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -117.1 | -116.5 | -114.6 | dBc/Hz | 4 | extracted core, estimate | met |
-| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.7 | -183.7 | -183.7 | dBc/Hz | 1 | extracted core, estimate | met (stretch) |
-| Enable to differential amplitude at 90% of its final value | at most 300 | 61.73 | 79.84 | 116.4 | ns | 4 | extracted core | met |
-| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 98.71 | 98.71 | 137.1 | ns | 4 | extracted core | met |
-| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 82.97 | 108.1 | 140 | ns | 4 | extracted core | met |
+| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.390 | 2.203 | 2.266 | 2.341 | GHz | 4 | extracted core | met |
+| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.490 | 2.51 | 2.58 | 2.657 | GHz | 4 | extracted core | met |
+| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -117.2 | -116.4 | -114.7 | dBc/Hz | 4 | extracted core, estimate | met |
+| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.1 | -183.1 | -183.1 | dBc/Hz | 1 | extracted core, estimate | met (stretch) |
+| Enable to differential amplitude at 90% of its final value | at most 300 | 53.82 | 66.93 | 97.5 | ns | 4 | extracted core | met |
+| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 69.56 | 75.57 | 108 | ns | 4 | extracted core | met |
+| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 83.27 | 105.2 | 137.4 | ns | 4 | extracted core | met |
 | Times the differential envelope falls below half its final value after first reaching 90% | at most 0 | 0 | 0 | 0 |  | 4 | extracted core | met |
-| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 77.62 | 132.1 | 185.3 | mV | 4 | extracted core | unmet |
-| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 1.101 | 1.53 | 1.974 | % | 4 | extracted core | met |
-| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.192 |  | 1.744 | % | 32 | extracted core | met |
-| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 2.602 | 4.545 | 14.28 | % | 4 | extracted core | met |
-| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.665 | 2.665 | 2.665 | mW | 1 | extracted core | met |
-| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.390, at most 2.490 | 2.465 | 2.465 | 2.465 | GHz | 1 | extracted core | met |
-| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 984.8 | 1101 | 1150 | mV | 4 | extracted core | met |
-| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1.0 | 0.1122 | 0.1199 | 0.1684 | % | 4 | model against extracted core | met |
-| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 43.02 | 64.48 | 115.5 | mV | 4 | extracted core | met |
-| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 62.12 | 83.71 | 128.1 | ns | 4 | extracted core | met |
-| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 0.261 | 16.02 | 84.6 | ns | 4 | extracted core | met |
-| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 27.75 | 37.26 | 94.91 | mV | 4 | extracted core | met |
-| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.1036 | 0.1046 | 0.1182 | % | 4 | extracted core | met |
+| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 141 | 197 | 251.7 | mV | 4 | extracted core | unmet |
+| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 1.338 | 1.743 | 2.139 | % | 4 | extracted core | met |
+| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.301 |  | 1.916 | % | 32 | extracted core | met |
+| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 0.358 | 0.8567 | 2.494 | % | 4 | extracted core | met |
+| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.822 | 2.822 | 2.822 | mW | 1 | extracted core | met |
+| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.390, at most 2.490 | 2.456 | 2.456 | 2.456 | GHz | 1 | extracted core | met |
+| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 1030 | 1135 | 1168 | mV | 4 | extracted core | met |
+| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1.0 | 0.1392 | 0.1469 | 0.1724 | % | 4 | model against extracted core | met |
+| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 35.33 | 55.85 | 104 | mV | 4 | extracted core | met |
+| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 52.74 | 68.22 | 93.6 | ns | 4 | extracted core | met |
+| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 0.03568 | 0.03568 | 6.705 | ns | 4 | extracted core | met |
+| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 22.62 | 40.69 | 63.79 | mV | 4 | extracted core | met |
+| Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 160.6 | 162.1 | 176.5 | degrees | 4 | extracted core | met |
+| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.1158 | 0.1272 | 0.2015 | % | 4 | extracted core | met |
 
-Generated by doc/scripts/rows.tcl from the values of the CI run of commit 6798468.
+Generated by doc/scripts/rows.tcl from the values of the CI run of commit 2854a44.
 
 ## Beyond the rows
 
@@ -173,10 +175,10 @@ Generated by doc/scripts/rows.tcl from the values of the CI run of commit 679846
 
 The conduction angle is the part of the cycle in which a core device's
 gate-source voltage exceeds its own threshold, read from the startup bench's
-replicas of MN and MP over the last 50 ns. Under 180 degrees the steady gate
-bias sits below threshold. The current above 5% of its peak flows for longer,
-because the subthreshold tail carries current below threshold. Figures from
-the startup bench of the CI run of commit 4e4c883, extracted core.
+replicas of MN and MP over whole cycles of the last 50 ns. Under 180 degrees
+the steady gate bias sits below threshold. The current above 5% of its peak
+flows for longer, because the subthreshold tail carries current below
+threshold.
 
 | Corner | MN, MP conduction (degrees) | MN, MP gate bias against threshold (mV) | MN, MP current above 5% of peak (degrees) | Core current (mA) |
 |---|---|---|---|---|
@@ -189,10 +191,10 @@ the startup bench of the CI run of commit 4e4c883, extracted core.
 
 | Corner | Supply power (mW) | Core current (mA) | Disabled current, iref excluded (uA) | Supply pushing (MHz/V) | Differential amplitude (V) |
 |---|---|---|---|---|---|
-| tt | 2.66 | 0.981 | 0.2 | 78.5 | 0.603 |
-| ss_cold | 2.00 | 0.804 | 0.00218 | 106.1 | 0.457 |
-| ss_hot | 2.12 | 0.852 | 0.687 | 91.2 | 0.440 |
-| ff_cold | 3.30 | 1.118 | 0.0918 | 99.1 | 0.764 |
+| tt | 2.82 | 1.083 | 0.205 | 89.6 | 0.679 |
+| ss_cold | 2.11 | 0.882 | 0.00237 | 100.4 | 0.523 |
+| ss_hot | 2.24 | 0.938 | 0.7 | 55.7 | 0.533 |
+| ff_cold | 3.50 | 1.237 | 0.0957 | 93.2 | 0.835 |
 
 ### Tuning gain per band code
 
@@ -200,30 +202,30 @@ Mean gain from vtune = 0.1 V to vdd - 0.1 V, from the band bench's end points (M
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Smallest overlap of adjacent codes (MHz) |
 |---|---|---|---|---|---|
-| tt | -116 | -106 | -97 | -89 | 27.3 |
-| ss_cold | -118 | -108 | -99 | -91 | 15.5 |
-| ss_hot | -113 | -103 | -94 | -87 | 11.5 |
-| ff_cold | -114 | -104 | -96 | -88 | 39.5 |
+| tt | -111 | -102 | -93 | -86 | 24.5 |
+| ss_cold | -112 | -102 | -93 | -85 | 10.6 |
+| ss_hot | -107 | -98 | -89 | -82 | 7.31 |
+| ff_cold | -109 | -100 | -92 | -85 | 37 |
 
 ### Phase-noise terms at 1 MHz (estimate)
 
 | Corner | L(1 MHz) | White (ISF) | Leeson check | Bias and tuning FM | of which IREF,N | IREF,P | vtune | varactor gates, p and n | f0 (GHz) | Gamma rms |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -116.5 | -119.2 | -121.4 | -119.9 | -143.6 | -133.7 | -125.9 | -124.6, -124.3 | 2.4679 | 0.729 |
-| ss_cold | -115.9 | -118.0 | -120.0 | -120.0 | -144.5 | -127.5 | -125.3 | -126.2, -125.6 | 2.4090 | 0.728 |
-| ss_hot | -114.6 | -116.3 | -118.3 | -119.6 | -146.0 | -128.3 | -125.2 | -124.9, -124.7 | 2.4009 | 0.728 |
-| ff_cold | -117.1 | -121.3 | -123.9 | -119.3 | -143.7 | -148.8 | -126.2 | -123.2, -123.3 | 2.5398 | 0.735 |
+| tt | -116.4 | -119.8 | -122.2 | -119.1 | -154.1 | -124.0 | -126.5 | -125.9, -124.3 | 2.4602 | 0.740 |
+| ss_cold | -115.8 | -118.7 | -120.8 | -118.9 | -154.2 | -122.1 | -126.2 | -127.0, -126.5 | 2.4069 | 0.742 |
+| ss_hot | -114.7 | -117.7 | -119.6 | -117.6 | -153.2 | -120.7 | -125.7 | -125.6, -124.9 | 2.4014 | 0.730 |
+| ff_cold | -117.2 | -121.7 | -124.4 | -119.2 | -169.9 | -127.1 | -126.9 | -124.5, -123.4 | 2.5234 | 0.734 |
 
 ### Model against the transistors
 
 | Corner | Frequency error, worst of 12 points (%) | Supply current, transistors and model (mA) | Amplitude, transistors and model (V) | amp90, transistors and model (ns) |
 |---|---|---|---|---|
-| tt | 0.120 | 2.192 and 2.192 | 0.603 and 0.603 | 80.3 and 80.4 |
-| ss_cold | 0.112 | 1.806 and 1.806 | 0.456 and 0.456 | 116.3 and 116.5 |
-| ss_hot | 0.143 | 1.918 and 1.918 | 0.438 and 0.438 | 117.3 and 117.4 |
-| ff_cold | 0.168 | 2.481 and 2.481 | 0.764 and 0.764 | 62.9 and 63.0 |
+| tt | 0.147 | 2.321 and 2.321 | 0.679 and 0.679 | 67.0 and 67.1 |
+| ss_cold | 0.139 | 1.909 and 1.909 | 0.521 and 0.521 | 92.6 and 92.8 |
+| ss_hot | 0.170 | 2.035 and 2.035 | 0.534 and 0.534 | 84.4 and 84.5 |
+| ff_cold | 0.172 | 2.623 and 2.623 | 0.835 and 0.835 | 53.5 and 53.6 |
 
-Generated by doc/scripts/figures.tcl from the benches' figures of the CI run of commit 6798468.
+Generated by doc/scripts/figures.tcl from the benches' figures of the CI run of commit 2854a44.
 
 The model's supply current, amplitude and amp90 agree with the transistors by
 construction, because the model bench takes their parameters from the same
@@ -239,7 +241,7 @@ at 16 phases of a steady-state transient, with device noise densities from
 bias mirrors, vtune and the varactor gates, scaled by the steepest point of the
 tuning curve.
 
-The plot takes the estimate at 1 MHz from the CI run and at 100 kHz, 300 kHz, 3 MHz and 10 MHz from runs of the same bench and commit outside CI (`signoff sim benches/design.toml phase_noise_100khz --corner ss_hot`, and so on), at ss_hot, the worst corner. Above 1 MHz the tank's white noise sets the estimate. Below about 500 kHz the noise of the varactor gate feeds takes over and falls 40 dB a decade, because the gate node filters it only above about 35 kHz: the estimate is -98.8 dBc/Hz at 300 kHz and -80.9 dBc/Hz at 100 kHz. The synthesiser's loop must suppress the oscillator's own noise up to about 300 kHz. The flicker noise upconverted through the ISF's average is below the plot at every offset.
+The plot takes the estimate at 1 MHz from the CI run and at 100 kHz, 300 kHz, 3 MHz and 10 MHz from runs of the same bench on the same extracted core outside CI (`signoff sim benches/design.toml phase_noise_100khz --corner ss_hot`, and so on, commit 2854a44), at ss_hot, the worst corner. Above about 1.5 MHz the tank's white noise is the largest term. Below it the frequency modulation takes over and falls about 40 dB a decade: the noise of IREF,P, which sets the PMOS mirror and so MP's bias, and of the varactor gate feeds, which their gate nodes filter only above about 35 kHz. The estimate is -96.6 dBc/Hz at 300 kHz and -79.0 dBc/Hz at 100 kHz, so the synthesiser's loop must suppress the oscillator's own noise up to about 1 MHz. On the revision 2 pair the IREF,P term lay 7.6 dB lower at 1 MHz and ss_hot (CI run of commit 6798468); which part of the rise is the frequency's sensitivity to the bias and which the source's noise was not broken down. The flicker noise upconverted through the ISF's average is below the plot at every offset.
 
 ![Phase-noise estimate against offset](phase_noise.png)
 
@@ -251,14 +253,16 @@ The model's curves and the transistors' points come from the same model bench
 runs. Note that the tuning curve is not monotonic at its low end: from vtune =
 0.1 V to about 0.2 V the frequency rises by about 1 MHz before it falls, in the
 transistors as in the model (hand runs from the model bench's restored state at
-tt and code 1 on the extracted core of commit 0380a99, design notes "Model"). A
+tt and code 1 on the extracted core of commit 0380a99, the revision 2 pair,
+design notes "Model"; not rerun by hand on the class-C pair, whose model curves
+above start as flat). A
 band-select search must not assume that the frequency falls everywhere in
-vtune. The model is a real-number SystemVerilog model (model/huskel_vco.sv) whose parameters the model bench takes at each corner from AC runs of the tank, the inductor's own impedance and one start-up transient, with one calibration point (code 1, vdd/2) for the pair's large-signal capacitance. It agrees with twelve transistor runs within 0.17% at every corner. Each code tunes by about 90 to 120 MHz over its range, and adjacent codes overlap by 11.5 MHz or more. Full curves at 50 mV steps come from `make model-curves`, and the supply current over vdd from `make model-supply`, both from the model bench's parameters of this run. At tt the model draws 2.125 mA at 1.08 V and 2.259 mA at 1.32 V (iref excluded), a slope of 0.56 mA/V from the transistors' operating points; its frequency does not follow vdd, so the supply pushing is the transistors' figure above.
+vtune. The model is a real-number SystemVerilog model (model/huskel_vco.sv) whose parameters the model bench takes at each corner from AC runs of the tank, the inductor's own impedance and one start-up transient, with one calibration point (code 1, vdd/2) for the pair's large-signal capacitance. It agrees with twelve transistor runs within 0.18% at every corner. Each code tunes by about 85 to 110 MHz over its range, and adjacent codes overlap by 7.3 MHz or more (ss_hot). Full curves at 50 mV steps come from `make model-curves`, and the supply current over vdd from `make model-supply`, both from the model bench's parameters of this run. At tt the model draws 2.253 mA at 1.08 V and 2.390 mA at 1.32 V (iref excluded), a slope of 0.57 mA/V from the transistors' operating points; its frequency does not follow vdd, so the supply pushing is the transistors' figure above.
 
 ## Layout
 
 The core (pair, tank, both adaptive-bias blocks) is drawn by a Magic script
-from the kit's device generators. It measures 246.3 um by 434.5 um, 107,017
+from the kit's device generators. It measures 244.1 um by 434.5 um, 106,061
 um^2 (`signoff run signoff/core.toml`, the same CI run), with zero DRC errors and an
 LVS match. The inductor and the buffer are not drawn. The pair's devices carry
 their swing-sensing fingers at their centroids, the varactor units are

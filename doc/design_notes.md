@@ -1520,6 +1520,8 @@ noise bench and band.
 | `bash .ci/run`, fresh clone, empty HOME | 6798468 (model bench, second circuit fault, short phase-noise bench) | 6 of 8 (taskset -c 2-7), beside the 2-core run, four phase-noise design runs and a helper's runs | 62 min 52 s | 221 min | huskel OPEN (adaptive_action only), core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 6798468 | 2 (taskset -c 0,1), beside the run above, the design runs and a helper's runs | 109 min 8 s | 211 min | huskel OPEN (adaptive_action only), core PASS, the same table |
 | `bash .ci/run`, fresh clone, empty HOME | b209180 (datasheet, plot scripts, README and pending after 6798468) | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 44 min 16 s | 211 min | huskel OPEN (adaptive_action only), core PASS, the same table |
+| `bash .ci/run`, fresh clone, empty HOME | 4e4c883 (class-C pair, core redrawn, band codes stepped) | all 8, nothing else heavy running | 23 min 19 s | 133 min | huskel FAIL (band at tt and ss_cold not settled), core PASS |
+| `bash .ci/run`, fresh clone, empty HOME | 2854a44 (band settles of 200 and 50 ns, documents) | 2 (taskset -c 0,1), nothing else heavy running | 67 min 31 s | 133 min | huskel OPEN (adaptive_action only), core PASS |
 
 The run pinned to two cores took 107.6 minutes, inside the 120 minutes of a
 landing but over the 100 minutes asked for, so the 2-core goal is not met.
@@ -1534,6 +1536,16 @@ sequence; the next cut would take the band points from a restored steady
 state, as the model bench does, which needs its triode readings compared
 against the present form first. The
 8-core goal of 60 minutes is met: 36.9 minutes on all eight.
+
+On the class-C pair the run of commit 2854a44, pinned to two cores with
+nothing else heavy running on the machine, took 67.5 minutes of wall time and
+133 CPU minutes (7919 s user and 56 s system, from /usr/bin/time), inside the
+100 minutes and 150 CPU minutes asked for, which leaves about 17 CPU minutes
+for the divider's benches and the logic's flow. The run of commit 4e4c883 on
+all eight cores took the same 133 CPU minutes. Against the 211 CPU minutes of
+commit 6798468, most of the difference is the machine: those runs shared it
+with others, and the band bench's cut was spent again on its longer settles
+(see "Cuts for two cores").
 
 ### Phase-noise bench for two cores
 
@@ -1614,6 +1626,24 @@ and reaches the white term near 500 kHz. The loop of the synthesiser must
 therefore suppress the oscillator's own noise up to about 300 kHz, or the
 feeds must be made quieter (a larger gate capacitance or a lower feed
 resistance with its own settling), which this design has not done.
+
+On the class-C pair (the same runs on the extracted core of commit 2854a44,
+outside CI, and the 1 MHz point of its CI run), at ss_hot:
+
+| Offset | Estimate | White (ISF) | IREF,P FM | Varactor gates FM, each side | vtune FM |
+|---|---|---|---|---|---|
+| 100 kHz | -79.0 dBc/Hz | -97.7 | -82.0 | -85.5 and -84.7 | -105.7 |
+| 300 kHz | -96.6 dBc/Hz | -107.3 | -99.1 | -104.7 and -103.9 | -115.2 |
+| 1 MHz | -114.7 dBc/Hz | -117.7 | -120.7 | -125.6 and -124.9 | -125.7 |
+| 3 MHz | -126.1 dBc/Hz | -127.3 | -137.4 | -144.6 and -143.9 | -135.3 |
+| 10 MHz | -136.9 dBc/Hz | -137.7 | -150.6 | -163.1 and -162.4 | -146.2 |
+
+The IREF,P term is now the largest below 1 MHz, 7.6 dB above its revision 2
+value at 1 MHz and 8.2 dB at 100 kHz, and the white term crosses the FM near
+1.5 MHz instead of 500 kHz. Whether the rise is the class-C pair's frequency
+following MP's bias more steeply or the mirror's own noise was not broken
+down. The row at 1 MHz still holds with 2.7 dB to spare, and the synthesiser's
+loop must now suppress the oscillator's noise up to about 1 MHz.
 
 ### The lowest band at ss_hot on the extracted core
 
