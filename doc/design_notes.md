@@ -1484,6 +1484,25 @@ commit 4e4c883), so the circuit stays as it is, and crossing_ff_wcs_cold and
 crossing_ss_bcs_cold join crossing_ff_hot_low on the pending list with these
 attempts.
 
+Three attempts on the triode margin at ff_hot_low, each the band bench at
+ff_hot_low and startup at ss_hot, where the action is smallest, on the
+extracted netlist of commit 2854a44 with the triode sensors edited in it and
+in the schematic alike (`signoff sim`, run beside a CI run):
+
+| Attempt | XMNT, XMPT | Band triode margin at ff_hot_low (code 0, code 1 at 0.1 V) | ss_hot action, conduction |
+|---|---|---|---|
+| the drawn circuit | 32 um at 0.35 um, 16 um at 0.25 um | -29.9, -5.0 mV (startup at code 1) | 141.0 mV, 172.6 degrees |
+| 1, half as wide again | 48 um, 24 um | -20.0, 4.6 mV | 131.6 mV, 174.8 degrees |
+| 2, longer, so earlier onset | 32 um at 0.5 um, 16 um at 0.35 um | -25.4, -2.7 mV | 135.7 mV, 173.8 degrees |
+| 3, twice as wide | 64 um, 32 um | -13.3, 13.4 mV | 125.5 mV, 176.4 degrees |
+
+Stronger sensing pulls the swing back at ff_hot_low, but it pulls it back at
+ss_hot too, where the action already misses, and even twice the width leaves
+code 0 13.3 mV into triode. In these runs every step that helped ff_hot_low
+cost action at ss_hot, so the sensors alone do not separate the narrow window
+of ff_hot_low from the wide one of ss_hot. The circuit stays as it is and
+crossing_ff_hot_low stays on the pending list with these attempts.
+
 A feed of resistors and capacitors cannot be low at the envelope's 140 MHz
 and high at f0, since its impedance only falls with frequency. Linear
 capacitance on the gate nodes, with the coupling caps grown to keep k and Rb
