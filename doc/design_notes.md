@@ -1541,6 +1541,7 @@ noise bench and band.
 | `bash .ci/run`, fresh clone, empty HOME | b209180 (datasheet, plot scripts, README and pending after 6798468) | 6 of 8 (taskset -c 2-7), beside the end of the 2-core run | 44 min 16 s | 211 min | huskel OPEN (adaptive_action only), core PASS, the same table |
 | `bash .ci/run`, fresh clone, empty HOME | 4e4c883 (class-C pair, core redrawn, band codes stepped) | all 8, nothing else heavy running | 23 min 19 s | 133 min | huskel FAIL (band at tt and ss_cold not settled), core PASS |
 | `bash .ci/run`, fresh clone, empty HOME | 2854a44 (band settles of 200 and 50 ns, documents) | 2 (taskset -c 0,1), nothing else heavy running | 67 min 31 s | 133 min | huskel OPEN (adaptive_action only), core PASS |
+| `bash .ci/run`, fresh clone, empty HOME | a643092 (documents, one read-window check and one settle check shared) | all 8, beside six design runs for its first 13 minutes | 29 min 32 s | 144 min | huskel OPEN (adaptive_action only), core PASS |
 
 The run pinned to two cores took 107.6 minutes, inside the 120 minutes of a
 landing but over the 100 minutes asked for, so the 2-core goal is not met.
