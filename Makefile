@@ -28,13 +28,17 @@ picture: layout
 sim: extracted
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-# Each block's shortest benches at the crossing corners, outside CI
+# Each block's shortest benches at the crossing corners, outside CI. Every
+# bench runs at every corner even where one misses a row (clock_centre, whose
+# window is the typical corner's, misses at all three), and the target fails
+# at the end, naming each bench and corner whose signoff sim failed.
 CROSSINGS := ss_bcs_cold ff_wcs_cold ff_hot_low
 CROSSING_BENCHES ?= startup band sequence
 crossings:
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
-	done; done
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || failed="$$failed $$bench/$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for$$failed"; exit 1; fi
 
 measure-test:
 	tclsh tests/all.tcl

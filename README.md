@@ -136,7 +136,7 @@ and then runs `make test`.
 | `make picture` | Redraws doc/core_layout.png from the layout |
 | `make sim` | Remakes the merged netlist, runs the startup bench at the typical corner and prints its figures, then one line a row ("row NAME, met" or "missed"). The exit status is that of `signoff sim`: non-zero, and so make's "Error 1", whenever a row it runs is missed, which is a result of the design and not a broken build |
 | `make test` | Draws and extracts the core, runs the tcltest suites, then `signoff run` whole on signoff/huskel.toml and signoff/core.toml, then prints signoff/pending |
-| `make crossings` | Runs the startup, band and sequence benches at the three crossing corners (benches/crossings.toml), outside CI |
+| `make crossings` | Runs the startup, band and sequence benches at the three crossing corners (benches/crossings.toml), outside CI: every bench at every corner, then fails naming each one whose `signoff sim` failed (clock_centre, a typical-corner window, misses at all three) |
 | `make model` | Compiles the real-number model |
 | `make model-test` | Runs the model's self-checking testbench on synthetic parameters (part of `make test`) |
 | `make model-curves MODEL_RUNS="DIR ..."` | Tuning curves of the model at 50 mV steps, from the parameters that model bench runs wrote under DIR |
