@@ -83,6 +83,28 @@ proc ::measure::Counts {ticks bounds} {
     return $counts
 }
 
+# Each output rise moved back to halfway between the clock rise nearest to it
+# and the one before. An output edge that lands on a clock edge would
+# otherwise count that clock edge in one period or the next by a picosecond.
+proc ::measure::Aligned {ticks rises} {
+    set count [llength $ticks]
+    if {$count < 2} {
+        Fail "clock has $count rising edges, at least 2 are needed"
+    }
+    lmap rise $rises {
+        set index [lsearch -sorted -real -bisect $ticks $rise]
+        if {$index < 0} {
+            set index 0
+        } elseif {$index < $count - 1
+                && [lindex $ticks $index+1] - $rise < $rise - [lindex $ticks $index]} {
+            incr index
+        }
+        set before [expr {$index > 0 ? $index - 1 : 0}]
+        set after [expr {$index > 0 ? $index : 1}]
+        expr {[lindex $ticks $index] - 0.5 * ([lindex $ticks $after] - [lindex $ticks $before])}
+    }
+}
+
 # The part periods at either end of the window count as well once they
 # hold more than ratio clock rises, because an output that stops toggling
 # inside the window would otherwise leave no whole period to miscount.
@@ -94,7 +116,7 @@ proc ::measure::miscounts {t clock output ratio t0 t1 hysteresis} {
 
     set ticks [dict get [Edges $t $clock $hysteresis] rise]
     set rises [Periods output [Inside [dict get [Edges $t $output $hysteresis] rise] $t0 $t1] $t0 $t1]
-    set counts [Counts $ticks [list $t0 {*}$rises $t1]]
+    set counts [Counts $ticks [list $t0 {*}[Aligned $ticks $rises] $t1]]
 
     set misses 0
     foreach count [lrange $counts 1 end-1] {
@@ -132,7 +154,7 @@ proc ::measure::dividing_after {t clock output ratio t_start hysteresis} {
     if {[llength $rises] == 0} {
         Fail "output has no rising edge after the clock rise at $tick s"
     }
-    set counts [Counts $ticks [list {*}$rises $t_end]]
+    set counts [Counts $ticks [list {*}[Aligned $ticks $rises] $t_end]]
     if {[lindex $counts end] > $ratio} {
         Fail "output stops dividing, its last rise at [lindex $rises end] s is followed by [lindex $counts end] clock rises"
     }

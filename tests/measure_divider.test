@@ -172,6 +172,25 @@ test miscounts-1.14 {a garbled output fails} -body {
     measure::miscounts $t $clk "\{[lrange $by_two 1 end]" 2 2e-9 30e-9 $hysteresis
 } -returnCodes error -result {measure: output is not a list}
 
+# Output rises that land on clock rises, 1 ps early and late in turn, as a
+# divider's own delay can place them
+set on_edge [expr {0.25 * $period}]
+set jitter_t [uneven_times 0 40e-9 [expr {$period / 50}] 47]
+proc wobbly {time start ratio} {
+    set index [expr {int(floor(($time - $start) / ($ratio * $::period) + 0.25))}]
+    divided [expr {$time + ($index % 2 ? 1e-12 : -1e-12)}] $start $ratio
+}
+
+test miscounts-2.1 {a divide-by-two whose rises land on clock rises} -body {
+    measure::miscounts $jitter_t [sampled $jitter_t {[clock $time]}] \
+        [sampled $jitter_t {[wobbly $time $on_edge 2]}] 2 2e-9 38e-9 $hysteresis
+} -result 0
+
+test miscounts-2.2 {a divide-by-three whose rises land on clock rises still miscounts} -body {
+    expr {[measure::miscounts $jitter_t [sampled $jitter_t {[clock $time]}] \
+        [sampled $jitter_t {[wobbly $time $on_edge 3]}] 2 2e-9 38e-9 $hysteresis] > 20}
+} -result 1
+
 # Start of division
 
 # Clock rises at 0.25 and 1.25 periods, output rises 12 ns after the first

@@ -1,0 +1,17 @@
+* Huskel divider bench: I, Q and f0/4 at the band's extremes and centre
+.param fin=2.45e9 amp_scale=1 t_enable=0 en_start=1
+.include divider_harness.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n) v(div4) v(count) i(vddd)
+foreach frequency 2.15e9 2.48e9 2.75e9
+  alterparam fin = $frequency
+  reset
+  tran 1p 30n 0 5p
+  wrdata divider_{$frequency}.dat v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n) v(div4) v(count) i(vddd)
+  destroy all
+end
+.endc
+.end
