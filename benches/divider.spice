@@ -1,5 +1,6 @@
-* Huskel divider bench: I, Q and f0/4 at the band's extremes and centre
-.param fin=2.45e9 amp_scale=1 t_enable=0 en_start=1
+* Huskel divider bench: I, Q and f0/4 at the band bench's extremes and the top ISM channel
+.param fin=2.48e9 amp_scale=1 t_enable=0 en_start=1 ramp_from=1 t_ramp=1n t_clock=0
+.param kick_i=0 kick_q=0 kick_f=0 noise_scale=1
 .include divider_harness.spice
 
 .control

@@ -1,14 +1,16 @@
 * Huskel CML-to-CMOS converter for the f0/4 clock
 
-.subckt cml_to_cmos in_p in_n out nbias enb vdd vss
+.subckt cml_to_cmos in_p in_n out nbias en enb vdd vss
 
 * two amplifiers, one for each polarity
 Xtrue in_p in_n swing_p nbias vdd vss cml_to_cmos_amplifier
 Xcomp in_n in_p swing_n nbias vdd vss cml_to_cmos_amplifier
 
-* held low while disabled, so nothing after them draws current
+* set apart while disabled
+* Both low would leave both restorer outputs high and the output stages
+* fighting through the aligner, 140 uA at tt.
 XOFP swing_p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XOFN swing_n enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XOFN swing_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled level restorer
 * The amplifiers swing only 0.3 to 0.8 V at 0.69 GHz, which would leave an

@@ -24,5 +24,5 @@ Xdummy1 t_n t_p q_p q_n u_p u_n nbias vdd vss cml_latch_low
 Xdummy2 u_p u_n q_n q_p t_p t_n nbias vdd vss cml_latch_low
 
 * rail-to-rail f0/4
-Xcmos f_p f_n div4 nbias enb vdd vss cml_to_cmos
+Xcmos f_p f_n div4 nbias en enb vdd vss cml_to_cmos
 .ends divider

@@ -83,25 +83,36 @@ proc ::measure::Counts {ticks bounds} {
     return $counts
 }
 
-# Each output rise moved back to halfway between the clock rise nearest to it
-# and the one before. An output edge that lands on a clock edge would
-# otherwise count that clock edge in one period or the next by a picosecond.
+# Each output rise and window end moved back to halfway between the clock
+# rise nearest to it and the one before. An output edge that lands on a
+# clock edge would otherwise count that clock edge in one period or the
+# next by a picosecond.
 proc ::measure::Aligned {ticks rises} {
     set count [llength $ticks]
     if {$count < 2} {
         Fail "clock has $count rising edges, at least 2 are needed"
     }
+    set first [lindex $ticks 0]
+    set last [lindex $ticks end]
+    set head [expr {[lindex $ticks 1] - $first}]
+    set tail [expr {$last - [lindex $ticks end-1]}]
     lmap rise $rises {
-        set index [lsearch -sorted -real -bisect $ticks $rise]
-        if {$index < 0} {
-            set index 0
-        } elseif {$index < $count - 1
-                && [lindex $ticks $index+1] - $rise < $rise - [lindex $ticks $index]} {
-            incr index
+        # past either end, the clock goes on at its last period
+        if {$rise > $last + 0.5 * $tail} {
+            expr {$last + $tail * (floor(($rise - $last) / $tail + 0.5) - 0.5)}
+        } elseif {$rise < $first - 0.5 * $head} {
+            expr {$first - $head * (floor(($first - $rise) / $head + 0.5) + 0.5)}
+        } else {
+            set index [lsearch -sorted -real -bisect $ticks $rise]
+            if {$index < 0} {
+                set index 0
+            } elseif {$index < $count - 1
+                    && [lindex $ticks $index+1] - $rise < $rise - [lindex $ticks $index]} {
+                incr index
+            }
+            set period [expr {$index > 0 ? [lindex $ticks $index] - [lindex $ticks $index-1] : $head}]
+            expr {[lindex $ticks $index] - 0.5 * $period}
         }
-        set before [expr {$index > 0 ? $index - 1 : 0}]
-        set after [expr {$index > 0 ? $index : 1}]
-        expr {[lindex $ticks $index] - 0.5 * ([lindex $ticks $after] - [lindex $ticks $before])}
     }
 }
 
@@ -116,7 +127,7 @@ proc ::measure::miscounts {t clock output ratio t0 t1 hysteresis} {
 
     set ticks [dict get [Edges $t $clock $hysteresis] rise]
     set rises [Periods output [Inside [dict get [Edges $t $output $hysteresis] rise] $t0 $t1] $t0 $t1]
-    set counts [Counts $ticks [list $t0 {*}[Aligned $ticks $rises] $t1]]
+    set counts [Counts $ticks [Aligned $ticks [list $t0 {*}$rises $t1]]]
 
     set misses 0
     foreach count [lrange $counts 1 end-1] {
@@ -154,7 +165,7 @@ proc ::measure::dividing_after {t clock output ratio t_start hysteresis} {
     if {[llength $rises] == 0} {
         Fail "output has no rising edge after the clock rise at $tick s"
     }
-    set counts [Counts $ticks [list {*}[Aligned $ticks $rises] $t_end]]
+    set counts [Counts $ticks [Aligned $ticks [list {*}$rises $t_end]]]
     if {[lindex $counts end] > $ratio} {
         Fail "output stops dividing, its last rise at [lindex $rises end] s is followed by [lindex $counts end] clock rises"
     }

@@ -191,6 +191,21 @@ test miscounts-2.2 {a divide-by-three whose rises land on clock rises still misc
         [sampled $jitter_t {[wobbly $time $on_edge 3]}] 2 2e-9 38e-9 $hysteresis] > 20}
 } -result 1
 
+# Output rises 0.8 clock periods after a clock rise, and a trace that ends
+# 0.1 clock periods after an output rise, past the last clock rise
+set late [expr {1.05 * $period}]
+set late_t [uneven_times 0 [expr {$late + 80 * $period + 0.1 * $period}] [expr {$period / 50}] 48]
+
+test miscounts-2.3 {an output rise past the last clock rise closes its period} -body {
+    measure::miscounts $late_t [sampled $late_t {[clock $time]}] \
+        [sampled $late_t {[divided $time $late 2]}] 2 2e-9 [lindex $late_t end] $hysteresis
+} -result 0
+
+test dividing_after-2.1 {an output rise past the last clock rise keeps the run} -body {
+    measure::dividing_after $late_t [sampled $late_t {[clock $time]}] \
+        [sampled $late_t {[divided $time $late 2]}] 2 0 $hysteresis
+} -match within -result [list [expr {0.8 * $period}] 1e-12]
+
 # Start of division
 
 # Clock rises at 0.25 and 1.25 periods, output rises 12 ns after the first
