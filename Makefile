@@ -101,4 +101,5 @@ plots: layout
 	tclsh doc/scripts/startup.tcl $(RUN) tt "$(LABEL)" doc/startup.png
 	tclsh doc/scripts/tuning.tcl doc/tuning.png "$(LABEL)" tt $(RUN) ss_hot $(RUN) ff_cold $(RUN)
 	tclsh doc/scripts/phase_noise.tcl doc/phase_noise.png "$(LABEL)" ss_hot $(RUN) $(OFFSET_RUNS)
+	tclsh doc/scripts/divider.tcl $(RUN) tt "$(LABEL)" doc/divider.png
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png

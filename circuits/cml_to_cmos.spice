@@ -11,6 +11,9 @@ Xcomp in_n in_p swing_n nbias vdd vss cml_to_cmos_amplifier
 * fighting through the aligner, 140 uA at tt.
 XOFP swing_p enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOFN swing_n en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* off copies, so that each side carries the same drains
+XDMP swing_p vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDMN swing_n vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cross-coupled level restorer
 * The amplifiers swing only 0.3 to 0.8 V at 0.69 GHz, which would leave an
