@@ -320,14 +320,18 @@ here name their run in the design notes.
      - The second divide-by-two loads one quadrature phase by 10 to 15 fF,
        4 to 9 degrees against a 2-degree row.
      - serious
-     - An identical dummy of its clock input on the other phase.
-     - Comes with the divider's quadrature row.
+     - An identical dummy of its clock input on the other phase: a copy of
+       the f0/4 divide-by-two clocked from Q, its outputs unused.
+     - divider_quadrature at tt (I against Q at 2.15, 2.48 and 2.75 GHz,
+       into the mixer-switch fixture) and divider_quadrature_mismatch over
+       16 fixed-seed mismatch samples.
    * - 37
      - A tail-less CML latch driven straight from the buffer does not switch
        at ff_cold.
      - serious
-     - The latches keep their tails.
-     - Comes with the divider's swing row.
+     - The latches keep their tails, 200 uA mirrored from nref.
+     - divider_swing at every corner (I and Q into the mixer-switch fixture
+       at 2.48 GHz) and divider_division at 2.15 to 2.75 GHz.
    * - 38
      - The CI budget was set against a quiet machine only, and the run took
        211 CPU minutes beside other runs.
@@ -339,7 +343,8 @@ here name their run in the design notes.
        saved on longer settles).
      - The CI run's wall and CPU time, recorded in the design notes: 67.5
        minutes and 133 CPU minutes pinned to two cores on a quiet machine
-       (CI run of commit 2854a44).
+       (CI run of commit 2854a44), and 73.2 minutes and 144.7 CPU minutes
+       with the divider's benches (CI run of commit 98f903e).
    * - 39
      - Scaling the coupling caps and the gates moves the series load on
        tank_p and tank_n by different amounts, so the fixed MIMs must give
@@ -361,4 +366,7 @@ here name their run in the design notes.
      - minor
      - The logic counts only after the macro's start-up time and a settling
        time after every code or vtune change.
-     - Comes with the band-select logic's testbench.
+     - The divider_start bench prints how often I rises before the clock
+       (free_rises, up to 16 at ff_cold after power-up), and divider_start
+       holds the first division within 20 ns of the first clock rise. The
+       logic's side comes with the band-select logic's testbench.

@@ -69,13 +69,19 @@ proc figure {value} {
     return [format %.4g $value]
 }
 
-# Every bench simulates the merged extracted core with the buffer's schematic;
+# Every bench simulates the merged extracted core with the buffer's schematic,
+# and the divider's benches the stage and the buffer from their schematics;
 # the model row compares the model with it, and the phase-noise rows are estimates
 proc source_of {name} {
     switch -- $name {
         model_agreement {return "model against extracted core"}
         phase_noise - fom {return "extracted core, estimate"}
-        default {return "extracted core"}
+        default {
+            if {[string match divider* $name]} {
+                return "schematic (stage and buffer)"
+            }
+            return "extracted core"
+        }
     }
 }
 

@@ -5,7 +5,9 @@ of a 2.4 GHz ISM radio, on IHP SG13G2 sg13_lv devices at 1.2 V. One NMOS and one
 PMOS share a single 1 mA branch through a 3 nH tank inductor, and each device's
 gate is set by an adaptive mirror that starts the oscillator with a strong bias
 and pulls it back as the swing grows. A common-mode loop holds the tank midpoint
-at vdd/2, and a CML buffer drives the divider's clock inputs.
+at vdd/2, and a CML buffer drives a divide-by-two quadrature stage, which gives
+I and Q at f0/2 for the radio's mixers and a CMOS clock at f0/4 for the
+band-select logic.
 
 ```
             vdd ─────────────┬───────────────────────────────┐
@@ -19,11 +21,13 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
          │  MN, MP, Cc, Rb       ├─┬─┼────┤ 3 nH, Q = 12 │   │
          └───────────────────────┘ │ │    └──────────────┘   │
                           tank_n   │ │                       │
-         ┌───────────────────────┐ │ │  ┌────────────────┐   │
- vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴──► clk_p, clk_n
- band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     │
-         └───────────────────────┘      └────────────────┘
-   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor and buffer are not)
+         ┌───────────────────────┐ │ │  ┌────────────────┐   │ clk_p   ┌──────────────────┐
+ vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴───────►│ divider          ├──► i_p, i_n (f0/2)
+ band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     ├───────────►│ CML master-slave ├──► q_p, q_n (f0/2)
+         └───────────────────────┘      └────────────────┘ clk_n     │ f0/4 ÷2, to CMOS ├──► div4 (f0/4)
+                                                      nref, en ─────►│ own vdd pin      │
+                                                                     └──────────────────┘
+   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor, buffer and divider are not)
 ```
 
 ## Ports
@@ -38,20 +42,35 @@ at vdd/2, and a CML buffer drives the divider's clock inputs.
 | clk_p, clk_n | output | Buffered differential clock into the divider's input load |
 | vgn, vgp | output | Adaptive gate-bias nodes, for observation |
 
+The divider (circuits/divider.spice) has its own supply pin, so that the
+macro's power is read without it.
+
+| Divider port | Direction | Description |
+|---|---|---|
+| clk_p, clk_n | input | The buffer's clock |
+| nref | input | The macro's NMOS reference gate, mirrored into every tail |
+| en | input | Enable, active high. Low turns every tail off |
+| i_p, i_n | output | I at f0/2, from the master latch, into a mixer's LO switches |
+| q_p, q_n | output | Q at f0/2, from the slave latch, lagging I by 90 degrees |
+| div4 | output | f0/4, rail to rail, into a standard cell's input |
+| vdd, vss | supply | The divider's own supply, at the macro's vdd |
+
 ## Results
 
 The datasheet, doc/datasheet.md, gives every row with its least, typical and
 greatest value, the figures beyond the rows and the plots. The table below is
-signoff's spec/table.md from the CI run of commit 2854a44 (`bash .ci/run` in a
-fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which ended SIGNOFF OPEN on
-signoff/huskel.toml, with adaptive_action the one row missed and on
-signoff/pending, and SIGNOFF PASS on signoff/core.toml. Every figure comes
-from the extracted core (the merged netlist of the drawn core, with the
-tank-route resistance in the macro netlist), and the model row compares the
-real-number model with it. signoff marks the rows "on the schematic" because
-the buffer, which is not drawn, is simulated from its schematic. The
-phase-noise and FoM figures are estimates, from the ISF and .noise densities
-with the bias FM terms at the steepest tuning point.
+signoff's spec/table.md from the CI run of commit 98f903e (`bash .ci/run` in a
+fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which ended
+SIGNOFF OPEN on signoff/huskel.toml, with adaptive_action the one row missed
+and on signoff/pending, and SIGNOFF PASS on signoff/core.toml. Every figure of
+the macro comes from the extracted core (the merged netlist of the drawn core,
+with the tank-route resistance in the macro netlist), and the model row
+compares the real-number model with it. signoff marks the rows "on the
+schematic" because the buffer, which is not drawn, is simulated from its
+schematic. The divider's nine rows (the last nine) simulate the buffer and
+the stage from their schematics. The phase-noise and FoM figures are
+estimates, from the ISF and .noise densities with the bias FM terms at the
+steepest tuning point.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,12 +96,23 @@ with the bias FM terms at the steepest tuning point.
 | Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 22.621 | mV | ff_cold | 22.621 | 63.785 | met on the schematic |
 | Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 176.51 | degrees | ss_cold | 160.6 | 176.51 | met on the schematic |
 | Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.20153 | % | ff_cold | 0.11579 | 0.20153 | met on the schematic |
+| Output periods of I, Q and f0/4 that do not hold exactly 2, 2 and 4 clock rises, over 20 ns at 2.15, 2.48 and 2.75 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Q lagging I by 90 degrees, worst error at 2.15, 2.48 and 2.75 GHz | at most 2 | 0.043229 | degrees | tt | 0.043229 | 0.043229 | met on the schematic |
+| Q lagging I by 90 degrees at 2.48 GHz, every one of 16 fixed-seed mismatch samples | at most 3 | 0.804 | degrees | tt sample 10 | 0.023168 | 0.804 | met on the schematic |
+| Smaller differential peak-to-peak of I and Q into the mixer-switch fixture at 2.48 GHz, the top ISM channel | at least 300 | 396.04 | mV | ss_hot | 396.04 | 447.93 | met on the schematic |
+| Smallest duty cycle of the f0/4 CMOS clock at 2.15, 2.48 and 2.75 GHz | at least 45 | 50.943 | % | ss_cold | 50.943 | 51.615 | met on the schematic |
+| Largest duty cycle of the f0/4 CMOS clock at 2.15, 2.48 and 2.75 GHz | at most 55 | 53.231 | % | ss_hot | 51.492 | 53.231 | met on the schematic |
+| Supply current of the stage at 2.48 GHz, buffer excluded | at most 0.6 | 0.54994 | mA | tt | 0.54994 | 0.54994 | met on the schematic |
+| First clock rise to the start of steady division of I, Q and f0/4, from four set latch states, a balanced one and power-up with en high | at most 20 | 5.8357 | ns | ss_hot | 3.8785 | 5.8357 | met on the schematic |
+| Supply current of the stage with en low | at most 1 | 0.082553 | uA | ss_hot | 0.00016826 | 0.082553 | met on the schematic |
 
 Beyond the rows, the same run printed a disabled supply current of 0.002 to
 0.70 uA (iref excluded), a supply pushing of +56 to +100 MHz/V from a 10 mV
 step, a mean tuning gain of -82 to -112 MHz/V per code, with the frequency
 falling as vtune rises, and conduction angles of 154 to 177 degrees, with
-every steady gate bias 6 to 66 mV below its device's threshold.
+every steady gate bias 6 to 66 mV below its device's threshold. The divider
+drew 0.550 mA at tt on its own supply (0.469 to 0.615 mA over the corners),
+beside the macro's 2.82 mW.
 
 ## Layout
 
@@ -143,8 +173,9 @@ and then runs `make test`.
 | `make model-supply MODEL_RUNS="DIR ..."` | Supply current of the model from 1.08 to 1.32 V, from the same parameters |
 | `make plots RUN=DIR LABEL="..."` | Redraws the datasheet's plots from a sign-off run's folder (build/signoff/huskel), outside CI |
 | `signoff sim benches/design.toml start_gain --corner C` | Net conductance across the tank at resonance at every band point, for sizing, outside CI |
+| `signoff sim benches/design.toml divider_macro --corner tt` | The whole macro from enable with the divider in place of its load fixture, outside CI (5 minutes on one core) |
 
-The CI run of commit 2854a44 took 67.5 minutes of wall time and 133 CPU
+The CI run of commit 98f903e took 73.2 minutes of wall time and 144.7 CPU
 minutes pinned to two of this machine's eight cores, with nothing else heavy
 running, inside the 100 minutes and 150 CPU minutes aimed at there. The design
 notes give every run's times.
@@ -153,8 +184,8 @@ notes give every run's times.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel |
-| benches/ | ngspice decks (startup, sequence, disturb, band, balance), their Tcl post scripts, the divider-load fixture, the bench harness, the triode probe (replicas of MN and MP) and the phase-noise command bench |
+| circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel; the divider and its blocks (cml_latch, cml_latch_low, cml_to_cmos, cml_to_cmos_amplifier) |
+| benches/ | ngspice decks (startup, sequence, disturb, band, balance, divider, divider_start, divider_mismatch), their Tcl post scripts, the divider-load and mixer-switch fixtures, the two harnesses, the triode probe (replicas of MN and MP) and the phase-noise command bench |
 | measure/ | Tcl package huskel_measure of waveform measurements |
 | layout/ | Magic script of the core, the EXTBlock, netlist merging and picture scripts |
 | model/ | Real-number SystemVerilog model of the macro and its testbench |
@@ -169,7 +200,6 @@ part of the specification that is not built yet. adaptive_action at the slow
 corners and three crossings outside CI (an envelope that rings with fast
 devices and worst-case passives and at the lowest band code with slow devices
 and best-case passives, and MN or MP in triode at ff devices, 85 C and
-1.08 V) are the misses left, and the specification's later work, the
-divide-by-two quadrature stage and the band-select search in logic, is not
-built yet. The datasheet is in
-doc/datasheet.md.
+1.08 V) are the misses left, and the band-select search in logic, the last
+of the specification's later work, is not built yet. The divider's benches
+were not run at the crossings. The datasheet is in doc/datasheet.md.

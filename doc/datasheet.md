@@ -9,11 +9,12 @@ biased by an adaptive mirror that starts the oscillator with a strong bias and
 pulls the gates apart as the swing grows. Before oscillation the mirrors hold
 Vg,p - Vg,n 141 to 252 mV narrower than at steady state, where both gates sit
 6 to 66 mV below their thresholds over the corners. Two band bits and a tuning voltage
-cover 2.39 to 2.49 GHz at every corner, and a CML buffer drives the divider's
-clock inputs.
+cover 2.39 to 2.49 GHz at every corner, and a CML buffer drives a
+divide-by-two quadrature stage, which gives I and Q at f0/2 and a CMOS clock at
+f0/4 for the band-select logic.
 
 Every figure below names the run that made it and says whether it comes from
-the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 2854a44 (`bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores, 2026-12-24), in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core.
+the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 98f903e (`bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which printed every figure of the macro exactly as the CI run of commit 2854a44 had, because no circuit of the macro changed between them, in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core. The divider's benches simulated the buffer and the stage from their schematics.
 
 ## The published design, and what changed
 
@@ -74,11 +75,13 @@ Three things changed, and each changed the design:
          │  MN, MP, Cc, Rb       ├─┬─┼────┤ 3 nH, Q = 12 │   │
          └───────────────────────┘ │ │    └──────────────┘   │
                           tank_n   │ │                       │
-         ┌───────────────────────┐ │ │  ┌────────────────┐   │
- vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴──► clk_p, clk_n
- band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     │
-         └───────────────────────┘      └────────────────┘
-   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor and buffer are not)
+         ┌───────────────────────┐ │ │  ┌────────────────┐   │ clk_p   ┌──────────────────┐
+ vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴───────►│ divider          ├──► i_p, i_n (f0/2)
+ band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     ├───────────►│ CML master-slave ├──► q_p, q_n (f0/2)
+         └───────────────────────┘      └────────────────┘ clk_n     │ f0/4 ÷2, to CMOS ├──► div4 (f0/4)
+                                                      nref, en ─────►│ own vdd pin      │
+                                                                     └──────────────────┘
+   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor, buffer and divider are not)
 ```
 
 ## Ports
@@ -140,7 +143,7 @@ every corner and hold with the figures below:
 
 ## Specification rows
 
-The first sixteen rows are the specification's (the FoM row is a stretch goal); the last six are the project's own, which hold the triode margins, the start-up sequence, class C and the bias loops' ripple. The least and greatest values run over the four corners (over the 32 fixed-seed mismatch samples for the mismatch row). Only adaptive_action is missed: Vg,p - Vg,n moves by 141.0 to 251.7 mV against the 150 mV asked for, and by less than 150 mV at ss_hot and ss_cold, where the core carries 0.88 to 0.94 mA at 1.08 V and the gates swing about 0.17 V. It stands on the pending list with its recorded attempts.
+The first sixteen rows are the specification's (the FoM row is a stretch goal); the last six are the project's own, which hold the triode margins, the start-up sequence, class C and the bias loops' ripple. The least and greatest values run over the four corners (over the 32 fixed-seed mismatch samples for the mismatch row). Only adaptive_action is missed: Vg,p - Vg,n moves by 141.0 to 251.7 mV against the 150 mV asked for, and by less than 150 mV at ss_hot and ss_cold, where the core carries 0.88 to 0.94 mA at 1.08 V and the gates swing about 0.17 V. It stands on the pending list with its recorded attempts. The divider's nine rows are in its own section below.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -167,7 +170,7 @@ The first sixteen rows are the specification's (the FoM row is a stretch goal); 
 | Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 160.6 | 162.1 | 176.5 | degrees | 4 | extracted core | met |
 | Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.1158 | 0.1272 | 0.2015 | % | 4 | extracted core | met |
 
-Generated by doc/scripts/rows.tcl from the values of the CI run of commit 2854a44.
+Generated by doc/scripts/rows.tcl from the values of the CI run of commit 98f903e.
 
 ## Beyond the rows
 
@@ -225,7 +228,7 @@ Mean gain from vtune = 0.1 V to vdd - 0.1 V, from the band bench's end points (M
 | ss_hot | 0.170 | 2.035 and 2.035 | 0.534 and 0.534 | 84.4 and 84.5 |
 | ff_cold | 0.172 | 2.623 and 2.623 | 0.835 and 0.835 | 53.5 and 53.6 |
 
-Generated by doc/scripts/figures.tcl from the benches' figures of the CI run of commit 2854a44.
+Generated by doc/scripts/figures.tcl from the benches' figures of the CI run of commit 2854a44; the CI run of commit 98f903e printed the same tables.
 
 The model's supply current, amplitude and amp90 agree with the transistors by
 construction, because the model bench takes their parameters from the same
@@ -258,6 +261,79 @@ design notes "Model"; not rerun by hand on the class-C pair, whose model curves
 above start as flat). A
 band-select search must not assume that the frequency falls everywhere in
 vtune. The model is a real-number SystemVerilog model (model/huskel_vco.sv) whose parameters the model bench takes at each corner from AC runs of the tank, the inductor's own impedance and one start-up transient, with one calibration point (code 1, vdd/2) for the pair's large-signal capacitance. It agrees with twelve transistor runs within 0.18% at every corner. Each code tunes by about 85 to 110 MHz over its range, and adjacent codes overlap by 7.3 MHz or more (ss_hot). Full curves at 50 mV steps come from `make model-curves`, and the supply current over vdd from `make model-supply`, both from the model bench's parameters of this run. At tt the model draws 2.253 mA at 1.08 V and 2.390 mA at 1.32 V (iref excluded), a slope of 0.57 mA/V from the transistors' operating points; its frequency does not follow vdd, so the supply pushing is the transistors' figure above.
+
+## Divide-by-two quadrature stage
+
+The divider takes the buffer's clock and gives I and Q at f0/2 (1.08 to
+1.38 GHz over the band bench's range) for the LO switches of the radio's
+mixers, and a CMOS clock at f0/4 for the band-select logic. Two CML latches
+in a master-slave loop, clocked in opposite phase from clk_p and clk_n, divide
+by two. The master gives I and the slave Q, which lags I by 90 degrees. A
+second divide-by-two of two low-current CML latches, clocked from I, and a
+CML-to-CMOS converter give f0/4. An identical divide-by-two on Q, its outputs
+unused, keeps the load on I and Q equal. Every tail is mirrored from nref, and
+en turns them all off. The stage has its own supply pin, so the macro's power
+row is read without it.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_p, clk_n | input | The buffer's clock. Each side carries two 4 um by 0.13 um gates, the load the macro's benches use |
+| nref | input | The macro's NMOS reference gate (the 50 uA reference diode) |
+| en | input | Enable, active high. Low turns every tail off and parks the converter |
+| i_p, i_n | output | I at f0/2, differential, CML levels (about vdd to vdd - 0.3 V) |
+| q_p, q_n | output | Q at f0/2, lagging I by 90 degrees |
+| div4 | output | f0/4, rail to rail, into a standard cell's input |
+| vdd, vss | supply | 1.08 to 1.32 V, the macro's supply on a pin of its own |
+
+The rows below run on the buffer and the stage alone, driven at the buffer's
+input by a sine of the tank's amplitude at each corner through half the
+tank's loaded Rp on each side. I and Q drive the LO switches of a
+double-balanced passive mixer each (benches/mixer_switches.spice: four 8 um
+by 0.13 um gates a side and 10 fF of wire, channels at 0.65 V), and f0/4
+drives the clock input of the kit's sg13g2_dfrbp_1. Division is counted at
+2.15, 2.48 and 2.75 GHz, the swing is judged at 2.48 GHz, the top ISM
+channel, and the start row covers four set latch states, a balanced one and
+power-up with en high. The figures come from the CI run of commit 98f903e
+and are schematic figures (the stage and the buffer are not drawn).
+
+| Row | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output periods of I, Q and f0/4 that do not hold exactly 2, 2 and 4 clock rises, over 20 ns at 2.15, 2.48 and 2.75 GHz | at most 0 | 0 | 0 | 0 |  | 4 | schematic (stage and buffer) | met |
+| Q lagging I by 90 degrees, worst error at 2.15, 2.48 and 2.75 GHz | at most 2 | 0.04323 | 0.04323 | 0.04323 | degrees | 1 | schematic (stage and buffer) | met |
+| Q lagging I by 90 degrees at 2.48 GHz, every one of 16 fixed-seed mismatch samples | at most 3 | 0.02317 |  | 0.804 | degrees | 16 | schematic (stage and buffer) | met |
+| Smaller differential peak-to-peak of I and Q into the mixer-switch fixture at 2.48 GHz, the top ISM channel | at least 300 | 396 | 444.9 | 447.9 | mV | 4 | schematic (stage and buffer) | met |
+| Smallest duty cycle of the f0/4 CMOS clock at 2.15, 2.48 and 2.75 GHz | at least 45 | 50.94 | 51.62 | 51.62 | % | 4 | schematic (stage and buffer) | met |
+| Largest duty cycle of the f0/4 CMOS clock at 2.15, 2.48 and 2.75 GHz | at most 55 | 51.49 | 52.1 | 53.23 | % | 4 | schematic (stage and buffer) | met |
+| Supply current of the stage at 2.48 GHz, buffer excluded | at most 0.6 | 0.5499 | 0.5499 | 0.5499 | mA | 1 | schematic (stage and buffer) | met |
+| First clock rise to the start of steady division of I, Q and f0/4, from four set latch states, a balanced one and power-up with en high | at most 20 | 3.878 | 3.96 | 5.836 | ns | 4 | schematic (stage and buffer) | met |
+| Supply current of the stage with en low | at most 1 | 0.0001683 | 0.03327 | 0.08255 | uA | 4 | schematic (stage and buffer) | met |
+
+Generated by doc/scripts/rows.tcl from the values of the CI run of commit 98f903e. The least and greatest values run over the four corners (over the 16 fixed-seed mismatch samples for the mismatch row).
+
+The stage draws 0.550 mA at tt at 2.48 GHz (0.66 mW at 1.2 V), beside the
+macro's 2.82 mW, and 0.469 to 0.615 mA over the corners (0.469 at ss_cold,
+0.487 at ss_hot, 0.615 at ff_cold). The same run gives these figures beyond
+the rows:
+
+| Corner | I and Q swing at 2.75 GHz (mV) | Stage current at 2.48 GHz (mA) | I's rises before the first clock rise | Current with en low (uA) |
+|---|---|---|---|---|
+| tt | 376.6 | 0.550 | 9 | 0.033 |
+| ss_cold | 363.9 | 0.469 | 5 | 0.0002 |
+| ss_hot | 299.4 | 0.487 | 1 | 0.083 |
+| ff_cold | 374.4 | 0.615 | 16 | 0.017 |
+
+With en high and no clock yet, the stage can run on its own (design review,
+finding 41): I rose up to 16 times between power-up and the first clock rise
+in the start bench, so the band-select logic must count only after the
+macro's start-up time. In the whole macro at tt, started from enable with the
+stage in place of its load fixture (benches/design.toml, divider_macro,
+signoff sim of commit afc0913, extracted core and the stage's schematic),
+nothing rose at I or f0/4 before the first clock rise at 57.3 ns, because
+every tail rises with nref. I and Q divided from 58.7 and 58.1 ns after
+enable and f0/4 from 61.3 ns, with the tank at 90% of its amplitude at
+69.8 ns. The divider's benches were not run at the crossing corners.
+
+![I, Q and f0/4 at tt](divider.png)
 
 ## Layout
 

@@ -2022,3 +2022,155 @@ core").
   because the bank offsets do not move with vtune.
 - **A one-row table was refused.** The measure package's table reader needs two
   rows, so the inductor branch's single admittance is written as figures.
+
+## Divide-by-two quadrature stage
+
+The stage (circuits/divider.spice) takes clk_p and clk_n from the buffer and
+gives I and Q at f0/2 and a rail-to-rail clock at f0/4 for the band-select
+logic. It has its own supply pin, so the macro's power row stays as the
+specification writes it.
+
+| Block | File | Tail | Role |
+|---|---|---|---|
+| Master and slave latches | cml_latch | 200 uA each, 4:1 from the 50 uA reference diode | I (master) and Q (slave) at f0/2, clocked from clk_p and clk_n |
+| f0/4 divide-by-two | cml_latch_low, twice | 10 uA each, 1:5 | Clocked from I |
+| Dummy on Q | cml_latch_low, twice | 10 uA each | The same clock input on Q, outputs unused (design review, finding 36) |
+| CML-to-CMOS converter | cml_to_cmos, cml_to_cmos_amplifier | 8 uA in each of two amplifiers | f0/4 rail to rail into a standard cell's input |
+
+Each latch is a tracking pair and a cross-coupled holding pair on a clocked
+pair, with rppd loads and a tail mirrored from nref. The tail stays, because
+the buffer's outputs sit near vdd - 0.24 V (finding 37). nref reaches the
+tails through an NMOS pass device that en opens, and a second NMOS grounds
+their gates while en is low. The converter's amplifier outputs are set apart
+while en is low, one pulled to vss and one to vdd, so the cross-coupled stages
+after them rest without contention.
+
+The latch's clock pairs are 4 um by 0.13 um, so each of clk_p and clk_n sees
+two such gates, one in the master and one in the slave, with their sources on
+a tail. That is the load that benches/divider_load.spice stands for, so the
+macro's benches keep the fixture. The divider bench, which drives the real
+stage from the real buffer, reads the buffer's differential swing at 1.135 V
+peak-to-peak at tt and 2.48 GHz (measure::swing_pp on the divider bench's
+clock, read by hand from the CI run of commit 98f903e), against 1.135 V in the
+macro's startup bench with the fixture (clock_swing, same run).
+
+### The fixture and the benches
+
+The quadrature outputs drive benches/mixer_switches.spice on each of I and Q:
+the LO switches of a double-balanced passive mixer, four 8 um by 0.13 um gates
+a side and 10 fF of wire, with their channels at 0.65 V, where the CML LO's
+low level (about vdd - 0.25 V) turns the switches off. An AC analysis puts
+45 to 56 fF on each side at that bias (63 fF with the channels at 0.3 V, where
+the switches never turn off). The f0/4 output drives the clock input of the
+kit's sg13g2_dfrbp_1, wired to toggle.
+
+The benches drive the buffer and the stage alone (benches/divider_harness.spice):
+a sine on each tank pin through 218 ohm, half of the tank's loaded Rp of 436
+ohm (Q of 9.49 at 46 ohm), with a differential amplitude that follows vdd
+through the corners as the startup bench finds it (0.52 V at 1.08 V, 0.68 V at
+1.2 V, 0.84 V at 1.32 V, CI run of commit 2854a44, extracted core). nref comes
+from a copy of the macro's reference diode with its 2 kohm feed, grounded while
+en is low as bias_n grounds it.
+
+| Bench | Runs | Estimate before it was built | Measured, one corner (signoff sim, schematic) |
+|---|---|---|---|
+| divider | 30 ns at 2.15, 2.48 and 2.75 GHz, read from 10 ns | 1.5 CPU minutes a corner | 48 to 52 s |
+| divider_start | four kicked latch states and a balanced one (30 ns each), power-up with en high (55 ns), en low (10 ns) | 1 CPU minute a corner | 97 to 112 s |
+| divider_mismatch | 20 ns at 2.48 GHz, 16 samples at tt | 8 CPU minutes in all | about 2 CPU minutes in all |
+
+The planted fault (tests/faults/divider_q_crossed.patch, Q's port pair
+crossed in the stage's subcircuit line) reruns only the divider bench at tt,
+because the quadrature row is a typical-corner row. It reads 180.06 degrees
+(signoff sim of the patched copy of commit f5a82ca), and the faults check of
+the CI run of commit 98f903e finds it caught.
+
+Edges are counted on the differential signals with 50 mV of hysteresis. Each
+output period must hold exactly 2 (I, Q) or 4 (f0/4) clock rises over 10 to
+30 ns at each input frequency. The start row takes the time from the first
+clock rise to the start of the output period from which every later period
+divides correctly, for I, Q and f0/4 in every case.
+
+### Failures met
+
+The figures in this list come from runs at one corner during the design
+(`signoff sim` of the divider benches, and hand runs of their generated decks
+with one block changed), on the schematic, between commits 1243eb3 and
+98f903e, except where a CI run is named.
+
+- **A latch with 4 um holding devices did not hold.** With 1.18 kohm loads and
+  a 200 uA tail, its outputs settled at 1.079 V both, the gain of the holding
+  pair at 100 uA a device being under 1 (gm/Id near 8 V^-1). The holding pair
+  went to 12 um and the tracking pair to 8 um, which held 1.20 and 0.88 V.
+- **A balanced latch never left its balance.** The operating point leaves every
+  latch at its metastable point, and in a noiseless simulation the symmetric
+  clock never moves it, so I, Q and f0/4 read 0 V at every input. The harness
+  adds seeded currents at the load resistors' thermal level on I, Q and the
+  f0/4 latch, as the macro bench does for the tank.
+- **The mixer's load and the stage's current pulled apart.** With the
+  switches' channels at 0.3 V (63 fF a side), a 200 uA tail with 1.3 kohm
+  loads divided at 2.15 GHz but not at 2.75 GHz, and 233 uA tails left
+  0.23 V of swing at ss_hot and 2.75 GHz. Biasing the mixer where its switches
+  turn off (0.65 V) takes about a quarter of that load, and 200 uA with
+  1.5 kohm gives 396 to 448 mV at 2.48 GHz and at least 299 mV at 2.75 GHz
+  (CI run of commit 98f903e).
+  The swing row is judged at 2.48 GHz, the top ISM channel, and the top of the
+  band bench's range is judged for division only.
+- **A single amplifier skewed the f0/4 duty cycle.** A symmetric OTA (mirrored
+  up and down currents) with two inverters gave 28 to 41% at 2.75 GHz, its
+  output rising faster than it fell. Two amplifiers of opposite polarity with
+  cross-coupled inverters after them gave 46 to 47%, but drew 190 uA at tt,
+  because the amplifiers' outputs never reached the rails and the inverters
+  after them sat half on. A weak cross-coupled pair on the amplifiers' outputs
+  either held them (the amplifiers could not flip it) or gave 30 to 37%.
+- **The level restorer alone gave 57%.** An NMOS-input cross-coupled stage
+  (DCVSL) on the amplifiers' outputs reaches the rails with no static current,
+  but falls fast and rises slowly. A cross-coupled pair on the outputs, as
+  strong as the output inverters, makes each edge the fast fall of one side
+  (51 to 53%). At twice its present size that pair cost 85 uA in contention,
+  so both it and the output inverters are 0.5 um and 1 um wide. With 1 um
+  NMOS against a 0.5 um PMOS the restorer held one side at 0.47 V at ss_cold
+  and the output stopped, so the NMOS are 2 um and the PMOS 0.5 by 0.26 um.
+- **The converter drew 140 uA with en low.** Both amplifier outputs were held
+  low, so both restorer outputs rose, both output inverters pulled low and the
+  aligner fought them. One output is now pulled to vdd instead, and an off copy
+  of each hold device sits on the other side, because the one-sided pull-up's
+  drain moved the duty cycle to 56% at ss_hot.
+- **The edge count read a miscount where there was none.** At ss_hot and
+  2.15 GHz the f0/4 clock's rises fall within a few picoseconds of clock
+  rises, so a jitter of 1 ps moved a clock edge from one output period into
+  the next. measure::miscounts now moves each output rise and each window end
+  back to halfway before its nearest clock rise, and a clock past the end of
+  the trace is extended at its last period. Both cases have their tests.
+- **The stage started 10 ns late after power-up with the clock at 5 ns.** The
+  50 uA reference charges the mirror gates on nref (the buffer's 192 um tail
+  among them) in about 10 ns. In the macro the tank takes 50 ns or more after
+  power-up, so the power-up case starts its clock 30 ns after the supplies.
+
+### Running on its own (design review, finding 41)
+
+With en high and no clock, the buffer's outputs sit equal, every latch splits
+its current, and the loop of master and slave can run on its own. The start
+bench counts I's rises before the clock in every case (free_rises, the
+largest; signoff sim of commit afc0913). At tt and ff_cold I rose 9 and 16
+times in the 29 ns between power-up and the clock. At ss_cold it rose 4 or 5
+times in the 4 ns after each kick, but not after power-up, and at ss_hot once
+after one kick. In the whole macro at tt (benches/design.toml,
+divider_macro, signoff sim of commit afc0913, extracted core) nothing rose at
+I or f0/4 between enable and the first clock rise, because nref, and with it
+every tail, rises with the macro's bias over the same time. The first clock
+rise came 57.3 ns after enable, with the tank at 90% of its amplitude at
+69.8 ns; I and Q divided from 58.7 and 58.1 ns, and f0/4 from 61.3 ns.
+The logic must still count only after the macro's start-up time, because the
+free run at the corners is real.
+
+### The CI run with the stage
+
+The CI run of commit 98f903e (`bash .ci/run` in a fresh clone with an empty
+HOME, pinned to cores 0 and 1 with taskset, nothing else heavy running) took
+73.2 minutes of wall time and 144.7 CPU minutes (8620 s user, 61 s system),
+against 67.5 minutes and 133 CPU minutes for commit 2854a44 before the stage.
+The spec check took 4012 s and the faults 335 s. It ended SIGNOFF OPEN on the
+macro (29 of 30 rows, adaptive_action the one open) and SIGNOFF PASS on the
+core, and every divider row was met at every corner it runs at. The macro's
+figures are the same as in the run of commit 2854a44. Six CPU minutes are left
+under the 150 aimed at for the band-select logic's testbench and flow.
