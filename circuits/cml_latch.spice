@@ -16,7 +16,8 @@ XT1 q_n d_p track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u
 XT2 q_p d_n track vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * holding pair
-* 4 um gates held only gm R of about 0.9 at 100 uA a device; 12 um gives 2.
+* 4 um gates held no state at 200 uA with 1.18 kohm loads (both outputs at
+* 1.079 V); 12 um holds 1.20 and 0.88 V.
 XH1 q_n q_p hold vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XH2 q_p q_n hold vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 

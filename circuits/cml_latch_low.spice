@@ -6,7 +6,7 @@
 XMT tail nbias vss vss sg13_lv_nmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * clock pair
-* 1 um gates keep the load on the quadrature output I near 4 fF a side.
+* 1 um gates keep this stage's load on I small beside the mixer's.
 XCT track clk_p tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCH hold clk_n tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

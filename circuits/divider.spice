@@ -5,7 +5,8 @@
 * enable
 XIEN enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIEP enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The pass device and the tails' gates filter the f0/2 kick-back off nref.
+* The pass device and the tails' gates form a low-pass between nref and
+* the tails, against the latches' kick-back at f0/2.
 XBP nbias en nref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBD nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
