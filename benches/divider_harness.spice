@@ -53,8 +53,10 @@ INOISEQ 0 q_p dc 0 trrandom(2 100p 0 {noise_scale*3.3e-12/sqrt(200e-12)} 0)
 INOISEF 0 xdiv.f_p dc 0 trrandom(2 100p 0 {noise_scale*0.8e-12/sqrt(200e-12)} 0)
 
 * initial latch states
-* Currents of either sign on I, Q and the f0/4 latch before the clock
-* starts, 20 uA for 0.6 ns, leave each latch in the state that kick_* selects.
+* Currents of either sign on I, Q and the f0/4 latch, 20 uA for 0.6 ns, start
+* each latch from the state that kick_* selects. Where the loop then runs on
+* its own before the clock (ss_cold), the first clock edge finds it wherever
+* that run has left it.
 IKICKI 0 i_p pwl(0 0 0.2n {kick_i*20u} 0.8n {kick_i*20u} 1n 0)
 IKICKQ 0 q_p pwl(0 0 0.2n {kick_q*20u} 0.8n {kick_q*20u} 1n 0)
 IKICKF 0 xdiv.f_p pwl(0 0 0.2n {kick_f*20u} 0.8n {kick_f*20u} 1n 0)

@@ -20,7 +20,7 @@ foreach frequency {2.15e9 2.48e9 2.75e9} {
     set to [lindex $t end]
     foreach {name column} {
         clk_p v(clk_p)  clk_n v(clk_n)  i_p v(i_p)  i_n v(i_n)  q_p v(q_p)  q_n v(q_n)
-        div4 v(div4)  supply i(vddd)
+        div4 v(div4)  count v(count)  supply i(vddd)
     } {
         set $name [measure::column $data $column]
     }
@@ -32,6 +32,10 @@ foreach frequency {2.15e9 2.48e9 2.75e9} {
     incr miscounts [measure::miscounts $t $clock $i 2 $from $to $hysteresis]
     incr miscounts [measure::miscounts $t $clock $q 2 $from $to $hysteresis]
     incr miscounts [measure::miscounts $t $clock $cmos 4 $from $to $hysteresis]
+
+    # the standard cell that f0/4 clocks must toggle once for every f0/4 rise
+    set toggle [lmap v $count {expr {$v - 0.5 * $vdd}}]
+    incr miscounts [measure::miscounts $t $cmos $toggle 2 $from $to $hysteresis]
 
     lappend errors [expr {abs([measure::quadrature_deg $t $i $q $from $to $hysteresis] - 90)}]
     lappend duties [measure::duty_pct $t $div4 [expr {0.5 * $vdd}] $from $to]

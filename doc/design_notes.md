@@ -2174,3 +2174,13 @@ macro (29 of 30 rows, adaptive_action the one open) and SIGNOFF PASS on the
 core, and every divider row was met at every corner it runs at. The macro's
 figures are the same as in the run of commit 2854a44. Six CPU minutes are left
 under the 150 aimed at for the band-select logic's testbench and flow.
+
+### Review of the stage
+
+The f0/4 clock's rising edge pauses near 0.5 V for about 0.1 ns at tt
+(doc/divider.png), where the output inverter and the aligner hand over. A
+standard cell clocked on such an edge could count it twice, and the divider
+bench wrote the toggling flip-flop's output without reading it. The division
+row now also counts the flip-flop's periods against f0/4 (2 rises of f0/4
+each). On the waveforms of the CI run of commit 98f903e that count finds no
+miscount at any corner or input frequency.
