@@ -207,10 +207,29 @@ module huskel_vco #(
     end
 
     // Tank state, refreshed at every clock edge and input change
+    // The large-signal average is nearly all of the model's run time, so the
+    // capacitance is kept until the code, vtune or the swing (by more than
+    // 1 uV) moves. Once the envelope has settled, an edge then costs an
+    // exponential and a square root instead of the whole average.
+    localparam real SWING_STEP = 1e-6;
+    real held_capacitance;
+    real held_amplitude;
+    real held_vtune;
+    logic [1:0] held_band;
+    logic held = 1'b0;
+
     task automatic refresh();
         if (running) begin
             amplitude = envelope(($realtime - start_time) * 1e-12);
-            frequency = tank_frequency(tank_capacitance(band, vtune, amplitude));
+            if (!held || band !== held_band || vtune != held_vtune
+                    || $abs(amplitude - held_amplitude) > SWING_STEP) begin
+                held_capacitance = tank_capacitance(band, vtune, amplitude);
+                held_band = band;
+                held_vtune = vtune;
+                held_amplitude = amplitude;
+                held = 1'b1;
+            end
+            frequency = tank_frequency(held_capacitance);
         end else begin
             amplitude = 0.0;
             frequency = 0.0;
