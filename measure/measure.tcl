@@ -94,7 +94,7 @@ proc ::measure::report {name value} {
 }
 
 namespace eval ::measure {
-    foreach part {wrdata waveform startup conduction balance band noise figures disturb model divider} {
+    foreach part {wrdata waveform startup conduction balance band noise figures disturb model divider testbench flow} {
         source [file join $here $part.tcl]
     }
     unset part
