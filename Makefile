@@ -103,3 +103,19 @@ plots: layout
 	tclsh doc/scripts/phase_noise.tcl doc/phase_noise.png "$(LABEL)" ss_hot $(RUN) $(OFFSET_RUNS)
 	tclsh doc/scripts/divider.tcl $(RUN) tt "$(LABEL)" doc/divider.png
 	$(PYTHON_EXE) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+# Synthesised band-select logic in d_cosim with the macro and the stage at tt,
+# outside CI. MIXED_STOP ends the run early (320n is 300 ns from enable), to
+# check the bridges and the rate before the whole search.
+MIXED_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+MIXED_STOP ?=
+MIXED_OUT ?= build/signoff/mixed
+.PHONY: mixed
+mixed:
+	mkdir -p build/mixed
+	TMPDIR=/tmp LIBERTY=$(MIXED_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib NETLIST=build/mixed/band_select.v \
+	    yosys -q -l build/mixed/synth.log -c benches/band_select_mixed/synth.tcl
+	iverilog -g2012 -s band_select_mixed -I build/mixed -o build/mixed/band_select_mixed.vvp \
+	    benches/band_select_mixed/band_select_mixed.sv $(MIXED_STDCELL)/verilog/sg13g2_stdcell.v $(MIXED_STDCELL)/verilog/sg13g2_udp.v \
+	    > build/mixed/iverilog.log 2>&1 || (grep -v "sorry: ifnone" build/mixed/iverilog.log; exit 1)
+	$(SIGNOFF) sim benches/design.toml band_select_mixed --corner tt --out $(MIXED_OUT) $(if $(MIXED_STOP),--at t_stop=$(MIXED_STOP))
