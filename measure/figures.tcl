@@ -1,12 +1,7 @@
 # Figures that a deck writes as "name = number" lines
 
 proc ::measure::read_figures {path} {
-    if {![file exists $path]} {
-        Fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ReadText $path]
     set figures [dict create]
     set number 0
     foreach line [split $text \n] {

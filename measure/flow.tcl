@@ -1,20 +1,10 @@
 # Slack, violations, cells and area from the band-select flow's reports
 
-proc ::measure::FlowLines {path} {
-    if {![file exists $path]} {
-        Fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    split $text \n
-}
-
 # Worst setup and hold slack in ns from a timing log of report_worst_slack
 proc ::measure::flow_slack {path} {
     set slack [dict create]
     set number 0
-    foreach line [FlowLines $path] {
+    foreach line [split [ReadText $path] \n] {
         incr number
         if {![string match "worst slack*" $line]} {
             continue
@@ -43,7 +33,7 @@ proc ::measure::flow_violations {path} {
     set count ""
     set complete 0
     set number 0
-    foreach line [FlowLines $path] {
+    foreach line [split [ReadText $path] \n] {
         incr number
         if {[string match "*Number of violations*" $line]} {
             if {![regexp {^\[INFO DRT-0199\]\s+Number of violations = ([0-9]+)\.$} $line -> count]} {
@@ -72,7 +62,7 @@ proc ::measure::flow_cells {path} {
     set total ""
     set inside 0
     set number 0
-    foreach line [FlowLines $path] {
+    foreach line [split [ReadText $path] \n] {
         incr number
         if {[string match "Design area*" $line]} {
             if {$area ne ""} {

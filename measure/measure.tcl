@@ -11,6 +11,16 @@ proc ::measure::Fail {message} {
     return -code error -errorcode {MEASURE} "measure: $message"
 }
 
+proc ::measure::ReadText {path} {
+    if {![file exists $path]} {
+        Fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::measure::Number {what value} {
     variable largest
     if {![string is double -strict $value] || $value != $value

@@ -1,15 +1,5 @@
 # Failures, misses and cases from the band-select testbench's log
 
-proc ::measure::ReadText {path} {
-    if {![file exists $path]} {
-        Fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc ::measure::CaseName {where name} {
     if {![regexp {^[A-Za-z0-9_]+$} $name]} {
         Fail "$where: \"$name\" is no case name"

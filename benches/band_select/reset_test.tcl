@@ -9,17 +9,8 @@ proc fail {message} {
     exit 1
 }
 
-# Work folder: --out DIR by hand, else signoff's
-if {[llength $argv] == 2 && [lindex $argv 0] eq "--out"} {
-    set folder [lindex $argv 1]
-} elseif {[llength $argv]} {
-    fail "usage: tclsh benches/band_select/reset_test.tcl ?--out DIR?"
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "SIGNOFF_DIR is not set and no --out DIR was given"
-}
-file mkdir $folder
+source [file join $root benches band_select folder.tcl]
+set folder [work_folder reset_test.tcl $argv]
 
 set program [file join $folder reset_test.vvp]
 set log [file join $folder reset_test.log]
