@@ -314,8 +314,17 @@ here name their run in the design notes.
        middle of each code's range at ss_cold.
      - serious
      - The band-select logic counts each code at both ends of the tuning
-       range and keeps the largest margin.
-     - Comes with the band-select logic and its testbench.
+       range and keeps the largest margin. The overlaps on the extracted
+       core are smaller than planned (8.9 MHz inside the ISM band at
+       ss_hot), so the datasheet asks for a 4 us window, which keeps at
+       least 2.95 MHz.
+     - band_select_failures: the testbench around the model with each
+       corner's parameter file, a target in the middle of every overlap,
+       three ISM channels and one 2 MHz inside an overlap's end over 2 and
+       4 us, each checking the kept code's true margin against 2.75 MHz
+       and the best code's. The planted fault band_select_falling_assumed
+       (each code's range taken as if the frequency always fell) is caught
+       by it.
    * - 36
      - The second divide-by-two loads one quadrature phase by 10 to 15 fF,
        4 to 9 degrees against a 2-degree row.
@@ -343,8 +352,10 @@ here name their run in the design notes.
        saved on longer settles).
      - The CI run's wall and CPU time, recorded in the design notes: 67.5
        minutes and 133 CPU minutes pinned to two cores on a quiet machine
-       (CI run of commit 2854a44), and 73.2 minutes and 144.7 CPU minutes
-       with the divider's benches (CI run of commit 98f903e).
+       (CI run of commit 2854a44), 73.2 minutes and 144.7 CPU minutes
+       with the divider's benches (CI run of commit 98f903e), and 73.5
+       minutes and 143.1 CPU minutes with the band-select logic's
+       testbench, reset test, flow and fault (CI run of commit 7c545c3).
    * - 39
      - Scaling the coupling caps and the gates moves the series load on
        tank_p and tank_n by different amounts, so the fixed MIMs must give
@@ -368,5 +379,9 @@ here name their run in the design notes.
        time after every code or vtune change.
      - The divider_start bench prints how often I rises before the clock
        (free_rises, up to 16 at ff_cold after power-up), and divider_start
-       holds the first division within 20 ns of the first clock rise. The
-       logic's side comes with the band-select logic's testbench.
+       holds the first division within 20 ns of the first clock rise. On
+       the logic's side, band_select_failures holds the late-start case: a
+       290 ns start-up with the search started at enable, the stand-in
+       divider running on its own until the clock, and settling shorter
+       than the start-up, which a copy of the logic without its start-up
+       wait fails.

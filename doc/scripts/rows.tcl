@@ -71,14 +71,21 @@ proc figure {value} {
 
 # Every bench simulates the merged extracted core with the buffer's schematic,
 # and the divider's benches the stage and the buffer from their schematics;
-# the model row compares the model with it, and the phase-noise rows are estimates
+# the model row compares the model with it, and the phase-noise rows are
+# estimates. The logic's testbench runs around the model, its reset test on
+# the RTL, and its flow rows read the routed block.
 proc source_of {name} {
     switch -- $name {
         model_agreement {return "model against extracted core"}
         phase_noise - fom {return "extracted core, estimate"}
+        band_select_failures {return "RTL around the model"}
+        band_select_reset {return "RTL"}
         default {
             if {[string match divider* $name]} {
                 return "schematic (stage and buffer)"
+            }
+            if {[string match band_select* $name]} {
+                return "routed logic"
             }
             return "extracted core"
         }

@@ -6,8 +6,10 @@ PMOS share a single 1 mA branch through a 3 nH tank inductor, and each device's
 gate is set by an adaptive mirror that starts the oscillator with a strong bias
 and pulls it back as the swing grows. A common-mode loop holds the tank midpoint
 at vdd/2, and a CML buffer drives a divide-by-two quadrature stage, which gives
-I and Q at f0/2 for the radio's mixers and a CMOS clock at f0/4 for the
-band-select logic.
+I and Q at f0/2 for the radio's mixers and a CMOS clock at f0/4. The
+band-select logic counts that clock against the radio's crystal at both ends
+of the tuning range for each band code, and picks the code that holds the
+channel with the largest margin.
 
 ```
             vdd ─────────────┬───────────────────────────────┐
@@ -25,9 +27,17 @@ band-select logic.
  vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴───────►│ divider          ├──► i_p, i_n (f0/2)
  band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     ├───────────►│ CML master-slave ├──► q_p, q_n (f0/2)
          └───────────────────────┘      └────────────────┘ clk_n     │ f0/4 ÷2, to CMOS ├──► div4 (f0/4)
-                                                      nref, en ─────►│ own vdd pin      │
-                                                                     └──────────────────┘
-   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor, buffer and divider are not)
+              ▲    ▲                                  nref, en ─────►│ own vdd pin      │
+        vtune │    │ band                                            └────────┬─────────┘
+              │    │      ┌──────────────────────────────┐     count_clock    │
+              │    └──────┤ band_select (rtl, f0/4 and   │◄───────────────────┘
+   loop filter┘           │ reference clock domains)     │◄── reference_clock, start, target,
+   (radio's) ◄────────────┤ counts both tuning ends of   │    window_cycles, vco_enable, reset_n
+        hold_tune,        │ each code, keeps the largest │──► busy, done, no_code, margin
+        tune_high         │ margin                       │
+                          └──────────────────────────────┘
+   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor, buffer and divider are not;
+   band_select goes through the stock OpenROAD flow)
 ```
 
 ## Ports
@@ -55,11 +65,29 @@ macro's power is read without it.
 | div4 | output | f0/4, rail to rail, into a standard cell's input |
 | vdd, vss | supply | The divider's own supply, at the macro's vdd |
 
+The band-select logic (rtl/band_select.sv) is synthesisable SystemVerilog with
+two clocks, the radio's reference and the divider's f0/4.
+
+| Logic port | Direction | Description |
+|---|---|---|
+| reference_clock | input | The radio's crystal clock, 16 to 40 MHz |
+| reset_n | input | Reset, active low, asserted asynchronously and released synchronously |
+| count_clock | input | div4 of the divider |
+| vco_enable | input | The macro's en. Counting waits for the macro's start-up after it rises |
+| start | input | A rising edge starts a search |
+| target[15:0] | input | round(f_channel / 4 x window_cycles / f_reference) |
+| window_cycles[7:0] | input | Reference cycles in each counting window, at least 4 us |
+| band[1:0] | output | The code under test, then the kept code, into band1 and band0 |
+| hold_tune, tune_high | output | Ask the loop filter to hold vtune at 0.1 V (tune_high low) or vdd - 0.1 V |
+| busy, done | output | A search is running; it has ended |
+| no_code | output | No code holds the target |
+| margin[16:0] | output | The kept code's margin in counts, signed |
+
 ## Results
 
 The datasheet, doc/datasheet.md, gives every row with its least, typical and
 greatest value, the figures beyond the rows and the plots. The table below is
-signoff's spec/table.md from the CI run of commit 98f903e (`bash .ci/run` in a
+signoff's spec/table.md from the CI run of commit 7c545c3 (`bash .ci/run` in a
 fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which ended
 SIGNOFF OPEN on signoff/huskel.toml, with adaptive_action the one row missed
 and on signoff/pending, and SIGNOFF PASS on signoff/core.toml. Every figure of
@@ -67,8 +95,13 @@ the macro comes from the extracted core (the merged netlist of the drawn core,
 with the tank-route resistance in the macro netlist), and the model row
 compares the real-number model with it. signoff marks the rows "on the
 schematic" because the buffer, which is not drawn, is simulated from its
-schematic. The divider's nine rows (the last nine) simulate the buffer and
-the stage from their schematics. The phase-noise and FoM figures are
+schematic. The divider's nine rows (after the model row and the six
+project rows of the core) simulate the buffer and the stage from their
+schematics. The band-select logic's seven rows are read once (marked tt):
+its testbench and reset test run the logic in Icarus, the testbench around
+the model with every corner's parameter file, and the slack rows come from
+the stock OpenROAD flow's routed block at the standard cells' slow and fast
+corners. The phase-noise and FoM figures are
 estimates, from the ISF and .noise densities with the bias FM terms at the
 steepest tuning point.
 
@@ -96,7 +129,7 @@ steepest tuning point.
 | Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 22.621 | mV | ff_cold | 22.621 | 63.785 | met on the schematic |
 | Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 176.51 | degrees | ss_cold | 160.6 | 176.51 | met on the schematic |
 | Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.20153 | % | ff_cold | 0.11579 | 0.20153 | met on the schematic |
-| Output periods of I, Q and f0/4 that do not hold exactly 2, 2 and 4 clock rises, over 20 ns at 2.15, 2.48 and 2.75 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Output periods of I, Q and f0/4 that do not hold exactly 2, 2 and 4 clock rises, and of the toggling flip-flop on f0/4 that do not hold 2 f0/4 rises, over 20 ns at 2.15, 2.48 and 2.75 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Q lagging I by 90 degrees, worst error at 2.15, 2.48 and 2.75 GHz | at most 2 | 0.043229 | degrees | tt | 0.043229 | 0.043229 | met on the schematic |
 | Q lagging I by 90 degrees at 2.48 GHz, every one of 16 fixed-seed mismatch samples | at most 3 | 0.804 | degrees | tt sample 10 | 0.023168 | 0.804 | met on the schematic |
 | Smaller differential peak-to-peak of I and Q into the mixer-switch fixture at 2.48 GHz, the top ISM channel | at least 300 | 396.04 | mV | ss_hot | 396.04 | 447.93 | met on the schematic |
@@ -105,6 +138,13 @@ steepest tuning point.
 | Supply current of the stage at 2.48 GHz, buffer excluded | at most 0.6 | 0.54994 | mA | tt | 0.54994 | 0.54994 | met on the schematic |
 | First clock rise to the start of steady division of I, Q and f0/4, from four set latch states, a balanced one and power-up with en high | at most 20 | 5.8357 | ns | ss_hot | 3.8785 | 5.8357 | met on the schematic |
 | Supply current of the stage with en low | at most 1 | 0.082553 | uA | ss_hot | 0.00016826 | 0.082553 | met on the schematic |
+| Failed checks of the band-select testbench's cases that are not listed as misses: chosen code, no_code and margin around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown or floating outputs of the band-select logic from the first reference edge after reset through a whole search | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.1173 | ns | tt | 0.1173 | 0.1173 | met |
+| Worst hold slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.2235 | ns | tt | 0.2235 | 0.2235 | met |
+| Worst setup slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.8911 | ns | tt | 0.8911 | 0.8911 | met |
+| Worst hold slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.0787 | ns | tt | 0.0787 | 0.0787 | met |
+| Violations left by the detailed router on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Beyond the rows, the same run printed a disabled supply current of 0.002 to
 0.70 uA (iref excluded), a supply pushing of +56 to +100 MHz/V from a 10 mV
@@ -149,8 +189,10 @@ The project needs these tools, which the chip machine image provides:
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (OSDI models).
 - tclsh 8.6 with its tcltest package, for the measurements and their tests.
 - Magic 8.3 and KLayout's Python module ($PYTHON_EXE), for the layout.
-- Icarus Verilog 13 (iverilog and vvp), for the real-number model and its
-  testbench.
+- Icarus Verilog 13 (iverilog and vvp), for the real-number model, the
+  band-select logic's testbench and reset test, and the mixed run's logic.
+- Yosys with read_slang and the stock OpenROAD-flow-scripts under
+  `$FLOW_HOME` (ihp-sg13g2 platform), for the band-select logic's flow.
 - gnuplot (the Debian package gnuplot-nox), for the datasheet's plots only;
   CI does not draw them.
 
@@ -174,18 +216,24 @@ and then runs `make test`.
 | `make plots RUN=DIR LABEL="..."` | Redraws the datasheet's plots from a sign-off run's folder (build/signoff/huskel), outside CI |
 | `signoff sim benches/design.toml start_gain --corner C` | Net conductance across the tank at resonance at every band point, for sizing, outside CI |
 | `signoff sim benches/design.toml divider_macro --corner tt` | The whole macro from enable with the divider in place of its load fixture, outside CI (5 minutes on one core) |
+| `signoff sim signoff/huskel.toml band_select --corner tt` | The band-select logic's self-checking testbench around the model, with every corner's parameter file (half a CPU minute); band_select_reset runs the reset test |
+| `tclsh flow/band_select/run.tcl --out DIR` | The stock OpenROAD flow on the band-select logic into DIR, then its slack at the slow and fast corners, violations, cells and area (3 CPU minutes); CI runs it as the bench band_select_flow |
+| `tclsh tests/cases/band_select/corners.tcl RUN "NAME"` | Writes the testbench's four corner parameter files from the model bench of the sign-off run folder RUN |
+| `make mixed` | The synthesised band-select logic in d_cosim with the transistor-level macro and divider at tt, searching a 2440 MHz channel, outside CI (about 5.3 hours on one core; MIXED_STOP=320n ends it early) |
 
-The CI run of commit 98f903e took 73.2 minutes of wall time and 144.7 CPU
-minutes pinned to two of this machine's eight cores, with nothing else heavy
-running, inside the 100 minutes and 150 CPU minutes aimed at there. The design
-notes give every run's times.
+The CI run of commit 7c545c3, with the band-select logic's testbench, reset
+test, flow and fault, took 73.5 minutes of wall time and 143.1 CPU minutes
+pinned to two of this machine's eight cores, inside the 100 minutes and 150
+CPU minutes aimed at there. The design notes give every run's times.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
+| rtl/ | The band-select logic |
+| flow/ | The OpenROAD flow's configuration, constraints and script for the band-select logic |
 | circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel; the divider and its blocks (cml_latch, cml_latch_low, cml_to_cmos, cml_to_cmos_amplifier) |
-| benches/ | ngspice decks (startup, sequence, disturb, band, balance, divider, divider_start, divider_mismatch), their Tcl post scripts, the divider-load and mixer-switch fixtures, the two harnesses, the triode probe (replicas of MN and MP) and the phase-noise command bench |
+| benches/ | ngspice decks (startup, sequence, disturb, band, balance, divider, divider_start, divider_mismatch), their Tcl post scripts, the divider-load and mixer-switch fixtures, the two harnesses, the triode probe (replicas of MN and MP), the phase-noise and model command benches, the band-select testbench and reset test (band_select/) and the mixed run's deck |
 | measure/ | Tcl package huskel_measure of waveform measurements |
 | layout/ | Magic script of the core, the EXTBlock, netlist merging and picture scripts |
 | model/ | Real-number SystemVerilog model of the macro and its testbench |
@@ -200,6 +248,6 @@ part of the specification that is not built yet. adaptive_action at the slow
 corners and three crossings outside CI (an envelope that rings with fast
 devices and worst-case passives and at the lowest band code with slow devices
 and best-case passives, and MN or MP in triode at ff devices, 85 C and
-1.08 V) are the misses left, and the band-select search in logic, the last
-of the specification's later work, is not built yet. The divider's benches
-were not run at the crossings. The datasheet is in doc/datasheet.md.
+1.08 V) are the misses left. The divider's benches were not run at the
+crossings, and the mixed run of the band-select logic with the transistors
+has not been run through a whole search. The datasheet is in doc/datasheet.md.

@@ -14,7 +14,7 @@ divide-by-two quadrature stage, which gives I and Q at f0/2 and a CMOS clock at
 f0/4 for the band-select logic.
 
 Every figure below names the run that made it and says whether it comes from
-the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 98f903e (`bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which printed every figure of the macro exactly as the CI run of commit 2854a44 had, because no circuit of the macro changed between them, in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core. The divider's benches simulated the buffer and the stage from their schematics.
+the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 98f903e (`bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which printed every figure of the macro exactly as the CI run of commit 2854a44 had, because no circuit of the macro changed between them, in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core. The divider's benches simulated the buffer and the stage from their schematics. The CI run of commit 7c545c3, which added the band-select logic and sped up the model, printed every figure of the macro and the divider exactly as that run did, and its own figures give the band-select logic's section.
 
 ## The published design, and what changed
 
@@ -79,9 +79,17 @@ Three things changed, and each changed the design:
  vtune ─►│ tank: varactors and   ├─┴─┴─►│  cml_buffer    ├───┴───────►│ divider          ├──► i_p, i_n (f0/2)
  band ──►│ 2-bit cap_cmim bank   │      │ rppd loads     ├───────────►│ CML master-slave ├──► q_p, q_n (f0/2)
          └───────────────────────┘      └────────────────┘ clk_n     │ f0/4 ÷2, to CMOS ├──► div4 (f0/4)
-                                                      nref, en ─────►│ own vdd pin      │
-                                                                     └──────────────────┘
-   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor, buffer and divider are not)
+              ▲    ▲                                  nref, en ─────►│ own vdd pin      │
+        vtune │    │ band                                            └────────┬─────────┘
+              │    │      ┌──────────────────────────────┐     count_clock    │
+              │    └──────┤ band_select (rtl, f0/4 and   │◄───────────────────┘
+   loop filter┘           │ reference clock domains)     │◄── reference_clock, start, target,
+   (radio's) ◄────────────┤ counts both tuning ends of   │    window_cycles, vco_enable, reset_n
+        hold_tune,        │ each code, keeps the largest │──► busy, done, no_code, margin
+        tune_high         │ margin                       │
+                          └──────────────────────────────┘
+   core = vco_pair + tank + bias_n + bias_p   (drawn; inductor, buffer and divider are not;
+   band_select goes through the stock OpenROAD flow)
 ```
 
 ## Ports
@@ -334,6 +342,106 @@ enable and f0/4 from 61.3 ns, with the tank at 90% of its amplitude at
 69.8 ns. The divider's benches were not run at the crossing corners.
 
 ![I, Q and f0/4 at tt](divider.png)
+
+## Band-select search
+
+The band-select logic (rtl/band_select.sv) picks the band code for a channel
+before the synthesiser locks. For each code it has the loop filter hold vtune
+at 0.1 V and then at vdd - 0.1 V, counts the f0/4 clock over a window of
+reference cycles, and keeps the code whose two counts bracket the channel's
+target with the largest margin. It works on the counts alone, so it assumes
+nothing about which way a code's curve runs. It waits for the macro's
+start-up after every enable and for a settling time after every change of
+code or level, so a divider running on its own before the clock is never
+counted.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| reference_clock | input | 1 | The radio's crystal clock, 16 to 40 MHz |
+| reset_n | input | 1 | Reset, active low, asserted asynchronously and released on each clock through a synchroniser |
+| count_clock | input | 1 | The divider's div4 output (f0/4) |
+| vco_enable | input | 1 | The macro's en, synchronised to the reference. The start-up wait restarts whenever it is low |
+| start | input | 1 | A rising edge starts a search when none is running. Synchronous to the reference |
+| target | input | 16 | round(f_channel / 4 x window_cycles / f_reference), held through the search |
+| window_cycles | input | 8 | Reference cycles in each window, at least 4 us (160 at 40 MHz, 64 at 16 MHz) |
+| band | output | 2 | The code under test during a search, then the kept code. Drives band1 and band0 |
+| hold_tune | output | 1 | High during a search: the loop filter holds vtune at the level tune_high asks |
+| tune_high | output | 1 | High asks vdd - 0.1 V, low 0.1 V |
+| busy | output | 1 | High during a search |
+| done | output | 1 | High from the end of a search to the next start |
+| no_code | output | 1 | No code holds the target. band then carries the code that came closest |
+| margin | output | 17, signed | The kept code's margin in counts, the smaller of target - lower count and upper count - target |
+
+Every output is a register on the reference clock. The parameters are
+STARTUP_CYCLES (16, 400 ns at 40 MHz, beyond the macro's 300 ns start-up
+row), SETTLE_CYCLES (20, 500 ns at 40 MHz) and DRAIN_CYCLES (8), all counted
+in reference cycles and sized for a 40 MHz crystal, so a slower one only
+waits longer.
+
+| Window | Search time at 40 MHz | One count at f0 | Margin kept inside the ISM band, every corner |
+|---|---|---|---|
+| 2 us (80 cycles) | 21.16 us | 2 MHz | 1.45 MHz |
+| 4 us (160 cycles) | 37.16 us | 1 MHz | 2.95 MHz |
+
+The margin is at least half of the overlap less three counts (the design
+notes, "Resolution and margin"), with the smallest overlap inside 2400 to
+2483.5 MHz, 8.9 MHz between codes 0 and 1 at ss_hot, from the band bench of
+the CI run of commit dbaefb6 (extracted core). The search times come from the
+testbench in the CI run of commit 7c545c3 (the logic around the model), where
+every one of its 41 cases passed. A 16 MHz reference with a 32-cycle window
+took 28.9 us.
+
+### Verification and flow
+
+The testbench runs the logic around the real-number model with the parameter
+files of the four corners, from the model bench of the CI run of commit
+dbaefb6, and with synthetic files for the edges: codes overlapping by 2 MHz,
+a target just inside the rising low end of a code's curve, curves that rise
+with vtune, and a 290 ns start-up with the search started at enable and the
+divider running on its own until the clock. The reset test asserts reset
+between clock edges with the count clock stopped and watches every output
+through a whole search. The flow is the stock OpenROAD flow on ihp-sg13g2
+(flow/band_select/run.tcl), routed on one core, and its slack is taken after
+routing at each Liberty corner alone, with a 5% derate, a 25 ns reference and
+f0/4 at 1.4545 ns (2.75 GHz over 4).
+
+| Row | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Failed checks of the band-select testbench's cases that are not listed as misses: chosen code, no_code and margin around the model | at most 0 | 0 | 0 | 0 |  | 1 | RTL around the model | met |
+| Unknown or floating outputs of the band-select logic from the first reference edge after reset through a whole search | at most 0 | 0 | 0 | 0 |  | 1 | RTL | met |
+| Worst setup slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.1173 | 0.1173 | 0.1173 | ns | 1 | routed logic | met |
+| Worst hold slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.2235 | 0.2235 | 0.2235 | ns | 1 | routed logic | met |
+| Worst setup slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.8911 | 0.8911 | 0.8911 | ns | 1 | routed logic | met |
+| Worst hold slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.0787 | 0.0787 | 0.0787 | ns | 1 | routed logic | met |
+| Violations left by the detailed router on the routed logic | at most 0 | 0 | 0 | 0 |  | 1 | routed logic | met |
+
+Generated by doc/scripts/rows.tcl from the values of the CI run of commit 7c545c3. Each row is read once, so its least, typical and greatest values are the same figure.
+
+| Flow figure (CI run of commit 7c545c3) | Value |
+|---|---|
+| Cells, fill and taps excluded | 1,276 |
+| Cell area | 16,399 um^2 |
+| Die | 220.8 by 224.3 um, core 180.5 by 181.4 um |
+| Worst setup path | the top nibble's increment at f0/4 (count[12] to count[15]), 0.117 ns of slack at the slow corner |
+| Worst hold path | target into the margin register at the fast corner, with no input delay assumed |
+| Testbench cases | 41, none failed and none listed as a miss |
+| Smallest true margin of the kept code over the corner cases that a code holds, 2 us | 3.55 MHz (ss_hot, the middle of the overlap of codes 1 and 2, near 2340 MHz) |
+
+### With the transistors
+
+`make mixed` synthesises the logic on the kit's typical cells (852 cells) and
+runs it in d_cosim with the transistor-level macro (extracted core) and
+divider at tt, searching 2440 MHz (target 1220 over 80 cycles of 40 MHz). A
+320 ns run on the logic of commit 7c545c3 (signoff sim of benches/design.toml
+with t_stop = 320 ns) showed the bridges and the loop-filter stand-in at work:
+busy rose 66 ns after start, band 0 was applied and vtune sat at 0.103 V,
+and f0 read 2581.1 MHz, a count of 1290.6 against 1288 in the model's code 0
+at 0.1 V. The whole search was not run on the transistors: at 0.87 s of one
+core for each simulated nanosecond it needs about 5.3 hours. The same deck
+with a behavioural oscillator (XSPICE d_osc at the model's tt counts) in place
+of the macro and the divider ran the whole search through the same bridges
+and synthesised logic in 3 minutes, and kept code 1 with no_code low and a
+margin of 25 counts after 21.6 us.
 
 ## Layout
 

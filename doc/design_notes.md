@@ -2184,3 +2184,214 @@ bench wrote the toggling flip-flop's output without reading it. The division
 row now also counts the flip-flop's periods against f0/4 (2 rises of f0/4
 each). On the waveforms of the CI run of commit 98f903e that count finds no
 miscount at any corner or input frequency.
+
+## Band-select search
+
+The search (rtl/band_select.sv) picks band[1:0] for a channel. For each code
+it asks the loop filter to hold vtune at 0.1 V and then at vdd - 0.1 V
+(hold_tune and tune_high), waits a settling time, and counts the divider's
+f0/4 clock over window_cycles reference cycles. The two counts bound what the
+code can reach, whichever way its curve runs, and the code whose range holds
+the target count with the largest margin is kept. The radio gives the target
+as round(f_channel / 4 x window_cycles / f_reference), 1220 for 2440 MHz over
+80 cycles of 40 MHz. no_code is raised when no code holds the target, and band
+then carries the code that came closest.
+
+| Parameter | Default | At 40 MHz | Why |
+|---|---|---|---|
+| STARTUP_CYCLES | 16 | 400 ns | The macro's start-up (at most 300 ns by its row) and the divider's first division (under 6 ns) |
+| SETTLE_CYCLES | 20 | 500 ns | The loop filter moving vtune end to end, and the amplitude loop after a code change |
+| DRAIN_CYCLES | 8 | 200 ns | Longest wait for the counter to stop before a count is void |
+| COUNT_BITS | 16 | | 11,000 counts at most (0.69 GHz over 255 cycles of 16 MHz) |
+
+### Clock crossing
+
+The counter runs on f0/4, asynchronous to the reference. The window's gate
+enters the counter's domain through two flip-flops, and the counter clears on
+its first edge and counts until the gate falls there. The synchronised gate
+returns through two more flip-flops as an acknowledge, and the reference
+domain reads the 16-bit count only after the acknowledge has fallen, when the
+counter has been still for at least two reference cycles. A count is kept
+only if the acknowledge was low when the window opened, rose during it and
+fell within DRAIN_CYCLES, so a stopped or missing f0/4 clock gives a void
+count and never a stale one. Reset is asserted asynchronously and released
+through a two-stage synchroniser in each domain. Every output is a register.
+
+At 0.69 GHz a 16-bit increment does not fit in a cycle at the slow corner,
+so the counter is four 4-bit nibbles, each with a registered carry into the
+next. The carries keep flowing for four edges after the gate falls.
+
+### Resolution and margin
+
+Each count lies within one of f0/4 x window, because the gate's two
+synchronised edges fall on the count clock's grid, and the radio's target is
+rounded to half a count. In an overlap of codes a and b, the search compares
+t - l_a against u_b - t, whose measured difference can be off by 3 counts
+(twice the target's half count and one count at each code's end). So the kept
+code's margin is at least (overlap - 3 counts) / 2, and a count is
+4 f_reference / window_cycles at f0: 2 MHz over 2 us and 1 MHz over 4 us.
+
+The plan counted on 11.5 MHz of smallest overlap, which gives 2.75 MHz of
+margin over 2 us. The band bench of the CI run of commit dbaefb6 (extracted
+core) gives smaller overlaps at the slow corners:
+
+| Corner | Smallest overlap | Smallest overlap inside 2400 to 2483.5 MHz |
+|---|---|---|
+| tt | 24.5 MHz (codes 1 and 2) | 24.5 MHz (codes 1 and 2, from 2395.0 MHz) |
+| ss_cold | 10.6 MHz | 13.2 MHz (codes 0 and 1, 2412.2 to 2425.4 MHz) |
+| ss_hot | 7.3 MHz (codes 1 and 2, 2338.7 to 2346.0 MHz) | 8.9 MHz (codes 0 and 1, 2415.8 to 2424.7 MHz) |
+| ff_cold | 37.0 MHz | 37.0 MHz |
+
+Over 2 us the worst ISM channel at ss_hot keeps only (8.9 - 6) / 2 = 1.45 MHz,
+so the datasheet asks for a window of at least 4 us (160 cycles at 40 MHz,
+64 at 16 MHz), which keeps (8.9 - 3) / 2 = 2.95 MHz. The window is an input,
+and the search takes 37 us at 40 MHz with it, against 21 us over 2 us. No
+code's range moved: the overlaps are what the class-C core gives (section
+"Class C in fact" above), and the search's resolution is what changed.
+
+### Testbench and reset test
+
+The testbench (benches/band_select/testbench.sv) runs the logic around the
+real-number model, whose clock is divided by four as the stage divides it. A
+loop-filter stand-in moves vtune toward the asked level with a 50 ns time
+constant, and until the model's oscillator runs the stand-in divider runs on
+its own at 380 MHz whenever en is high, as the stage can (design review,
+finding 41). A second model on the same file gives each code's true frequency
+at both ends of the range and on a 50 mV sweep, from which the checks are
+drawn. Each case checks the chosen code, no_code and the margin output.
+
+| Parameter file | Cases |
+|---|---|
+| tt, ss_cold, ss_hot, ff_cold (tests/cases/band_select, from the model bench of the CI run of commit dbaefb6 by corners.tcl) | The middle of every overlap, 2402, 2440 and 2480 MHz, 5 MHz below the lowest code and above the highest |
+| tt | vco_enable low for 8 cycles inside a window; a 16 MHz reference with a 32-cycle window |
+| ss_hot | 2 MHz inside the upper code's end of its ISM overlap, over 2 us and over 4 us |
+| tt_edges | Codes 1 and 2 overlapping by 2 MHz; a target 1 MHz inside code 0's measured top, below the rising low end of its curve |
+| rising_whole | Every code's frequency rising with vtune |
+| late_start | A start-up of 290 ns, the search started with enable, settling shortened to 200 ns behind a 20 ns loop filter, and the target 6 MHz below the first code's top |
+
+In band, the kept code must hold the target with at least 2.75 MHz of true
+margin, within two counts of the best code's, and the margin output must be
+within 1.1 counts of the true margin. Outside, no_code must be high. No case
+fails, so benches/band_select/misses.txt lists none.
+
+The reset test (benches/band_select/reset_test.sv) asserts reset between
+clock edges with the count clock stopped, and fails on any unknown or
+floating output from the next reference edge through a whole search.
+
+### Failures met
+
+The figures in this list come from hand runs of the testbench and the flow
+between commits dbaefb6 and 7c545c3.
+
+- **The model took 75 s for 20 us of clock.** Every clock edge recomputed the
+  large-signal average over 64 points of the C-V table. The model now keeps
+  the capacitance until the code, vtune or the swing (by more than 1 uV)
+  moves, and the same 20 us takes 0.8 s. The model bench's figures at tt are
+  those of the CI run of commit dbaefb6 to the last digit (signoff sim of the
+  model at tt on commit 44672bc), and its Icarus step went from 14 s to 1 s.
+- **Every count read one low.** The edge that clears the counter lies inside
+  the window but was not counted, so the margin output was off by up to two
+  counts and seven cases failed their margin check. The clearing edge now
+  loads 1.
+- **The late start did not test the start-up wait.** With 500 ns of settling
+  after every enable, the settling alone kept the first window after a
+  290 ns start-up, and a copy with STARTUP_CYCLES at 0 still passed. The case
+  now runs with 200 ns of settling and a target near the first code's top,
+  and the same copy fails it (no_code, margin -10 counts).
+- **The outputs were decoded from the state.** band, busy, hold_tune and
+  tune_high came from gates on the state register and could glitch into the
+  bank switches and the loop filter as the state changed. They are now
+  registers, one reference cycle behind the state, with done.
+- **The top nibble's carry was written and never read.** The carries now stop
+  at the third nibble.
+
+### The flow
+
+flow/band_select/run.tcl runs the stock flow ($FLOW_HOME, ihp-sg13g2) to
+routing on one core with a fixed seed, then times the routed database once at
+each corner with only that corner's Liberty loaded (flow/band_select/timing.tcl,
+with OpenRCX parasitics from the flow's one nominal rule file, so both corners
+use the same parasitics). The SDC holds the reference at 25 ns (40 MHz, the
+fastest crystal) and f0/4 at 1.4545 ns (2.75 GHz over 4, the top of the
+divider's bench), asynchronous to each other, with a 5% derate. The settings
+of `signoff help closing` for the kit are in config.mk: both corners in every
+repair, a hold margin of 50 ps, timing repair after the tree from a hook that
+sources the SDC again, clusters of 8, the track pitches and the routing
+adjustment, and fill without decap cells. ABC runs for area at the count
+clock's period, which gave 1,128 cells after synthesis against 1,490.
+
+In the CI run of commit 7c545c3 (and a hand run of the same commit into
+build/flow_lead, figure for figure), the routed block has 1,276 cells
+(16,399 um^2, fill and taps excluded) in a 220.8 by 224.3 um die, no
+violation after detailed routing, and setup and hold slack of 0.117 and
+0.224 ns at the slow corner and 0.891 and 0.079 ns at the fast one. The worst
+setup path is the top nibble's increment at f0/4 (count[12] to count[15]),
+so a nibble of five bits would not fit. The worst hold path runs from target
+into the margin register, set by the input delay of 0.
+
+### Left open
+
+- The count domain's clock tree and its flip-flops toggle at f0/4 whenever
+  the stage runs, searching or not, because the stage has no enable for
+  div4 alone. Its power was not estimated.
+- Both corners are timed on the parasitics of the flow's one nominal
+  extraction rule file.
+- The router's violation count is taken before the fill cells go in. The
+  fill cells carry only the Metal1 rails, and the fill step's placement
+  check passed, but no DRC deck ran on the filled block.
+
+### The mixed run
+
+`make mixed` synthesises the logic with Yosys on the kit's typical cells (852
+cells, 121 flip-flops), compiles it with Icarus and the kit's cell models
+behind a wrapper with one input and one output vector, and runs
+benches/band_select_mixed.spice under signoff sim at tt: the macro with the
+extracted core and the stage from enable, as in divider_macro, with the
+reference, reset and start from sources, band and tune_high through dac
+bridges, and div4 into the logic through an adc bridge. The wrapper fixes the
+channel at 2440 MHz over 80 cycles of 40 MHz (target 1220).
+
+- **Any XSPICE device took trtol from 7 to 1.** ngspice does so for the whole
+  circuit once an A device is present, which none of the macro's benches has.
+  The deck sets xtrtol to 7 again, which cut 13% of the run time (298 to
+  258 s for 320 ns) and moved f0 by 0.03%.
+- **The whole search does not fit a session.** A 620 ns run took 518 s, so
+  each simulated nanosecond costs 0.87 s of one core and the 22 us search
+  about 5.3 hours. Removing the three noise sources saved 11% of a 320 ns
+  run, reltol 1e-3 13%, and a 10 ps step cap and the KLU solver nothing or
+  worse. Together the first two would still leave about 4 hours, and a
+  shorter settling in the wrapper about 3.6.
+
+The runs made, all at tt on the logic of commit 7c545c3: a 320 ns run
+(make mixed MIXED_STOP=320n, signoff sim of benches/design.toml) with busy
+66 ns after start, band 0 applied, vtune at 0.103 V and f0 at 2581.1 MHz (a
+count of 1290.6 against 1288 in the model); and the same generated deck with
+an XSPICE d_osc at the model's tt counts in place of the macro and the stage,
+run by hand in ngspice for the whole search, which kept code 1 with no_code
+low and a margin of 25 counts after 21.6 us, and whose eight counts at the
+window ends were the model's (1291 and 1232, 1246 and 1195, 1208 and 1161,
+1170 and 1130). The whole search on the transistors was not run.
+
+### CPU estimates
+
+| Bench | Estimate before it was built | Measured by hand | In the CI run of commit 7c545c3 (wall, two cores) |
+|---|---|---|---|
+| band_select (testbench) | 35 s | 30 to 33 s alone, 40 s under signoff sim | 36 s |
+| band_select_reset | under 1 s | 0.7 s, 2.2 s under signoff sim | under 1 s |
+| band_select_flow | 180 s | 160 to 166 s alone, 240 s beside other runs | 215 s |
+| band_select_falling_assumed (fault) | the testbench again | | 34 s |
+| model bench, Icarus step | | 14 s to 1 s a corner | 142 to 171 s a corner in all, against 168 to 192 s for commit 98f903e |
+
+### The CI run with the logic
+
+The CI run of commit 7c545c3 (`bash .ci/run` in a fresh clone with an empty
+HOME, pinned to cores 0 and 1 with taskset) took 73.5 minutes of wall time
+and 143.1 CPU minutes (8519 s user, 66 s system), against 73.2 minutes and
+144.7 CPU minutes for commit 98f903e without the logic. The spec check took
+4048 s and the faults 321 s. The machine was not quiet throughout: in its
+first quarter hour short runs of the mixed deck and two testbench runs ran
+on other cores, which can only have added to its time. It
+ended SIGNOFF OPEN on the macro (36 of 37 rows, adaptive_action the one
+open, and 4 of 4 faults caught) and SIGNOFF PASS on the core. Every figure of
+the macro and the divider equals that of the CI runs of commits 98f903e and
+dbaefb6, and the seven rows of the logic were met.
