@@ -123,7 +123,7 @@ module band_select #(
             if (!enable_chain[1]) awake_cycles <= '0;
             else if (!awake) awake_cycles <= awake_cycles + 1'b1;
         end
-    assign awake = awake_cycles >= TIMER_BITS'(STARTUP_CYCLES);
+    assign awake = enable_chain[1] && awake_cycles >= TIMER_BITS'(STARTUP_CYCLES);
 
     // Search
     typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, DRAIN, READ, JUDGE, FINISH} state_t;
@@ -286,7 +286,8 @@ module band_select #(
     // Outputs
     // Every output is a register, so that no decoding glitch reaches the
     // bank switches or the loop filter. They follow the search by one
-    // reference cycle, done and band together.
+    // reference cycle, done and band together. margin is the best margin so
+    // far, final once done rises.
     logic searching;
     assign searching = state != IDLE;
 

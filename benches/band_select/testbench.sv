@@ -34,8 +34,11 @@ module testbench #(
     localparam real FREE_RUN_HZ = 380e6;
     localparam real SWEEP_STEP = 0.05;
 
-    typedef enum {IN_BAND, OUTSIDE, REACHED} expectation_t;
-    typedef enum {STEADY, ENABLE_WITH_START, ENABLE_DROPPED} disturbance_t;
+    typedef enum {IN_BAND, OUTSIDE, REACHED, CODE_VOID, ALL_VOID} expectation_t;
+    typedef enum {STEADY, ENABLE_WITH_START, ENABLE_DROPPED, ENABLE_DROPPED_LATE, CLOCK_STALLED,
+        CLOCK_DEAD} disturbance_t;
+    // The code whose first window a stalled clock voids
+    localparam int STALLED_CODE = 1;
 
     // Logic under test
     logic reset_n = 1'b0;
@@ -79,7 +82,8 @@ module testbench #(
     // Divider: I at f0/2, then f0/4 from I
     logic in_phase = 1'b0;
     always @(posedge vco_clock) in_phase = ~in_phase;
-    always @(posedge in_phase) count_clock = ~count_clock;
+    logic stalled = 1'b0;
+    always @(posedge in_phase) if (!stalled) count_clock = ~count_clock;
 
     // Until the oscillator runs, the stage runs on its own whenever en is
     // high (design review finding 41).
@@ -232,16 +236,42 @@ module testbench #(
     realtime done_time = -1.0;
     always @(posedge done) done_time = $realtime;
 
-    // Enable dropped for 8 reference cycles, 60 cycles after code 1 is set,
-    // which is inside its first window
-    task automatic drop_enable();
-        int cycle;
-        for (cycle = 0; cycle < DONE_LIMIT && !(busy === 1'b1 && band === 2'd1); cycle++)
+    // Windows that open while the oscillator is off
+    int opened_off = 0;
+    always @(posedge dut.gate) if (frequency == 0.0) opened_off++;
+
+    // Code 1's first window, found from the logic's own gate
+    task automatic await_window(output bit found);
+        found = 1'b0;
+        for (int cycle = 0; cycle < DONE_LIMIT && !found; cycle++) begin
             @(negedge reference_clock);
-        repeat (60) @(negedge reference_clock);
+            found = busy === 1'b1 && band === 2'd1 && dut.gate === 1'b1;
+        end
+        check(found, "code 1's first window opened");
+    endtask
+
+    // Enable dropped for 8 reference cycles, from a given cycle of code 1's
+    // first window
+    task automatic drop_enable(input int into_window);
+        bit found;
+        await_window(found);
+        if (!found) return;
+        repeat (into_window) @(negedge reference_clock);
         enable = 1'b0;
         repeat (8) @(negedge reference_clock);
         enable = 1'b1;
+    endtask
+
+    // Count clock stopped from 20 cycles into code 1's first window until
+    // past the drain's time-out, so that its acknowledge never falls in time
+    task automatic stall_clock();
+        bit found;
+        await_window(found);
+        if (!found) return;
+        repeat (20) @(negedge reference_clock);
+        stalled = 1'b1;
+        repeat (window_cycles - 20 + 15) @(negedge reference_clock);
+        stalled = 1'b0;
     endtask
 
     task automatic run_case(input string name, input int count, input expectation_t expectation,
@@ -252,7 +282,9 @@ module testbench #(
         real margins [4];
         real margin_mhz;
         int best;
+        int best_other;
         int chosen;
+        int opened_before;
         bit finished;
         bit known;
 
@@ -263,7 +295,9 @@ module testbench #(
 
         @(negedge reference_clock);
         target = count;
+        opened_before = opened_off;
         if (disturbance == ENABLE_WITH_START) enable = 1'b1;
+        if (disturbance == CLOCK_DEAD) stalled = 1'b1;
         start = 1'b1;
         began = $realtime;
         fork
@@ -271,7 +305,11 @@ module testbench #(
                 repeat (2) @(negedge reference_clock);
                 start = 1'b0;
             end
-            if (disturbance == ENABLE_DROPPED) drop_enable();
+            if (disturbance == ENABLE_DROPPED) drop_enable(38);
+            // 2 cycles before the window ends, so that the logic sees the
+            // drop only while it drains and reads
+            if (disturbance == ENABLE_DROPPED_LATE) drop_enable(window_cycles - 2);
+            if (disturbance == CLOCK_STALLED) stall_clock();
         join
         finished = 1'b0;
         for (int cycle = 0; cycle < DONE_LIMIT && !finished; cycle++) begin
@@ -279,17 +317,22 @@ module testbench #(
             finished = done === 1'b1 && done_time > began;
         end
         search_us = (done_time - began) * 1e-6;
+        stalled = 1'b0;
 
         check(finished, $sformatf("done rises within %0d reference cycles of start", DONE_LIMIT));
+        check(opened_off == opened_before,
+            $sformatf("no window opened while the oscillator was off (%0d did)", opened_off - opened_before));
         // Icarus 13 can give 0 for !$isunknown of a concatenation passed straight
         // to a task, so the result is taken first.
         known = !$isunknown(band) && !$isunknown(no_code) && !$isunknown(margin);
         check(known, $sformatf("band %b, no_code %b and margin %b are known", band, no_code, margin));
 
         best = 0;
+        best_other = STALLED_CODE == 0 ? 1 : 0;
         for (int code = 0; code < 4; code++) begin
             margins[code] = true_margin(code, target_mhz);
             if (margins[code] > margins[best]) best = code;
+            if (code != STALLED_CODE && margins[code] > margins[best_other]) best_other = code;
         end
         chosen = known ? band : 0;
         margin_mhz = $signed(margin) * mhz_per_count();
@@ -315,9 +358,28 @@ module testbench #(
             end
             OUTSIDE: begin
                 check(no_code === 1'b1, "no_code is high");
+                check(margins[chosen] >= margins[best] - MARGIN_SPREAD_COUNTS * mhz_per_count(),
+                    $sformatf("band carries code %0d, %.3f MHz from the target, within %.1f counts of the closest, code %0d at %.3f MHz",
+                        chosen, margins[chosen], MARGIN_SPREAD_COUNTS, best, margins[best]));
                 check($abs(margin_mhz - margins[best]) <= MARGIN_ERROR_COUNTS * mhz_per_count(),
                     $sformatf("margin output of %0d counts (%.3f MHz) is within %.1f counts of the best, %.3f MHz at code %0d",
                         $signed(margin), margin_mhz, MARGIN_ERROR_COUNTS, margins[best], best));
+            end
+            // The target lies in the voided code alone, so the search must
+            // miss it and carry the closest of the others.
+            CODE_VOID: begin
+                check(best == STALLED_CODE && margins[best_other] < 0.0,
+                    $sformatf("the target %.3f MHz lies in code %0d alone", target_mhz, STALLED_CODE));
+                check(no_code === 1'b1, "no_code is high");
+                check(chosen != STALLED_CODE
+                        && margins[chosen] >= margins[best_other] - MARGIN_SPREAD_COUNTS * mhz_per_count(),
+                    $sformatf("band carries code %0d, %.3f MHz from the target, within %.1f counts of the closest other, code %0d at %.3f MHz",
+                        chosen, margins[chosen], MARGIN_SPREAD_COUNTS, best_other, margins[best_other]));
+            end
+            ALL_VOID: begin
+                check(no_code === 1'b1 && band === 2'd0 && margin === '0,
+                    $sformatf("every count void: no_code %b, band %0d and margin %0d, not 1, 0 and 0",
+                        no_code, band, $signed(margin)));
             end
         endcase
 
@@ -373,8 +435,17 @@ module testbench #(
 
         if ($test$plusargs("corner")) corner_cases();
 
-        if ($test$plusargs("enable_drop"))
+        if ($test$plusargs("enable_drop")) begin
             run_case("enable_drop", count_of(2440), IN_BAND, 1'b0, 1'b0, ENABLE_DROPPED);
+            run_case("enable_drop_late", count_of(2440), IN_BAND, 1'b0, 1'b0, ENABLE_DROPPED_LATE);
+        end
+
+        // A count clock that stops inside a window voids that count, and
+        // one that never runs voids every count.
+        if ($test$plusargs("clock_stall")) begin
+            run_case("clock_stalled", count_of(2440), CODE_VOID, 1'b0, 1'b0, CLOCK_STALLED);
+            run_case("clock_dead", count_of(2440), ALL_VOID, 1'b0, 1'b0, CLOCK_DEAD);
+        end
 
         if ($test$plusargs("reference16")) begin
             @(negedge reference_clock);
@@ -386,8 +457,8 @@ module testbench #(
         end
 
         // 2 MHz inside the upper code's end of the highest overlap, where the
-        // two codes' margins differ by less than the error of a 2 us window
-        // (three counts), and again with a 4 us window
+        // two codes' margins differ by about two counts of a 2 us window, and
+        // again with a 4 us window
         if ($test$plusargs("overlap_edge")) begin
             run_case({"edge_", pair_name(0)}, count_of(overlap_lower(0) + 2.0), IN_BAND, 1'b0, 1'b0);
             @(negedge reference_clock);

@@ -14,7 +14,7 @@ set folder [work_folder testbench.tcl $argv]
 
 # Parameter file, its cases and how many there are
 set runs {
-    tt           {corner enable_drop reference16} 10 standard
+    tt           {corner enable_drop clock_stall reference16} 13 standard
     ss_cold      {corner}                         8  standard
     ss_hot       {corner overlap_edge}            10 standard
     ff_cold      {corner}                         8  standard

@@ -360,23 +360,25 @@ counted.
 | reference_clock | input | 1 | The radio's crystal clock, 16 to 40 MHz |
 | reset_n | input | 1 | Reset, active low, asserted asynchronously and released on each clock through a synchroniser |
 | count_clock | input | 1 | The divider's div4 output (f0/4) |
-| vco_enable | input | 1 | The macro's en, synchronised to the reference. The start-up wait restarts whenever it is low |
-| start | input | 1 | A rising edge starts a search when none is running. Synchronous to the reference |
+| vco_enable | input | 1 | The macro's en, synchronised to the reference. The start-up wait restarts whenever it is low, and a search waits for it |
+| start | input | 1 | A rising edge starts a search when none is running, as does a start held high as reset releases. Synchronous to the reference |
 | target | input | 16 | round(f_channel / 4 x window_cycles / f_reference), held through the search |
-| window_cycles | input | 8 | Reference cycles in each window, at least 4 us (160 at 40 MHz, 64 at 16 MHz) |
+| window_cycles | input | 8 | Reference cycles in each window, at least 4 us (160 at 40 MHz, 64 at 16 MHz). Below 3, every count is void |
 | band | output | 2 | The code under test during a search, then the kept code. Drives band1 and band0 |
 | hold_tune | output | 1 | High during a search: the loop filter holds vtune at the level tune_high asks |
 | tune_high | output | 1 | High asks vdd - 0.1 V, low 0.1 V |
 | busy | output | 1 | High during a search |
 | done | output | 1 | High from the end of a search to the next start |
-| no_code | output | 1 | No code holds the target. band then carries the code that came closest |
+| no_code | output | 1 | No code holds the target. band then carries the code that came closest, or 0 (with margin 0) when every count was void |
 | margin | output | 17, signed | The kept code's margin in counts, the smaller of target - lower count and upper count - target |
 
 Every output is a register on the reference clock. The parameters are
 STARTUP_CYCLES (16, 400 ns at 40 MHz, beyond the macro's 300 ns start-up
 row), SETTLE_CYCLES (20, 500 ns at 40 MHz) and DRAIN_CYCLES (8), all counted
 in reference cycles and sized for a 40 MHz crystal, so a slower one only
-waits longer.
+waits longer. An f0/4 clock that is missing when a window opens, or stopped
+when it closes, voids that count and its code is skipped. A pause that ends
+inside a window is not seen.
 
 | Window | Search time at 40 MHz | One count at f0 | Margin kept inside the ISM band, every corner |
 |---|---|---|---|

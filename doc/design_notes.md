@@ -2213,9 +2213,16 @@ returns through two more flip-flops as an acknowledge, and the reference
 domain reads the 16-bit count only after the acknowledge has fallen, when the
 counter has been still for at least two reference cycles. A count is kept
 only if the acknowledge was low when the window opened, rose during it and
-fell within DRAIN_CYCLES, so a stopped or missing f0/4 clock gives a void
-count and never a stale one. Reset is asserted asynchronously and released
-through a two-stage synchroniser in each domain. Every output is a register.
+fell within DRAIN_CYCLES, so an f0/4 clock that is missing when a window
+opens or stopped when it closes voids the count, and its code is skipped. A
+pause that ends inside the window is not seen and shortens the count. The
+acknowledge arrives on the window's third cycle, so a window_cycles below 3
+voids every count, and a search whose every count is void ends with no_code,
+band 0 and margin 0. Reset is asserted asynchronously and released through a
+two-stage synchroniser in each domain. Every output is a register. A start
+held high as reset releases starts a search, and a search started with
+vco_enable low waits, busy high, until it rises and the start-up time has
+passed.
 
 At 0.69 GHz a 16-bit increment does not fit in a cycle at the slow corner,
 so the counter is four 4-bit nibbles, each with a registered carry into the
@@ -2263,7 +2270,7 @@ drawn. Each case checks the chosen code, no_code and the margin output.
 | Parameter file | Cases |
 |---|---|
 | tt, ss_cold, ss_hot, ff_cold (tests/cases/band_select, from the model bench of the CI run of commit dbaefb6 by corners.tcl) | The middle of every overlap, 2402, 2440 and 2480 MHz, 5 MHz below the lowest code and above the highest |
-| tt | vco_enable low for 8 cycles inside a window; a 16 MHz reference with a 32-cycle window |
+| tt | vco_enable low for 8 cycles inside a window, and from 2 cycles before a window's end; the count clock stopped inside code 1's first window until past the drain's time-out (code 1 void, so 2440 MHz is missed and band carries the closest other code); a count clock that never runs (every count void); a 16 MHz reference with a 32-cycle window |
 | ss_hot | 2 MHz inside the upper code's end of its ISM overlap, over 2 us and over 4 us |
 | tt_edges | Codes 1 and 2 overlapping by 2 MHz; a target 1 MHz inside code 0's measured top, below the rising low end of its curve |
 | rising_whole | Every code's frequency rising with vtune |
@@ -2271,8 +2278,10 @@ drawn. Each case checks the chosen code, no_code and the margin output.
 
 In band, the kept code must hold the target with at least 2.75 MHz of true
 margin, within two counts of the best code's, and the margin output must be
-within 1.1 counts of the true margin. Outside, no_code must be high. No case
-fails, so benches/band_select/misses.txt lists none.
+within 1.1 counts of the true margin. Outside, no_code must be high and band
+must carry a code within two counts of the closest. In every case, no window
+may open while the model's oscillator is off. No case fails, so
+benches/band_select/misses.txt lists none.
 
 The reset test (benches/band_select/reset_test.sv) asserts reset between
 clock edges with the count clock stopped, and fails on any unknown or
@@ -2304,6 +2313,16 @@ between commits dbaefb6 and 7c545c3.
   registers, one reference cycle behind the state, with done.
 - **The top nibble's carry was written and never read.** The carries now stop
   at the third nibble.
+- **The benches left the logic's guards untested.** A review of the logic
+  (reading, and one-line changes to the RTL run through the testbench) found
+  that the void counts, an enable drop at a window's end, band on a miss and
+  a start-up wait shorter than the start-up could each be broken with every
+  case still passing. The cases above now cover them: a copy with every
+  count kept valid, one without the enable check after the window, and one
+  with band 0 on a miss each fail, and a copy with STARTUP_CYCLES at 1 fails
+  the late-start case because a window opens with the oscillator off. The
+  same review made awake depend on the synchronised enable itself, so that a
+  STARTUP_CYCLES of 0 no longer ignores enable.
 
 ### The flow
 
@@ -2331,6 +2350,21 @@ into the margin register, set by the input delay of 0.
 
 ### Left open
 
+- The reset test runs on the RTL, where the count domain's reset never
+  reaches an output. A count domain reset synchronously, or from the
+  reference domain's reset, passes it. A gate-level form with the kit's cell
+  models was not built.
+- A copy whose windows never check that the acknowledge was low at their
+  start passes the testbench: no case stops the clock across a window's
+  start and resumes it inside the window. The tie rule (the lower code) and
+  the start edge are not tested either.
+- 40 of the 44 cases count over 2 us, half the window the datasheet asks
+  for, to keep the testbench's CPU time down.
+- The flow's timing script prints OpenSTA's check of unconstrained points and
+  of slew and load limits, but no figure reads them. The crossings are cut by
+  the asynchronous clock groups, with no maximum delay on the count bus; the
+  routed delay from the count to the reference domain's registers is 0.69 ns
+  against the two reference cycles it has.
 - The count domain's clock tree and its flip-flops toggle at f0/4 whenever
   the stage runs, searching or not, because the stage has no enable for
   div4 alone. Its power was not estimated.
