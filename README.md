@@ -87,8 +87,8 @@ two clocks, the radio's reference and the divider's f0/4.
 
 The datasheet, doc/datasheet.md, gives every row with its least, typical and
 greatest value, the figures beyond the rows and the plots. The table below is
-signoff's spec/table.md from the CI run of commit 7c545c3 (`bash .ci/run` in a
-fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which ended
+signoff's spec/table.md from the CI run of commit 3b978e2 (`bash .ci/run` in a
+fresh clone with an empty HOME, on all eight cores, 2026-12-25), which ended
 SIGNOFF OPEN on signoff/huskel.toml, with adaptive_action the one row missed
 and on signoff/pending, and SIGNOFF PASS on signoff/core.toml. Every figure of
 the macro comes from the extracted core (the merged netlist of the drawn core,
@@ -140,10 +140,10 @@ steepest tuning point.
 | Supply current of the stage with en low | at most 1 | 0.082553 | uA | ss_hot | 0.00016826 | 0.082553 | met on the schematic |
 | Failed checks of the band-select testbench's cases that are not listed as misses: chosen code, no_code and margin around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown or floating outputs of the band-select logic from the first reference edge after reset through a whole search | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.1173 | ns | tt | 0.1173 | 0.1173 | met |
+| Worst setup slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.1424 | ns | tt | 0.1424 | 0.1424 | met |
 | Worst hold slack of the routed logic at the standard cells' slow corner, 5% derate | at least 0 | 0.2235 | ns | tt | 0.2235 | 0.2235 | met |
-| Worst setup slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.8911 | ns | tt | 0.8911 | 0.8911 | met |
-| Worst hold slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.0787 | ns | tt | 0.0787 | 0.0787 | met |
+| Worst setup slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.9007 | ns | tt | 0.9007 | 0.9007 | met |
+| Worst hold slack of the routed logic at the standard cells' fast corner, 5% derate | at least 0 | 0.0786 | ns | tt | 0.0786 | 0.0786 | met |
 | Violations left by the detailed router on the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Beyond the rows, the same run printed a disabled supply current of 0.002 to

@@ -2339,14 +2339,15 @@ sources the SDC again, clusters of 8, the track pitches and the routing
 adjustment, and fill without decap cells. ABC runs for area at the count
 clock's period, which gave 1,128 cells after synthesis against 1,490.
 
-In the CI run of commit 7c545c3 (and a hand run of the same commit into
-build/flow_lead, figure for figure), the routed block has 1,276 cells
-(16,399 um^2, fill and taps excluded) in a 220.8 by 224.3 um die, no
-violation after detailed routing, and setup and hold slack of 0.117 and
-0.224 ns at the slow corner and 0.891 and 0.079 ns at the fast one. The worst
-setup path is the top nibble's increment at f0/4 (count[12] to count[15]),
-so a nibble of five bits would not fit. The worst hold path runs from target
-into the margin register, set by the input delay of 0.
+In the CI run of commit 3b978e2 (and a hand run of the same commit into
+build/flow_lead2, figure for figure), the routed block has 1,303 cells
+(16,584 um^2, fill and taps excluded) in a 220.8 by 224.3 um die, no
+violation after detailed routing, and setup and hold slack of 0.142 and
+0.224 ns at the slow corner and 0.901 and 0.079 ns at the fast one. The worst
+setup paths are the nibbles' increments at f0/4 (carry[0] to count[7] in
+that run, count[12] to count[15] at commit 7c545c3 with 0.117 ns), so a
+nibble of five bits would not fit. The worst hold path runs from target into
+the margin register, set by the input delay of 0.
 
 ### Left open
 
@@ -2377,7 +2378,7 @@ into the margin register, set by the input delay of 0.
 ### The mixed run
 
 `make mixed` synthesises the logic with Yosys on the kit's typical cells (852
-cells, 121 flip-flops), compiles it with Icarus and the kit's cell models
+cells at commit 7c545c3, 886 at commit 3b978e2), compiles it with Icarus and the kit's cell models
 behind a wrapper with one input and one output vector, and runs
 benches/band_select_mixed.spice under signoff sim at tt: the macro with the
 extracted core and the stage from enable, as in divider_macro, with the
@@ -2429,3 +2430,10 @@ ended SIGNOFF OPEN on the macro (36 of 37 rows, adaptive_action the one
 open, and 4 of 4 faults caught) and SIGNOFF PASS on the core. Every figure of
 the macro and the divider equals that of the CI runs of commits 98f903e and
 dbaefb6, and the seven rows of the logic were met.
+
+The last changes to the logic (awake on the synchronised enable, three more
+testbench cases) came after it. The CI run of commit 3b978e2 (a fresh clone,
+empty HOME, all eight cores) exited 0 after 24.6 minutes with the same
+verdicts, 36 of 37 rows and 4 of 4 faults, and the figures of the macro and
+the divider unchanged. The two-core time was not measured again on it; the
+three cases add a few seconds to the testbench and its fault.
