@@ -10,17 +10,7 @@
 .csparam stop_time={t_stop}
 .csparam search_time={t_search}
 .csparam window_time={t_window}
-.include ../circuits/huskel.spice
-.include ../circuits/divider.spice
-.include mixer_switches.spice
-
-* supply, reference current and enable as in the macro bench
-VDD vdd 0 {vdd}
-IREF vdd iref 50u
-RREF vdd iref 1meg
-CREF vdd iref 1p
-VEN en_src 0 dc {vdd} pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
-REN en_src en 50
+.include macro_divider_harness.spice
 
 * band pins and loop-filter stand-in, driven by the logic
 RB1 band1_drive band1 50
@@ -30,21 +20,6 @@ ETUNE tune_src tune_low tune_drive 0 {(vdd-0.2)/vdd}
 VTUNELOW tune_low 0 0.1
 RTUNE tune_src vtune 10k
 CTUNE vtune 0 5p
-
-XDUT vdd 0 en vtune band1 band0 iref clk_p clk_n vgn vgp huskel
-CPRN vgn 0 0.5p
-CPRP vgp 0 0.5p
-INOISE 0 xdut.tank_p dc 0 trrandom(2 100p 0 {noise_scale*6.1e-12/sqrt(200e-12)/0.9} 0)
-
-* the stage on its own supply, with its loads
-VDDD vdd_div 0 {vdd}
-XDIV clk_p clk_n xdut.nref en i_p i_n q_p q_n div4 vdd_div 0 divider
-VRF rf 0 0.65
-XMIXI i_p i_n rf 0 mixer_switches
-XMIXQ q_p q_n rf 0 mixer_switches
-XCOUNT count count_n div4 count_n vdd vdd 0 sg13g2_dfrbp_1
-INOISEI 0 i_p dc 0 trrandom(2 100p 0 {noise_scale*3.3e-12/sqrt(200e-12)} 0)
-INOISEQ 0 q_p dc 0 trrandom(2 100p 0 {noise_scale*3.3e-12/sqrt(200e-12)} 0)
 
 * reference, reset and start
 VREFCLK reference 0 pulse(0 {vdd} 0 100p 100p {12.5n-100p} 25n)

@@ -233,7 +233,7 @@ CPU minutes aimed at there. The design notes give every run's times.
 | rtl/ | The band-select logic |
 | flow/ | The OpenROAD flow's configuration, constraints and script for the band-select logic |
 | circuits/ | One block a file: vco_pair, tank, bias_n, bias_p, cml_buffer, inductor, the core and the top huskel; the divider and its blocks (cml_latch, cml_latch_low, cml_to_cmos, cml_to_cmos_amplifier) |
-| benches/ | ngspice decks (startup, sequence, disturb, band, balance, divider, divider_start, divider_mismatch), their Tcl post scripts, the divider-load and mixer-switch fixtures, the two harnesses, the triode probe (replicas of MN and MP), the phase-noise and model command benches, the band-select testbench and reset test (band_select/) and the mixed run's deck |
+| benches/ | ngspice decks (startup, sequence, disturb, band, balance, divider, divider_start, divider_mismatch), their Tcl post scripts, the divider-load and mixer-switch fixtures, the three harnesses (the macro's, the divider's, and the macro with the divider for the design runs), the triode probe (replicas of MN and MP), the phase-noise and model command benches, the band-select testbench and reset test (band_select/) and the mixed run's deck |
 | measure/ | Tcl package huskel_measure of waveform measurements |
 | layout/ | Magic script of the core, the EXTBlock, netlist merging and picture scripts |
 | model/ | Real-number SystemVerilog model of the macro and its testbench |
