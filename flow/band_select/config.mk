@@ -27,8 +27,8 @@ export ABC_AREA = 1
 export ABC_CLOCK_PERIOD_IN_PS = 1454
 
 # Floorplan
-# About half the core is cells. Its corner sits on the rows' 3.78 um grid,
-# and at least 20 um is left round it for the power ring.
+# About half the core is cells. Its corner sits on the 0.48 um site grid in x
+# and the 3.78 um row grid in y, with at least 20 um round it for the power ring.
 export DIE_AREA = 0 0 220.80 224.28
 export CORE_AREA = 20.16 22.68 200.64 204.12
 export PLACE_DENSITY = 0.6
