@@ -45,7 +45,7 @@ channel with the largest margin.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, -20 to 85 C |
-| en | input | Enable, active high. Low pulls vgn to vss and vgp to vdd and turns every mirror off |
+| en | input | Enable, active high. Low pulls vgn to vss and vgp to vdd and turns every mirror off. en must rise after vdd has settled, and the start-up figures count from that edge |
 | vtune | input | Tuning voltage, 0.1 V to vdd - 0.1 V |
 | band1, band0 | input | Coarse band code; code 0 is the highest sub-band |
 | iref | input | 50 uA reference current into the macro |
@@ -58,7 +58,7 @@ macro's power is read without it.
 | Divider port | Direction | Description |
 |---|---|---|
 | clk_p, clk_n | input | The buffer's clock |
-| nref | input | The macro's NMOS reference gate, mirrored into every tail |
+| nref | input | The core's nref pin inside huskel, which huskel does not bring out, so the level that places the divider must route it. Mirrored into every tail |
 | en | input | Enable, active high. Low turns every tail off |
 | i_p, i_n | output | I at f0/2, from the master latch, into a mixer's LO switches |
 | q_p, q_n | output | Q at f0/2, from the slave latch, lagging I by 90 degrees |
@@ -248,6 +248,8 @@ part of the specification that is not built yet. adaptive_action at the slow
 corners and three crossings outside CI (an envelope that rings with fast
 devices and worst-case passives and at the lowest band code with slow devices
 and best-case passives, and MN or MP in triode at ff devices, 85 C and
-1.08 V) are the misses left. The divider's benches were not run at the
-crossings, and the mixed run of the band-select logic with the transistors
+1.08 V) are the misses left. At ff devices, 85 C and 1.08 V the divider's
+f0/4 output does not divide at 2.75 GHz, above the macro's top frequency
+there, and the divider's benches were not run at the other two crossings.
+The mixed run of the band-select logic with the transistors
 has not been run through a whole search. The datasheet is in doc/datasheet.md.

@@ -54,7 +54,7 @@ Three things changed, and each changed the design:
   gate feeds (610 and 700 ohm) are fast enough that the wider devices' bias
   loops do not ring. The gates still move less than the paper's, and the
   adaptive action misses its 150 mV at the slow corners (141.0 mV at ss_hot).
-- **The macro must start from any history.** The NMOS mirror's filter is
+- **The macro must start from any history of en once vdd is up.** The NMOS mirror's filter is
   bypassed for a start-up window timed by a copy of the reference current,
   so it cannot close before the reference flows, and every disable empties the
   timer, so every enable reopens it. A common-mode loop, which the published
@@ -97,7 +97,7 @@ Three things changed, and each changed the design:
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | Enable, active high. Low pulls vgn to vss and vgp to vdd and turns every mirror, the vdd/2 reference and the buffer's input divider off |
+| en | input | Enable, active high. Low pulls vgn to vss and vgp to vdd and turns every mirror, the vdd/2 reference and the buffer's input divider off. en must rise after vdd has settled, and the start-up figures count from that edge |
 | vtune | input | Tuning voltage, 0.1 V to vdd - 0.1 V; the frequency falls as vtune rises |
 | band1, band0 | input | Coarse band code; code 0 is the highest sub-band |
 | iref | input | 50 uA reference current into the macro |
@@ -130,8 +130,11 @@ the pending list, with the attempts in the design notes.
 
 ## Start-up sequence
 
-The macro starts from enable with no other sequencing. These cases were run at
-every corner and hold with the figures below:
+en must rise after vdd has settled, and the start-up figures count from that
+edge. With en already high while vdd ramps, the start-up windows close before
+the bias is up, and start-up misses the 300 ns and 400 ns rows. From a rising
+en the macro needs no other sequencing. These cases were run at every corner
+and hold with the figures below:
 
 - **Enable.** The differential amplitude reaches 90% of its final value within
   54 to 98 ns of the enable edge, and both gate-bias nodes settle within 5 mV
@@ -286,7 +289,7 @@ row is read without it.
 | Port | Direction | Description |
 |---|---|---|
 | clk_p, clk_n | input | The buffer's clock. Each side carries two 4 um by 0.13 um gates, the load the macro's benches use |
-| nref | input | The macro's NMOS reference gate (the 50 uA reference diode) |
+| nref | input | The core's nref pin inside huskel (the gate of the 50 uA reference diode), which huskel does not bring out, so the level that places the divider must route it |
 | en | input | Enable, active high. Low turns every tail off and parks the converter |
 | i_p, i_n | output | I at f0/2, differential, CML levels (about vdd to vdd - 0.3 V) |
 | q_p, q_n | output | Q at f0/2, lagging I by 90 degrees |
@@ -339,7 +342,15 @@ signoff sim of commit afc0913, extracted core and the stage's schematic),
 nothing rose at I or f0/4 before the first clock rise at 57.3 ns, because
 every tail rises with nref. I and Q divided from 58.7 and 58.1 ns after
 enable and f0/4 from 61.3 ns, with the tank at 90% of its amplitude at
-69.8 ns. The divider's benches were not run at the crossing corners.
+69.8 ns.
+
+At ff devices, 85 C and 1.08 V (the ff_hot_low crossing) the f0/4 output
+does not divide at 2.75 GHz, above the macro's top frequency there, so the
+stage misses its division row at that crossing, which stands on the pending
+list. Driven as in the divider bench, by a sine of the tank's amplitude at
+that crossing through about half the loaded Rp, I and Q divide there and
+f0/4 divides at 2.7 GHz and below. The divider's benches were not run at the
+other two crossings.
 
 ![I, Q and f0/4 at tt](divider.png)
 
