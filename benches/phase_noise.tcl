@@ -52,6 +52,16 @@ set fm_step 4e-12
 # from 15 ns instead of 25 ns moved the gate slopes by under 0.2%.
 set fm_windows {iref_n {40e-9 80e-9} iref_p {40e-9 80e-9}
     varactor_p {15e-9 27e-9} varactor_n {15e-9 27e-9}}
+# Each bias current's FM at the offset itself: a sine of 1 uA at the offset
+# from the restored state, the carrier's phase fitted over one period of it
+# after 300 ns, with the varactor gates free to move as they do at that
+# offset. The step readings are printed beside it but no longer enter the
+# estimate. At ss_cold a 25 ps trapezoidal step read 3% below a 4 ps run
+# fitted over three periods, and 2 uA read 2% above 1 uA (design notes,
+# "Bias FM at the offset").
+set sine_amplitude 1e-6
+set sine_step 25e-12
+set sine_settle 300e-9
 set parallel 1
 # 1% of the 50 uA reference
 set current_step 0.5e-6
@@ -218,6 +228,28 @@ foreach leaf $mos {
 }
 if {[lsort [dict keys $varactors]] ne {n p}} {
     fail "expected a varactor gate net coupled to each tank node, found: $varactors"
+}
+
+# Hold nodes: nets joined to a varactor gate by a resistor and held by a
+# capacitor to ground. A gate step moves them with the gate, as a change of
+# the gate's bias would; stepped alone, the gate would share its step with
+# the hold capacitor within the read window.
+set holds [dict create]
+set gate_nets [concat {*}[dict values $varactors]]
+foreach leaf $resistors {
+    lassign [dict get $leaf nets] first second
+    foreach {gate other} [list $first $second $second $first] {
+        if {$gate ni $gate_nets} {
+            continue
+        }
+        foreach capacitor $capacitors {
+            set nets [lrange [dict get $capacitor nets] 0 1]
+            set known [expr {[dict exists $holds $gate] && $other in [dict get $holds $gate]}]
+            if {$other in $nets && "0" in $nets && !$known} {
+                dict lappend holds $gate $other
+            }
+        }
+    }
 }
 
 # Bias devices: every MOS and rppd of the core but the pair and its gate-bias
@@ -488,12 +520,20 @@ proc pins {{overrides {}}} {
 set delay [expr {$end - [lindex $rises end]}]
 
 # Waveforms are kept from the time "from" on
-proc restored_deck {name title elements control vectors step length from {overrides {}}} {
+proc restored_deck {name title elements control vectors step length from {overrides {}} {written {}}} {
     global copy vdd inductor_current
     set body "[pins $overrides]$elements.control\nset wr_singlescale\nset wr_vecnames\n"
     append body "alter @ven\[pwl\] = \[ 0 $vdd 1 $vdd \]\n$control"
     append body "save $vectors $inductor_current\n"
-    append body "tran $step $length $from $step\nwrdata $name.dat $vectors $inductor_current\n.endc\n"
+    append body "tran $step $length $from $step\n"
+    if {$written eq ""} {
+        append body "wrdata $name.dat $vectors $inductor_current\n.endc\n"
+    } else {
+        dict for {vector expression} $written {
+            append body "let $vector = $expression\n"
+        }
+        append body "wrdata $name.dat [dict keys $written]\n.endc\n"
+    }
     macro_deck $name $title $body $copy
 }
 
@@ -702,14 +742,35 @@ foreach source {varactor_p varactor_n} {
         set name fm_${source}_[expr {$sign > 0 ? "up" : "down"}]
         # every gate of one side together
         set overrides {}
-        foreach net [dict get $varactors [string index $source end]] {
-            dict set overrides $net [expr {[dict get $state $net] + $sign * $voltage_step}]
+        foreach gate [dict get $varactors [string index $source end]] {
+            foreach net [concat $gate [expr {[dict exists $holds $gate] ? [dict get $holds $gate] : {}}]] {
+                dict set overrides $net [expr {[dict get $state $net] + $sign * $voltage_step}]
+            }
         }
         lassign [dict get $fm_windows $source] from length
         restored_deck $name "$source stepped [expr {$sign > 0 ? "up" : "down"}]" "" "" \
             $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
         lappend fm_runs $name
     }
+}
+
+# Bias currents at the offset
+# The step is held fixed (the truncation-error control is switched off by a
+# large trtol), because a varying step varies the carrier's numerical phase
+# error and reads as FM. For the same reason the tank's noise source is
+# stopped, since its samples are breakpoints. The trapezoidal rule leaves the
+# carrier undamped at that step.
+set sine_runs {}
+set sine_stop [expr {$sine_settle + 1.0 / $offset}]
+foreach source $currents {
+    set bias [dict get $biases [dict get $gate_of [string index $source end]]]
+    set nodes [expr {$source eq "iref_n" ? "0 $bias" : "$bias 0"}]
+    restored_deck sine_$source "$source modulated at $offset Hz" \
+        ".option method=trap trtol=1000\nISINE $nodes dc 0 sin(0 $sine_amplitude $offset 0 0 0)\n" \
+        "alter @inoise\[trrandom\] = \[ 2 1 0 0 0 \]\n" \
+        "v(xdut.tank_p) v(xdut.tank_n)" $sine_step $sine_stop [expr {$sine_settle - 1e-9}] {} \
+        {difference {v(xdut.tank_p) - v(xdut.tank_n)}}
+    lappend sine_runs sine_$source
 }
 
 # Tuning sweep
@@ -724,7 +785,7 @@ for {set k 0} {$k < $tune_points} {incr k} {
     lappend tune_runs tune_$k
 }
 
-simulate [concat bias devices $injections $fm_runs $tune_runs]
+simulate [concat bias devices $injections $fm_runs $sine_runs $tune_runs]
 noise_check bias
 noise_check devices
 
@@ -876,10 +937,22 @@ set gate_slopes [measure::gate_slopes [lmap source {varactor_p varactor_n} {
 }]]
 set slopes [dict create varactor_p [lindex $gate_slopes 0] varactor_n [lindex $gate_slopes 1]]
 
+# The step readings, printed beside those at the offset
+set step_slopes [dict create]
 foreach source $currents {
     set run [list [dict get $change $source frequency] $current_step \
         [dict get $change $source p] [dict get $change $source n]]
-    dict set slopes $source [measure::corrected_slope $run {*}$gate_slopes]
+    dict set step_slopes $source [measure::corrected_slope $run {*}$gate_slopes]
+}
+
+# Slopes at the offset, with the gates' own movement in them
+set sine_phases [dict create]
+foreach source $currents {
+    set data [measure::read_wrdata sine_$source.dat]
+    lassign [measure::fm_response [measure::column $data time] [measure::column $data difference] \
+        $offset 0 $sine_settle $sine_stop] in_phase quadrature
+    dict set slopes $source [expr {hypot($in_phase, $quadrature) / $sine_amplitude}]
+    dict set sine_phases $source [expr {atan2($quadrature, $in_phase) * 180 / $pi}]
 }
 
 # Every varactor terminal but the gate sits on vtune, so with the gates held
@@ -961,8 +1034,13 @@ dict for {source density} $sources {
     set term [measure::fm_density [dict create $source [dict get $slopes $source]] [dict create $source $density]]
     measure::report push_${source}_dbc [measure::phase_noise $gammas $zeros $qmax $offset 0 $term]
 }
-measure::report slope_iref_n_khz_per_ua [expr {[dict get $slopes iref_n] * 1e-9}]
-measure::report slope_iref_p_khz_per_ua [expr {[dict get $slopes iref_p] * 1e-9}]
+# Bias slopes at the offset (magnitude, and the phase of the frequency
+# against the current), beside the step readings at 40 to 80 ns
+foreach source $currents {
+    measure::report slope_${source}_offset_khz_per_ua [expr {[dict get $slopes $source] * 1e-9}]
+    measure::report phase_${source}_offset_deg [dict get $sine_phases $source]
+    measure::report slope_${source}_khz_per_ua [expr {[dict get $step_slopes $source] * 1e-9}]
+}
 # vtune and varactor slopes at the steepest point of the tuning curve
 foreach source {vtune varactor_p varactor_n} {
     measure::report slope_${source}_mhz_per_v [expr {[dict get $slopes $source] * 1e-6}]

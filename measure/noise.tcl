@@ -255,3 +255,114 @@ proc ::measure::fm_density {slopes densities} {
     }
     return $sum
 }
+
+# Frequency modulation at one modulating frequency, read from the rising zero
+# crossings of a carrier between t0 and t1. The crossings count whole cycles,
+# and the cycle count is fitted with a cubic for the slow drift of the
+# carrier and a sine and cosine at the modulating frequency and at twice it,
+# whose phase is zero at start. Over a single period the cubic is far from
+# orthogonal to the second harmonic, which a slightly nonlinear response
+# carries, so without its own terms that harmonic leaks into the reading.
+# The result is {in_phase quadrature} in Hz at the modulating frequency: the
+# carrier's frequency moves by in_phase sin(2 pi fm (t - start)) + quadrature
+# cos(2 pi fm (t - start)), so a source current I sin(2 pi fm (t - start))
+# gives a slope of in_phase / I in phase with it.
+proc ::measure::fm_response {t v modulation start t0 t1} {
+    Trace $t $v
+    set modulation [Positive "modulating frequency" $modulation]
+    set start [Number "modulation start" $start]
+    lassign [Span $t0 $t1 $t] t0 t1
+    # A window of exactly one period may come out a rounding error short
+    if {($t1 - $t0) * $modulation < 1 - 1e-9} {
+        Fail "the fit window of [expr {$t1 - $t0}] s holds less than one period of $modulation Hz"
+    }
+    set rises [Crossings {*}[Window $t $v $t0 $t1] 0.0 rise]
+    set count [llength $rises]
+    if {$count < 20} {
+        Fail "frequency modulation needs at least 20 rising crossings, found $count"
+    }
+
+    # A missing or doubled crossing would shift every later cycle count
+    set intervals {}
+    for {set index 1} {$index < $count} {incr index} {
+        lappend intervals [expr {[lindex $rises $index] - [lindex $rises $index-1]}]
+    }
+    set median [lindex [lsort -real $intervals] [expr {[llength $intervals] / 2}]]
+    set index 1
+    foreach interval $intervals {
+        if {abs($interval - $median) > 0.25 * $median} {
+            Fail "the cycle ending at [lindex $rises $index] s lasts [expr {$interval / $median}] times the median cycle"
+        }
+        incr index
+    }
+
+    # Normal equations of the least-squares fit, in units of the modulating
+    # period about the window's middle so that the polynomial stays scaled
+    set omega [expr {2.0 * acos(-1) * $modulation}]
+    set middle [expr {0.5 * ($t0 + $t1)}]
+    set size 8
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    set cycle 0
+    foreach time $rises {
+        set x [expr {$modulation * ($time - $middle)}]
+        set angle [expr {$omega * ($time - $start)}]
+        set basis [list 1.0 $x [expr {$x * $x}] [expr {$x * $x * $x}] \
+            [expr {sin($angle)}] [expr {cos($angle)}] [expr {sin(2 * $angle)}] [expr {cos(2 * $angle)}]]
+        for {set row 0} {$row < $size} {incr row} {
+            set value [lindex $basis $row]
+            lset vector $row [expr {[lindex $vector $row] + $value * $cycle}]
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $value * [lindex $basis $column]}]
+            }
+        }
+        incr cycle
+    }
+    set solution [Solve $matrix $vector]
+
+    # The count's sine and cosine, a and b cycles, are a frequency of
+    # omega (a cos - b sin)
+    set a [lindex $solution 4]
+    set b [lindex $solution 5]
+    list [expr {-$omega * $b}] [expr {$omega * $a}]
+}
+
+# Gaussian elimination with partial pivoting
+proc ::measure::Solve {matrix vector} {
+    set size [llength $vector]
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {[lindex $matrix $best $pivot] == 0} {
+            Fail "the fit is singular"
+        }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $best]
+            lset vector $best $swap
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $solution $column]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}

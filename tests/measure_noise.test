@@ -291,6 +291,99 @@ test fm_density-1.4 {a garbled slope fails} -body {
     measure::fm_density {iref 2e11x} {iref 1e-22}
 } -returnCodes error -match glob -result {measure: slope of iref is not a finite number*}
 
+# Frequency modulation at the offset
+
+# A 150 MHz carrier whose frequency ramps by 2e10 Hz/s and moves by D sin(wm (t - s) + theta)
+# with D = 500 kHz, wm = 2 pi 1 MHz and s = 0.3 us: in phase D cos(theta), quadrature D sin(theta)
+proc modulated {theta {seed 61} {deviation 5e5}} {
+    global pi
+    set omega [expr {2 * $pi * 1e6}]
+    set t [uneven_times 0 3e-6 [expr {1 / 150e6 / 30}] $seed]
+    list $t [sampled $t {
+        sin(2 * $pi * (150e6 * $time + 1e10 * $time * $time
+            - $deviation / $omega * cos($omega * ($time - 0.3e-6) + $theta)))
+    }]
+}
+
+test fm_response-1.1 {a deviation in phase with the source} -body {
+    measure::fm_response {*}[modulated 0] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -match within -result {{5e5 0} 2e3}
+
+test fm_response-1.2 {a swapped sign reads negative} -body {
+    measure::fm_response {*}[modulated $pi 63] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -match within -result {{-5e5 0} 2e3}
+
+test fm_response-1.3 {a quarter period late reads in quadrature} -body {
+    measure::fm_response {*}[modulated [expr {$pi / 2}] 65] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -match within -result {{0 5e5} 2e3}
+
+# 0.7 rad: 5e5 cos(0.7) = 382421, 5e5 sin(0.7) = 322109
+test fm_response-1.4 {both parts at once} -body {
+    measure::fm_response {*}[modulated 0.7 67] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -match within -result {{382421 322109} 2e3}
+
+# The same with a second harmonic of 60 kHz: D sin(wm t') + 60e3 sin(2 wm t' + 1)
+proc harmonic {seed} {
+    global pi
+    set omega [expr {2 * $pi * 1e6}]
+    set t [uneven_times 0 3e-6 [expr {1 / 150e6 / 30}] $seed]
+    list $t [sampled $t {
+        sin(2 * $pi * (150e6 * $time + 1e10 * $time * $time
+            - 5e5 / $omega * cos($omega * ($time - 0.3e-6))
+            - 60e3 / (2 * $omega) * cos(2 * $omega * ($time - 0.3e-6) + 1)))
+    }]
+}
+
+test fm_response-1.5a {a second harmonic does not move the reading over one period} -body {
+    measure::fm_response {*}[harmonic 85] 1e6 0.3e-6 0.5e-6 1.5e-6
+} -match within -result {{5e5 0} 2e3}
+
+test fm_response-1.5 {half the deviation reads half} -body {
+    measure::fm_response {*}[modulated 0 69 2.5e5] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -match within -result {{2.5e5 0} 2e3}
+
+# Read from 0.55 us, a quarter period after the deviation's own start, the
+# deviation D sin(wm (t - 0.55 us) + pi/2) is all cosine
+test fm_response-1.6 {the start sets the phase} -body {
+    measure::fm_response {*}[modulated 0 71] 1e6 0.55e-6 0.5e-6 2.5e-6
+} -match within -result {{0 5e5} 2e3}
+
+test fm_response-1.6a {a window of one period, as a bench computes it, is accepted} -body {
+    set settle 300e-9
+    measure::fm_response {*}[modulated 0 87] 1e6 0.3e-6 $settle [expr {$settle + 1 / 1e6}]
+} -match within -result {{5e5 0} 2e3}
+
+test fm_response-1.7 {a window shorter than one modulating period fails} -body {
+    measure::fm_response {*}[modulated 0 73] 1e6 0.3e-6 0.5e-6 1.3e-6
+} -returnCodes error -match glob -result {measure: the fit window of * holds less than one period of 1000000.0 Hz}
+
+test fm_response-1.8 {a window beyond the trace fails} -body {
+    measure::fm_response {*}[modulated 0 75] 1e6 0.3e-6 1.5e-6 3.5e-6
+} -returnCodes error -match glob -result {measure: window * reaches outside the trace*}
+
+# Samples cut out for 2.5 cycles from 1.2 us take two rising crossings away
+test fm_response-1.9 {missing cycles fail} -body {
+    lassign [modulated 0 77] t v
+    set kept [lsearch -all -not -regexp [lmap time $t {expr {$time > 1.2e-6 && $time < 1.2e-6 + 2.5 / 150e6}}] {^1$}]
+    measure::fm_response [lmap index $kept {lindex $t $index}] [lmap index $kept {lindex $v $index}] \
+        1e6 0.3e-6 0.5e-6 2.5e-6
+} -returnCodes error -match glob -result {measure: the cycle ending at * lasts * times the median cycle}
+
+test fm_response-1.10 {a garbled sample fails} -body {
+    lassign [modulated 0 79] t v
+    measure::fm_response $t [lreplace $v 500 500 0.1x] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -returnCodes error -match glob -result {measure: signal holds "0.1x" at index 500*}
+
+test fm_response-1.11 {a truncated trace fails} -body {
+    lassign [modulated 0 81] t v
+    measure::fm_response $t [lrange $v 0 end-1] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -returnCodes error -match glob -result {measure: time has * samples but the signal has *}
+
+test fm_response-1.12 {a flat trace has no cycles to fit} -body {
+    set t [uneven_times 0 3e-6 1e-9 83]
+    measure::fm_response $t [lrepeat [llength $t] 0.1] 1e6 0.3e-6 0.5e-6 2.5e-6
+} -returnCodes error -match glob -result {measure: frequency modulation needs at least 20 rising crossings, found 0}
+
 # Report
 
 test report-1.1 {one line with six significant digits} -body {
