@@ -44,37 +44,35 @@ set delay_cycles 10
 set read_cycles 3.2
 set offset 1e6
 set noise_factor 2
-# The FM runs take the settling step: at tt a 2 ps step moved the estimate
-# by 0.02 dB and each FM term by under 0.2 dB (design notes, run time).
-set fm_step 4e-12
-# The bias current's FM grows over the whole run, so its window is part of
-# the estimate and stays as it was. A gate step acts at once, and reading it
-# from 15 ns instead of 25 ns moved the gate slopes by under 0.2%.
-set fm_windows {iref_n {40e-9 80e-9} iref_p {40e-9 80e-9}
-    varactor_p {15e-9 27e-9} varactor_n {15e-9 27e-9}}
+# Gate steps, bias sines and tuning points run at a fixed step with the
+# trapezoidal rule: the truncation-error control is switched off by a large
+# trtol and the tank's noise source is stopped, because its samples are
+# breakpoints, and a varying step varies the carrier's numerical phase error,
+# which reads as FM. The trapezoidal rule leaves the carrier undamped at that
+# step (design notes, "Bias FM at the offset").
+set fixed_step ".option method=trap trtol=1000\n"
+set quiet "alter @inoise\[trrandom\] = \[ 2 1 0 0 0 \]\n"
+# The gates are stepped both ways by 10 mV and read from 15 ns. At 10 ps the
+# gate slopes read within 0.2% of 4 ps gear steps.
+set gate_step 10e-12
+set gate_window {15e-9 27e-9}
+set voltage_step 10e-3
 # Each bias current's FM at the offset itself: a sine of 1 uA at the offset
 # from the restored state, the carrier's phase fitted over one period of it
-# after 300 ns, with the varactor gates free to move as they do at that
-# offset. The step readings are printed beside it but no longer enter the
-# estimate. At ss_cold a 25 ps trapezoidal step read 3% below a 4 ps run
-# fitted over three periods, and 2 uA read 2% above 1 uA (design notes,
-# "Bias FM at the offset").
+# after 200 ns, with the varactor gates free to move as they do at that
+# offset. At 33 ps the slope reads about 5% below a 4 ps run fitted over
+# three periods, 2 uA read 2% above 1 uA, and starting the fit 100 ns later
+# moved it by under 0.1% on the held gates.
 set sine_amplitude 1e-6
-set sine_step 25e-12
-set sine_settle 300e-9
+set sine_step 33e-12
+set sine_settle 200e-9
 set parallel 1
-# 1% of the 50 uA reference
-set current_step 0.5e-6
-set voltage_step 10e-3
 # The tuning curve is read at seven points from 0.1 V to vdd - 0.1 V, each
 # settled for 30 ns from the restored state, and the FM terms of vtune and
-# the varactor gates are scaled to its steepest segment. Its points lie tens
-# of MHz apart, so they take an 8 ps step. That reads every point about
-# 0.4% low, which cancels in the ratio, and with the shorter settling it
-# moved the ratio by under 0.3% (design notes, phase-noise bench for two
-# cores).
+# the varactor gates are scaled to its steepest segment. At 16 ps the ratio
+# read within 0.1% of 8 ps gear steps.
 set tune_points 7
-set tune_step 8e-12
+set tune_step 16e-12
 set tune_window {30e-9 42e-9}
 
 # The step-cap check outside CI runs with --step-divider 500, --parallel 2
@@ -709,65 +707,41 @@ foreach k $runs {
     lappend injections $name
 }
 
-# Frequency slopes
-# The varactor gates are stepped both ways from the restored state. Each bias
-# current is stepped up once and read against a reference run in which
-# nothing is stepped. One-sided gate steps misread the gate slopes by over
-# 1% at ss_cold, and every bias slope is corrected with them, while one-sided
-# bias steps moved the bias slopes by at most 1.3 kHz/uA (design notes,
-# phase-noise bench for two cores). The gates are stepped through their .ic
-# and relax through their bias resistor, which is slow, so every run's
-# frequency is corrected for the varactor gate voltages that it reads, using
-# the gate slopes.
+# Gate slopes
+# The varactor gates are stepped both ways from the restored state, every
+# gate of one side together, through their .ic and those of their holds.
+# One-sided gate steps misread the gate slopes by over 1% at ss_cold (design
+# notes, phase-noise bench for two cores).
 set fm_vectors [join [lmap net [concat xdut.tank_p xdut.tank_n {*}[dict values $varactors]] {
     string cat v( $net )
 }]]
-set currents {iref_n iref_p}
-set reference_from [tcl::mathfunc::min {*}[lmap source $currents {lindex [dict get $fm_windows $source] 0}]]
-set reference_stop [tcl::mathfunc::max {*}[lmap source $currents {lindex [dict get $fm_windows $source] 1}]]
-restored_deck fm_reference "reference for the bias current steps" "" "" \
-    $fm_vectors $fm_step $reference_stop [expr {$reference_from - 1e-9}]
-set fm_runs fm_reference
-foreach source $currents {
-    # IREF,N feeds vgn and IREF,P sinks from vgp
-    set bias [dict get $biases [dict get $gate_of [string index $source end]]]
-    set elements [expr {$source eq "iref_n" ? "IFM 0 $bias" : "IFM $bias 0"}]
-    lassign [dict get $fm_windows $source] from length
-    restored_deck fm_$source "$source stepped up" "$elements dc $current_step\n" "" \
-        $fm_vectors $fm_step $length [expr {$from - 1e-9}]
-    lappend fm_runs fm_$source
-}
-foreach source {varactor_p varactor_n} {
+set gate_runs {}
+foreach side {p n} {
     foreach sign {1 -1} {
-        set name fm_${source}_[expr {$sign > 0 ? "up" : "down"}]
-        # every gate of one side together
+        set name gate_${side}_[expr {$sign > 0 ? "up" : "down"}]
         set overrides {}
-        foreach gate [dict get $varactors [string index $source end]] {
+        foreach gate [dict get $varactors $side] {
             foreach net [concat $gate [expr {[dict exists $holds $gate] ? [dict get $holds $gate] : {}}]] {
                 dict set overrides $net [expr {[dict get $state $net] + $sign * $voltage_step}]
             }
         }
-        lassign [dict get $fm_windows $source] from length
-        restored_deck $name "$source stepped [expr {$sign > 0 ? "up" : "down"}]" "" "" \
-            $fm_vectors $fm_step $length [expr {$from - 1e-9}] $overrides
-        lappend fm_runs $name
+        lassign $gate_window from length
+        restored_deck $name "varactor gates of side $side stepped [expr {$sign > 0 ? "up" : "down"}]" \
+            $fixed_step $quiet $fm_vectors $gate_step $length [expr {$from - 1e-9}] $overrides
+        lappend gate_runs $name
     }
 }
 
 # Bias currents at the offset
-# The step is held fixed (the truncation-error control is switched off by a
-# large trtol), because a varying step varies the carrier's numerical phase
-# error and reads as FM. For the same reason the tank's noise source is
-# stopped, since its samples are breakpoints. The trapezoidal rule leaves the
-# carrier undamped at that step.
+# IREF,N feeds vgn and IREF,P sinks from vgp
+set currents {iref_n iref_p}
 set sine_runs {}
 set sine_stop [expr {$sine_settle + 1.0 / $offset}]
 foreach source $currents {
     set bias [dict get $biases [dict get $gate_of [string index $source end]]]
     set nodes [expr {$source eq "iref_n" ? "0 $bias" : "$bias 0"}]
     restored_deck sine_$source "$source modulated at $offset Hz" \
-        ".option method=trap trtol=1000\nISINE $nodes dc 0 sin(0 $sine_amplitude $offset 0 0 0)\n" \
-        "alter @inoise\[trrandom\] = \[ 2 1 0 0 0 \]\n" \
+        "${fixed_step}ISINE $nodes dc 0 sin(0 $sine_amplitude $offset 0 0 0)\n" $quiet \
         "v(xdut.tank_p) v(xdut.tank_n)" $sine_step $sine_stop [expr {$sine_settle - 1e-9}] {} \
         {difference {v(xdut.tank_p) - v(xdut.tank_n)}}
     lappend sine_runs sine_$source
@@ -780,12 +754,12 @@ for {set k 0} {$k < $tune_points} {incr k} {
     set voltage [expr {0.1 + $k * ($vdd - 0.2) / ($tune_points - 1)}]
     lappend tune_voltages $voltage
     lassign $tune_window from length
-    restored_deck tune_$k "vtune at $voltage V" "" "alter @vtune\[dc\] = $voltage\n" \
+    restored_deck tune_$k "vtune at $voltage V" $fixed_step "${quiet}alter @vtune\[dc\] = $voltage\n" \
         $fm_vectors $tune_step $length [expr {$from - 1e-9}]
     lappend tune_runs tune_$k
 }
 
-simulate [concat bias devices $injections $fm_runs $sine_runs $tune_runs]
+simulate [concat bias devices $injections $gate_runs $sine_runs $tune_runs]
 noise_check bias
 noise_check devices
 
@@ -918,32 +892,14 @@ proc fm_reading {name window} {
     return $reading
 }
 
-set change [dict create]
-dict for {source window} $fm_windows {
-    if {$source in $currents} {
-        set from [fm_reading fm_reference $window]
-        set to [fm_reading fm_$source $window]
-    } else {
-        set from [fm_reading fm_${source}_down $window]
-        set to [fm_reading fm_${source}_up $window]
-    }
-    foreach key {frequency p n} {
-        dict set change $source $key [expr {[dict get $to $key] - [dict get $from $key]}]
-    }
+set runs {}
+foreach side {p n} {
+    set from [fm_reading gate_${side}_down $gate_window]
+    set to [fm_reading gate_${side}_up $gate_window]
+    lappend runs [lmap key {frequency p n} {expr {[dict get $to $key] - [dict get $from $key]}}]
 }
-
-set gate_slopes [measure::gate_slopes [lmap source {varactor_p varactor_n} {
-    lmap key {frequency p n} {dict get $change $source $key}
-}]]
+set gate_slopes [measure::gate_slopes $runs]
 set slopes [dict create varactor_p [lindex $gate_slopes 0] varactor_n [lindex $gate_slopes 1]]
-
-# The step readings, printed beside those at the offset
-set step_slopes [dict create]
-foreach source $currents {
-    set run [list [dict get $change $source frequency] $current_step \
-        [dict get $change $source p] [dict get $change $source n]]
-    dict set step_slopes $source [measure::corrected_slope $run {*}$gate_slopes]
-}
 
 # Slopes at the offset, with the gates' own movement in them
 set sine_phases [dict create]
@@ -1034,12 +990,11 @@ dict for {source density} $sources {
     set term [measure::fm_density [dict create $source [dict get $slopes $source]] [dict create $source $density]]
     measure::report push_${source}_dbc [measure::phase_noise $gammas $zeros $qmax $offset 0 $term]
 }
-# Bias slopes at the offset (magnitude, and the phase of the frequency
-# against the current), beside the step readings at 40 to 80 ns
+# Bias slopes at the offset: magnitude, and the phase of the frequency
+# against the current
 foreach source $currents {
     measure::report slope_${source}_offset_khz_per_ua [expr {[dict get $slopes $source] * 1e-9}]
     measure::report phase_${source}_offset_deg [dict get $sine_phases $source]
-    measure::report slope_${source}_khz_per_ua [expr {[dict get $step_slopes $source] * 1e-9}]
 }
 # vtune and varactor slopes at the steepest point of the tuning curve
 foreach source {vtune varactor_p varactor_n} {

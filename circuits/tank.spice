@@ -35,9 +35,9 @@ XVAR1N vtune var1n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3
 XVAR2N vtune var2n vtune vtune sg13_lv_pmos w=70u l=0.35u ng=35 as=13.6p ad=13.3p ps=89.2u pd=87.7u
 
 * gate feeds, 5 Mohm of rhigh
-* The feed's noise on the gate falls above R C, about 35 kHz on the 0.9 pF gate
-* node, so at 1 MHz it is some 10 nV/rtHz on a unit that carries a third of the
-* tuning gain.
+* The rhigh's own body puts about 80 fF on the gate, which the tuning range
+* and the band centre count on, so the feed stays on the gate and the hold
+* hangs beside it.
 XRV0P tap0 var0p vss rhigh w=0.5u l=1700u b=0
 XRV1P tap1 var1p vss rhigh w=0.5u l=1700u b=0
 XRV2P tap2 var2p vss rhigh w=0.5u l=1700u b=0
@@ -45,23 +45,55 @@ XRV0N tap0 var0n vss rhigh w=0.5u l=1700u b=0
 XRV1N tap1 var1n vss rhigh w=0.5u l=1700u b=0
 XRV2N tap2 var2n vss rhigh w=0.5u l=1700u b=0
 
+* gate holds
+* 7.5 kohm onto 5.4 pF, so the gates do not follow the tank's common mode at
+* offsets near 1 MHz. On the feeds alone they did, and the bias currents then
+* moved the frequency by 215 to 230 MHz/mA at 1 MHz at the slow corners, against
+* about 16 MHz/mA with the hold at ss_hot. The 7.5 kohm now sets the gate's
+* noise at 1 MHz (11 nV/rtHz at ss_hot) and lowers the swing by about 3%;
+* 5 kohm was quieter but cost twice the swing, and 10 kohm was noisier.
+XRH0P var0p hold0p vss rppd w=0.5u l=14.3u b=0
+XRH1P var1p hold1p vss rppd w=0.5u l=14.3u b=0
+XRH2P var2p hold2p vss rppd w=0.5u l=14.3u b=0
+XRH0N var0n hold0n vss rppd w=0.5u l=14.3u b=0
+XRH1N var1n hold1n vss rppd w=0.5u l=14.3u b=0
+XRH2N var2n hold2n vss rppd w=0.5u l=14.3u b=0
+XCH0P1 hold0p vss cap_cmim w=30u l=30u
+XCH0P2 hold0p vss cap_cmim w=30u l=30u
+XCH0P3 hold0p vss cap_cmim w=30u l=30u
+XCH0P4 hold0p vss cap_cmim w=30u l=30u
+XCH1P1 hold1p vss cap_cmim w=30u l=30u
+XCH1P2 hold1p vss cap_cmim w=30u l=30u
+XCH1P3 hold1p vss cap_cmim w=30u l=30u
+XCH1P4 hold1p vss cap_cmim w=30u l=30u
+XCH2P1 hold2p vss cap_cmim w=30u l=30u
+XCH2P2 hold2p vss cap_cmim w=30u l=30u
+XCH2P3 hold2p vss cap_cmim w=30u l=30u
+XCH2P4 hold2p vss cap_cmim w=30u l=30u
+XCH0N1 hold0n vss cap_cmim w=30u l=30u
+XCH0N2 hold0n vss cap_cmim w=30u l=30u
+XCH0N3 hold0n vss cap_cmim w=30u l=30u
+XCH0N4 hold0n vss cap_cmim w=30u l=30u
+XCH1N1 hold1n vss cap_cmim w=30u l=30u
+XCH1N2 hold1n vss cap_cmim w=30u l=30u
+XCH1N3 hold1n vss cap_cmim w=30u l=30u
+XCH1N4 hold1n vss cap_cmim w=30u l=30u
+XCH2N1 hold2n vss cap_cmim w=30u l=30u
+XCH2N2 hold2n vss cap_cmim w=30u l=30u
+XCH2N3 hold2n vss cap_cmim w=30u l=30u
+XCH2N4 hold2n vss cap_cmim w=30u l=30u
+
 * feed bypass during the start-up window
-* The gates would otherwise take some 5 us to follow the tank's common-mode
-* step at enable. The 20 kohm in series swamps the switch's own resistance,
-* which the gate swing modulates, so the bypass rectifies little of that swing
-* into a gate offset that the feed would then have to remove.
-XSV0P tap0 tfast byp0p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV1P tap1 tfast byp1p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV2P tap2 tfast byp2p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV0N tap0 tfast byp0n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV1N tap1 tfast byp1n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSV2N tap2 tfast byp2n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRS0P byp0p var0p vss rppd w=0.5u l=38u b=0
-XRS1P byp1p var1p vss rppd w=0.5u l=38u b=0
-XRS2P byp2p var2p vss rppd w=0.5u l=38u b=0
-XRS0N byp0n var0n vss rppd w=0.5u l=38u b=0
-XRS1N byp1n var1n vss rppd w=0.5u l=38u b=0
-XRS2N byp2n var2n vss rppd w=0.5u l=38u b=0
+* The holds would otherwise take some 30 us to follow the tank's common-mode
+* step at enable. The switches sit on the holds, which carry almost none of
+* the gate swing, so they rectify none of it, and each gate follows its hold
+* within 10 ns.
+XSV0P tap0 tfast hold0p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV1P tap1 tfast hold1p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV2P tap2 tfast hold2p vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV0N tap0 tfast hold0n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV1N tap1 tfast hold1n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSV2N tap2 tfast hold2n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tap string
 * Half of IREF,N from the mirror gate into rppd gives taps that follow

@@ -11,8 +11,9 @@ reviewer with no part in it, from the specification and that plan alone,
 who found cases 23 to 31 by hand calculation and small decks of their
 own. The plan for class C, the divider and the band-select logic (design
 notes, "Class C in fact") was read by one more reviewer from the
-specification and that plan alone, who found cases 34 to 41. Figures quoted
-here name their run in the design notes.
+specification and that plan alone, who found cases 34 to 41. A reading of
+the phase-noise bench against a sine run at 1 MHz found case 42. Figures
+quoted here name their run in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +386,9 @@ here name their run in the design notes.
        divider running on its own until the clock, and settling shorter
        than the start-up, which a copy of the logic without its start-up
        wait fails.
+   * - 42
+     - Bias FM read from a step at 40 to 80 ns is five to fifty times
+       smaller than at 1 MHz, where the estimate then misses -112 dBc/Hz.
+     - serious
+     - A 7.5 kohm, 5.4 pF hold on each varactor gate.
+     - phase_noise at every corner.

@@ -676,28 +676,41 @@ via4array 55.5 45.4 58.5 48.6
 rect m5 55.5 45.4 58.5 [expr {$bus + 0.5}]
 
 # Gate feeds above each unit: 5 Mohm of rhigh as 17 segments of 100 um, the
-# 20 kohm bypass resistor and its switch
+# 7.5 kohm from the gate to its hold, and the hold's bypass switch
 foreach {name x net} $units {
     set unit [string range $net 3 end]
     set tap tap[string index $unit 0]
+    set hold hold$unit
     set names [series xrv$unit {w 0.5 l 100} 17 1.2 [expr {$x - 13.5}] $yF rhigh]
     head [lindex $names 0] top $tap
     head [lindex $names end] bottom $net
     tie [lindex $names 0].$tap CT
     tie [lindex $names end].$net CV
-    rppd xrs$unit {w 0.5 l 38} [expr {$x + 8.5}] 83.6
-    head xrs$unit top byp$unit
-    head xrs$unit bottom $net
-    tie xrs$unit.byp$unit CT
-    tie xrs$unit.$net CV
+    rppd xrh$unit {w 0.5 l 14.3} [expr {$x + 8.5}] 83.6
+    head xrh$unit top $hold
+    head xrh$unit bottom $net
+    tie xrh$unit.$hold CT
+    tie xrh$unit.$net CV
     nmos xsv$unit {w 2 l 0.25 nf 1} [expr {$x + 12.0}] 152.0
-    sd xsv$unit $tap byp$unit
+    sd xsv$unit $tap $hold
     gate xsv$unit tfast top 0 right
     ring xsv$unit vss left
     tie xsv$unit.$tap CT
-    tie xsv$unit.byp$unit CT
+    tie xsv$unit.$hold CT
     tie xsv$unit.gate.tfast CT
     tie xsv$unit.ring.vss CT
+}
+
+# Hold MIMs in a row above the top channel, in the order of the units below
+set x -85.0
+foreach {name - net} $units {
+    set unit [string range $net 3 end]
+    mim xch$unit {w 30 l 30 nx 1 ny 4} $x {bottom 180.5}
+    mim_top xch$unit hold$unit s -6.0
+    mim_bottom xch$unit vss s 6.0
+    tie xch$unit.hold$unit CT
+    tie xch$unit.vss CT
+    set x [expr {$x + 34.0}]
 }
 
 # Tap MIMs stacked left of the feeds, taps up to the top channel

@@ -176,22 +176,6 @@ proc ::measure::gate_slopes {gate_runs} {
         [expr {($g11 * $f2 - $g21 * $f1) / $determinant}]
 }
 
-# Slope of frequency against a source from a run {df dx dg1 dg2}, with the
-# part that came through the varactor gates' own changes taken out
-proc ::measure::corrected_slope {run slope1 slope2} {
-    Numbers run $run
-    if {[llength $run] != 4} {
-        Fail "a run holds df, dx, dg1 and dg2, got \"$run\""
-    }
-    lassign $run df dx dg1 dg2
-    if {$dx == 0} {
-        Fail "the source did not change in the run"
-    }
-    set slope1 [Number "gate slope" $slope1]
-    set slope2 [Number "gate slope" $slope2]
-    expr {($df - $slope1 * $dg1 - $slope2 * $dg2) / double($dx)}
-}
-
 # Steepest tuning slope over the centre slope. Frequencies are read at
 # increasing tuning voltages, one of them the centre, where the FM terms are
 # measured. Each segment between neighbours gives a slope, and the centre

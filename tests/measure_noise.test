@@ -256,24 +256,6 @@ test gate_slopes-1.5 {one run fails} -body {
     measure::gate_slopes {{-2.88e6 20e-3 0.5e-3}}
 } -returnCodes error -match glob -result {measure: gate slopes need two gate runs*}
 
-# 3.5e11 Hz/A over 1 uA is 350 kHz. Gates at -1 and -1.2 mV add
-# 140e6 * 1e-3 + 160e6 * 1.2e-3 = 332 kHz, so the run reads 682 kHz.
-test corrected_slope-1.1 {the gates' share is taken out} -body {
-    measure::corrected_slope {682e3 1e-6 -1e-3 -1.2e-3} -140e6 -160e6
-} -match within -result {3.5e11 1e6}
-
-test corrected_slope-1.2 {a falling frequency gives a negative slope} -body {
-    measure::corrected_slope {-350e3 1e-6 0 0} -140e6 -160e6
-} -match within -result {-3.5e11 1e6}
-
-test corrected_slope-1.3 {a source that did not change fails} -body {
-    measure::corrected_slope {682e3 0 -1e-3 -1.2e-3} -140e6 -160e6
-} -returnCodes error -result {measure: the source did not change in the run}
-
-test corrected_slope-1.4 {a garbled run fails} -body {
-    measure::corrected_slope {682e3 1e-6 -1e-3 x} -140e6 -160e6
-} -returnCodes error -match glob -result {measure: run holds "x" at index 3*}
-
 # (2e11)^2 * 1e-22 + (-1e8)^2 * 4e-16 = 4 + 4 = 8 Hz^2/Hz
 test fm_density-1.1 {slopes squared times densities} -body {
     measure::fm_density {iref 2e11 gate -1e8} {iref 1e-22 gate 4e-16}

@@ -88,6 +88,15 @@ foreach corner $corners {
     puts "| $corner | [value $noise l_1mhz_dbc 1 %.1f] | [value $noise white_dbc 1 %.1f] | [value $noise leeson_dbc 1 %.1f] | [value $noise push_dbc 1 %.1f] | [value $noise push_iref_n_dbc 1 %.1f] | [value $noise push_iref_p_dbc 1 %.1f] | [value $noise push_vtune_dbc 1 %.1f] | [value $noise push_varactor_p_dbc 1 %.1f], [value $noise push_varactor_n_dbc 1 %.1f] | [value $noise f0_ghz 1 %.4f] | [value $noise gamma_rms 1 %.3f] |"
 }
 
+puts "\nFrequency against each bias current at 1 MHz, read from a sine of that"
+puts "current at 1 MHz, and the phase of the frequency against the current.\n"
+puts "| Corner | IREF,N (kHz/uA) | IREF,N phase (degrees) | IREF,P (kHz/uA) | IREF,P phase (degrees) |"
+puts "|---|---|---|---|---|"
+foreach corner $corners {
+    set noise $data(phase_noise,$corner)
+    puts "| $corner | [value $noise slope_iref_n_offset_khz_per_ua 1 %.1f] | [value $noise phase_iref_n_offset_deg 1 %.0f] | [value $noise slope_iref_p_offset_khz_per_ua 1 %.1f] | [value $noise phase_iref_p_offset_deg 1 %.0f] |"
+}
+
 puts "\n### Model against the transistors\n"
 puts "| Corner | Frequency error, worst of 12 points (%) | Supply current, transistors and model (mA) | Amplitude, transistors and model (V) | amp90, transistors and model (ns) |"
 puts "|---|---|---|---|---|"

@@ -2437,3 +2437,164 @@ empty HOME, all eight cores) exited 0 after 24.6 minutes with the same
 verdicts, 36 of 37 rows and 4 of 4 faults, and the figures of the macro and
 the divider unchanged. The two-core time was not measured again on it; the
 three cases add a few seconds to the testbench and its fault.
+
+## Bias FM at the offset
+
+### What failed
+
+The phase-noise bench read the frequency's sensitivity to each bias current
+from a 0.5 uA step, 40 to 80 ns after it, and took out the part that came
+through the varactor gates' own movement. At 1 MHz that movement is part of
+the response to the bias current, not a separate source, and read at the
+offset itself the slopes were five to forty times the step readings. With
+them the estimate missed the phase-noise row at every corner:
+
+| Corner | IREF,P slope, step and at 1 MHz (kHz/uA) | IREF,N slope, step and at 1 MHz (kHz/uA) | L(1 MHz), step and at 1 MHz (dBc/Hz) |
+|---|---|---|---|
+| tt | -23.0 and 151.6 | 5.9 and 100.0 | -116.4 and -107.2 |
+| ss_cold | -43.4 and 218.4 | -5.9 and 212.3 | -115.8 and -107.5 |
+| ss_hot | -38.3 and 209.3 | 5.4 and 159.7 | -114.7 and -105.4 |
+| ff_cold | -14.0 and 104.1 | 1.1 and 57.1 | -117.2 and -109.0 |
+
+Both slopes of each corner come from one run of the bench of commit 6ebf12f
+on the extracted core before the change (`signoff sim signoff/huskel.toml
+phase_noise --corner CORNER`, outside CI). The step estimate is the
+datasheet's of the CI run of commit 98f903e, which the CI runs up to commit
+6dfd62d printed again. Read at 1 MHz, the FoM at tt was -173.8 dBc/Hz
+against the -183.1 reported.
+
+### Cause
+
+The varactor gates float on their 5 Mohm feeds above about 35 kHz, so they
+follow the tank's common mode through their coupling MIMs. The common mode
+moves whenever MP's current moves before the common-mode loop answers, and
+every noise current into vgp does that. At ss_cold .noise puts 25.5 pA/rtHz
+into vgp at 1 MHz (39 pA/rtHz at ss_hot): 21 from the common-mode loop (its
+PMOS loads 12.3 and 11.7, its input pair, source resistors, the vdd/2 divider
+and the sense resistors), 13 from the IREF,P sink (the reference diode 8.6, its
+2 kohm feed 7.5 and XMNP 6.9) and 3.9 from M3. The bench already counted all
+of that current, but with a slope read too early.
+
+Sine runs from the restored state at ss_cold (2 uA at 1 MHz into vgp_inner,
+16 ps gear steps, extracted core of commit b99d0f0, hand runs outside CI)
+placed the response:
+
+| Case | Slope at 1 MHz (MHz/mA) |
+|---|---|
+| As built | 232 |
+| The loop's integrator held (1 uF on steer) | 562 |
+| Each pair of gates held at its tap by 20 kohm and 1 nF | 42 |
+| The feeds replaced by 5 kohm from the taps | 40 |
+| The feeds replaced by 20 kohm from the taps | 60 |
+
+So the loop already halves the response at 1 MHz, and the gates carry most of
+what is left. Feeding the gates straight from the taps through a few kohm
+holds them, but the tap string's own noise then reached the gates at up to
+59 nV/rtHz, against 7 nV/rtHz behind 5 Mohm.
+
+### The hold
+
+Each gate now has a hold beside its feed: 7.5 kohm of rppd to a 5.4 pF MIM.
+Above a few hundred kHz the gate then sees the hold's capacitance through
+7.5 kohm and no longer follows the common mode, while the feed still sets its
+bias. The bypass switch of the start-up window moved from the gate to the
+hold, and the 20 kohm in series with it went, because the hold carries almost
+none of the gate swing. The hold resistor now sets each gate's noise at 1 MHz.
+
+| Variant at ss_hot (extracted core of the first hold, top-level additions) | Slope at 1 MHz (MHz/mA) | Worst gate noise at 1 MHz (nV/rtHz) | Differential amplitude (V) |
+|---|---|---|---|
+| 10 kohm, 2.7 pF, the feed on the hold | 45.3 | 11.6 | 0.579 |
+| 10 kohm, 5.4 pF, 80 fF on each gate | 17.2 | 12.6 | 0.564 |
+| 7.5 kohm, 5.4 pF, 80 fF on each gate | 15.4 | 10.8 | 0.559 |
+| 5 kohm, 5.4 pF, 80 fF on each gate | 14.5 | 8.8 | 0.547 |
+
+The amplitudes are those of the 25 ps sine runs, which read low. We kept
+7.5 kohm: 5 kohm was quieter but cost twice the swing, which the adaptive
+action and the lowest band's start-up gain at ss_hot need.
+
+Two attempts were recorded before the hold took its present form:
+
+- **The feed moved onto the hold, 10 kohm and 2.7 pF.** The rhigh feed's own
+  body had put about 80 fF on each gate, so moving the feed off the gate
+  lowered the tank's capacitance: f0 rose 2.7% at ss_cold (2.407 to
+  2.471 GHz), the core's tank row read 2.533 GHz at ff_cold against 2.525,
+  and the larger swing left the envelope ringing at about 120 MHz, still
+  3.4% peak to peak 250 ns after the start at ss_cold, so the bench refused
+  the steady state there. At the other corners it read -113.95 (tt),
+  -112.84 (ss_hot) and -115.11 dBc/Hz (ff_cold).
+- **The feed back on the gate, 7.5 kohm and 5.4 pF (kept).** The gate keeps
+  the feed's body, f0 is within 0.05% of the earlier core at every corner,
+  and the larger hold brings the slope at 1 MHz down to 16 kHz/uA at ss_hot. The bench of
+  commit 6ebf12f read -116.52 (tt), -115.66 (ss_cold), -114.84 (ss_hot)
+  and -117.96 dBc/Hz (ff_cold), with the FoM at tt -183.15 dBc/Hz.
+
+All of these are `signoff sim signoff/huskel.toml phase_noise --corner
+CORNER` on the extracted core of each attempt, outside CI. On the kept core
+the step readings of IREF,P (-26.6 to -40.2 kHz/uA) now exceed those at
+1 MHz (6.5 to 16.3 kHz/uA), because the hold acts only above a few hundred
+kHz.
+
+The core grew from 244.1 by 434.5 um to 244.1 by 566.0 um (138,160 um^2,
+`signoff run signoff/core.toml`, DRC clean and LVS matched), the 24 hold
+MIM units in a row of six above the feeds. The startup bench gave 133.9 mV
+of adaptive action at ss_hot and 139.9 mV at ss_cold, against 141.0 and
+146.8 mV before the holds, inside a tenth of the listed figure, and the
+differential amplitude fell from 0.533 to 0.519 V and from 0.523 to 0.509 V
+there; MN's conduction angle at ss_cold rose from 176.5 to 178.2 degrees
+(signoff run of the kept core, outside CI). After enable the frequency is
+within 0.3 MHz of its final value by 300 ns at tt and ff_cold and by
+400 ns at the slow corners, so the holds are charged inside the start-up
+window.
+
+The planted fault that takes every feed from the top tap is no longer
+caught. That tap must then charge all six holds, which outlasts the
+start-up window, so at the end of the startup bench the clock at tt sits
+only 9 MHz above its value (2.451 against 2.442 GHz) and the rest of the
+shift comes over the tens of microseconds that the feeds take. It stays as
+a listed miss.
+
+### The measurement
+
+Each bias current gets its own run from the restored state with a 1 uA sine
+at the offset, and the carrier's rising crossings over one period after
+200 ns are fitted with a cubic drift and a sine and cosine at the offset and
+at twice it (measure::fm_response). The step is fixed at 33 ps with the
+trapezoidal rule, by switching off the truncation-error control with a large
+trtol, and the tank's noise source is stopped. Checks at ss_cold on the
+extracted core of commit b99d0f0, before the hold (hand runs outside CI):
+
+| Run | Slope at 1 MHz (MHz/mA) |
+|---|---|
+| 2 uA, 4 ps gear, the noise source on, three periods from 1.4 us | 225.7 |
+| The same, one period at a time from 1.4, 2.4 and 3.4 us | 224.7, 226.7, 225.5 |
+| 1 uA, 10 ps gear | 227.8 |
+| 1 uA, 16, 20, 25 and 33 ps trapezoidal | 224.6, 223.2, 220.4, 215.2 |
+| 2 uA, 16 ps gear | 241.5 |
+| 1 uA, 16 ps gear | 237.2 |
+
+On the kept core at ss_hot, fits starting 100, 200 and 300 ns after the sine
+read 15.40, 15.69 and 15.68 MHz/mA at 25 ps; before the hold the fit from
+200 ns read up to 3% above the one from 300 ns.
+
+Three things failed on the way. With the truncation-error control on, the
+step wandered between about 2 and 25 ps and the carrier's numerical phase
+error with it, which read as FM: one-period fits of the same run moved
+between 240 and 430 MHz/mA. The noise source's samples are breakpoints every
+100 ps and vary the step in the same way. And without the second-harmonic
+terms a one-period fit of the 4 ps run read 247 MHz/mA against 225 over
+three periods, because the response carries a second harmonic of about 6%
+at 2 uA, which a cubic over one period does not keep apart from the
+fundamental; a tcltest now holds that case. Fits of less than one period read
+25% low and are refused.
+
+### Run time
+
+The bench with both readings and 25 ps sines took 13.0 CPU minutes at
+ss_hot on a quiet machine, of which the two sines took 4.2 and the three
+step runs 2.2, against about 8.8 before the sines. To keep CI inside its budget the
+step runs went, and the gate steps (10 ps) and tuning points (16 ps) took
+the fixed trapezoidal step too, which moved the gate slopes by 0.2% and
+the tuning ratio by 0.1% at tt. At 33 ps the sines read about 5% below the
+4 ps run above, and 2.4% below 25 ps. The bench then took 9.2 CPU minutes a
+corner at tt and ss_hot, two at once on an otherwise quiet machine, and
+read the same estimate to 0.02 dB.
