@@ -736,13 +736,14 @@ foreach side {p n} {
 # IREF,N feeds vgn and IREF,P sinks from vgp
 set currents {iref_n iref_p}
 set sine_runs {}
+# The run goes 1 ns past the fit window, because wrdata rounds the last time
 set sine_stop [expr {$sine_settle + 1.0 / $offset}]
 foreach source $currents {
     set bias [dict get $biases [dict get $gate_of [string index $source end]]]
     set nodes [expr {$source eq "iref_n" ? "0 $bias" : "$bias 0"}]
     restored_deck sine_$source "$source modulated at $offset Hz" \
         "${fixed_step}ISINE $nodes dc 0 sin(0 $sine_amplitude $offset 0 0 0)\n" $quiet \
-        "v(xdut.tank_p) v(xdut.tank_n)" $sine_step $sine_stop [expr {$sine_settle - 1e-9}] {} \
+        "v(xdut.tank_p) v(xdut.tank_n)" $sine_step [expr {$sine_stop + 1e-9}] [expr {$sine_settle - 1e-9}] {} \
         {difference {v(xdut.tank_p) - v(xdut.tank_n)}}
     lappend sine_runs sine_$source
 }

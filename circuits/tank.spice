@@ -96,15 +96,17 @@ XSV1N tap1 tfast hold1n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=
 XSV2N tap2 tfast hold2n vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tap string
-* Half of IREF,N from the mirror gate into rppd gives taps that follow
-* the reference, not vdd: 0.06, 0.27 and 0.48 V at 46 uA. The current is
-* large, so that the taps take the charge of the tank's common-mode step at
-* enable and recover inside the start-up window.
-XRLS vdd lsrc vss rppd w=1u l=18.2u b=0
-XMLS tap2 pbias lsrc lsrc sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=1.9p ps=14.2u pd=11.9u
-XRT2 tap2 tap1 vss rppd w=1u l=17.2u b=0
-XRT1 tap1 tap0 vss rppd w=1u l=17.2u b=0
-XRT0 tap0 vss vss rppd w=1u l=4.6u b=0
+* Three times IREF,N from the mirror gate into rppd gives taps that follow
+* the reference, not vdd: 0.06, 0.29 and 0.51 V at 276 uA. The current is
+* large, so that the taps charge the six holds inside the start-up window:
+* at 46 uA the string's time constant with the holds was about 200 ns, and
+* the holds were left up to 150 mV short when the window closed, which the
+* feeds then took some 100 us to make up.
+XRLS vdd lsrc vss rppd w=6u l=18.2u b=0
+XMLS tap2 pbias lsrc lsrc sg13_lv_pmos w=60u l=0.5u ng=30 as=12.2p ad=11.9p ps=76.2u pd=71.9u
+XRT2 tap2 tap1 vss rppd w=6u l=17.2u b=0
+XRT1 tap1 tap0 vss rppd w=6u l=17.2u b=0
+XRT0 tap0 vss vss rppd w=6u l=4.6u b=0
 XCT2 tap2 vss cap_cmim w=18u l=18u
 XCT1 tap1 vss cap_cmim w=18u l=18u
 XCT0 tap0 vss cap_cmim w=18u l=18u

@@ -937,7 +937,7 @@ foreach {type name params d g s b gside} {
     pmos xmps   {w 2 l 0.5 nf 10} vgn_inner pfilt     sps  sps bottom
     pmos xoff3  {w 1 l 0.13 nf 1} pbias     en        vdd  vdd bottom
     pmos xoff4  {w 1 l 0.13 nf 1} pfilt     en        vdd  vdd bottom
-    pmos xmls   {w 2 l 0.5 nf 5}  tap2      pbias     lsrc lsrc bottom
+    pmos xmls   {w 2 l 0.5 nf 30} tap2      pbias     lsrc lsrc bottom
 } {
     $type $name $params +3.0 $yQ1
     sd $name $d $s
@@ -958,10 +958,10 @@ foreach {name w l a b} {
     xrref 1  3.75 iref nref
     xrsd 1   4.55 vdd spd
     xrss 1   4.55 vdd sps
-    xrls 1   9.1  vdd lsrc
-    xrt2 1   8.6  tap2 tap1
-    xrt1 1   8.6  tap1 tap0
-    xrt0 1   2.3  tap0 vss
+    xrls 6   9.1  vdd lsrc
+    xrt2 6   8.6  tap2 tap1
+    xrt1 6   8.6  tap1 tap0
+    xrt0 6   2.3  tap0 vss
 } {
     series $name [list w $w l $l] 2 [expr {$w + 1.2}] +2.5 $yQ2
     head ${name}_0 top $a

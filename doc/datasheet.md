@@ -7,14 +7,24 @@ current is spent once for both halves of the negative resistance. Each device
 runs in class C, with its gate AC coupled from the opposite tank node and DC
 biased by an adaptive mirror that starts the oscillator with a strong bias and
 pulls the gates apart as the swing grows. Before oscillation the mirrors hold
-Vg,p - Vg,n 141 to 252 mV narrower than at steady state, where both gates sit
-6 to 66 mV below their thresholds over the corners. Two band bits and a tuning voltage
+Vg,p - Vg,n 134 to 243 mV narrower than at steady state, where both gates sit
+3 to 61 mV below their thresholds over the corners. Two band bits and a tuning voltage
 cover 2.39 to 2.49 GHz at every corner, and a CML buffer drives a
 divide-by-two quadrature stage, which gives I and Q at f0/2 and a CMOS clock at
 f0/4 for the band-select logic.
 
 Every figure below names the run that made it and says whether it comes from
-the extracted core, the schematic or the model. Unless a figure says otherwise, it comes from the CI run of commit 98f903e (`bash .ci/run` in a fresh clone with an empty HOME, pinned to two cores, 2026-12-24), which printed every figure of the macro exactly as the CI run of commit 2854a44 had, because no circuit of the macro changed between them, in which every bench simulated the merged netlist of the drawn and extracted core with the buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners pair with worst-case passives and the fast one with best-case. The run ended SIGNOFF OPEN on the macro, with adaptive_action the one row missed, and SIGNOFF PASS on the drawn core. The divider's benches simulated the buffer and the stage from their schematics. The CI runs of commits 7c545c3 and 3b978e2, which added the band-select logic and sped up the model, printed every figure of the macro and the divider exactly as that run did, and the figures of the band-select section come from the run of commit 3b978e2 (`bash .ci/run` in a fresh clone with an empty HOME, on all eight cores).
+the extracted core, the schematic or the model. Unless a figure says otherwise,
+it comes from the CI run of commit 6baf259 (`bash .ci/run` in a fresh clone
+with an empty HOME, on all eight cores, 2026-12-25), in which every bench of
+the macro simulated the merged netlist of the drawn and extracted core with the
+buffer's schematic, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). The slow corners
+pair with worst-case passives and the fast one with best-case. The run ended
+SIGNOFF OPEN on the macro, with adaptive_action the one row missed and one
+planted fault (varactor_feeds_one_tap) not caught, both on the pending list,
+and SIGNOFF PASS on the drawn core. The divider's benches simulated the buffer
+and the stage from their schematics.
 
 ## The published design, and what changed
 
@@ -33,7 +43,11 @@ Three things changed, and each changed the design:
 
 - **The band moves from 4.6 GHz to 2.4 GHz.** The tank is a 3 nH inductor with
   a Q of 12, four fixed MIM units a node, three PMOS varactor units a side
-  and a two-bit switched MIM bank. At the lower band the inductor's parallel
+  and a two-bit switched MIM bank. Each varactor gate is AC coupled from its
+  tank node, biased through 5 Mohm from a staggered tap, and held by 7.5 kohm
+  and 5.4 pF, so that it does not follow the tank's common mode. Without the
+  hold the noise of the bias currents moved the frequency through the gates
+  about fifteen times as much at 1 MHz. At the lower band the inductor's parallel
   resistance falls with the frequency, so the lowest band code has the least
   start-up gain, and the bank switches and the coupling ratio are sized for it
   at the slow hot corner.
@@ -46,14 +60,14 @@ Three things changed, and each changed the design:
   conducts as its device nears triode at the conduction peak, and its mean
   current pulls the bias back, so the amplitude follows the devices' own window
   rather than the reference. The steady gate biases are therefore closer
-  together than the paper's 0.25 V and 1.05 V: Vg,n settles at 0.35 to 0.48 V and Vg,p at 0.60 to 1.01 V over the corners (0.39 V and 0.83 V at tt).
+  together than the paper's 0.25 V and 1.05 V: Vg,n settles at 0.35 to 0.48 V and Vg,p at 0.59 to 1.00 V over the corners (0.39 V and 0.82 V at tt).
 - **The pair is wider and its gate feeds faster.** At 1.2 V the gate swing is
   smaller than the paper's, so a pair of the paper's proportions conducted
   for more than half the cycle. MN (192 um) and MP (384 um) at 0.13 um carry
   the core current with their steady gate biases below threshold, and the
   gate feeds (610 and 700 ohm) are fast enough that the wider devices' bias
   loops do not ring. The gates still move less than the paper's, and the
-  adaptive action misses its 150 mV at the slow corners (141.0 mV at ss_hot).
+  adaptive action misses its 150 mV at the slow corners (133.9 mV at ss_hot).
 - **The macro must start from any history of en once vdd is up.** The NMOS mirror's filter is
   bypassed for a start-up window timed by a copy of the reference current,
   so it cannot close before the reference flows, and every disable empties the
@@ -126,7 +140,8 @@ differential, and MN or MP runs 97 mV into triode. With slow devices and
 best-case passives the band's lowest code with vtune low rings the same way.
 With fast devices at 85 C and 1.08 V nothing rings, but MN or MP goes up to
 29.9 mV into triode at the lowest code with vtune low. All three cases are on
-the pending list, with the attempts in the design notes.
+the pending list, with the attempts in the design notes. The crossings were
+not run again after the varactor gate holds were added.
 
 ## Start-up sequence
 
@@ -137,14 +152,16 @@ en the macro needs no other sequencing. These cases were run at every corner
 and hold with the figures below:
 
 - **Enable.** The differential amplitude reaches 90% of its final value within
-  54 to 98 ns of the enable edge, and both gate-bias nodes settle within 5 mV
-  by 138 ns.
+  54 to 94 ns of the enable edge, and both gate-bias nodes settle within 5 mV
+  by 138 ns. The frequency is within 0.3 MHz of its final value 300 ns after
+  the edge at tt and ff_cold and 400 ns after it at the slow corners, read from
+  the same startup runs.
 - **Late reference.** The reference may arrive after enable. With iref ramping
   from zero to 50 uA between 100 and 300 ns after enable, the amplitude reaches
-  90% within 0.04 to 6.7 ns of the end of the ramp: the oscillation starts on
+  90% within 0.18 to 8.6 ns of the end of the ramp: the oscillation starts on
   the rising reference and its amplitude follows the ramp.
 - **Short disable.** A disable of 50 ns at steady state empties the start-up
-  timers, and the next enable starts the macro again within 53 to 94 ns.
+  timers, and the next enable starts the macro again within 54 to 95 ns.
   A 50 ns disable and a start from a long disable were run; other off times
   and shorter disables were not.
 - **Disabled current.** With en low the macro draws 0.002 to 0.70 uA over the corners (9.0 uA at ff devices, 85 C and 1.08 V, a crossing run outside CI) from vdd,
@@ -154,34 +171,34 @@ and hold with the figures below:
 
 ## Specification rows
 
-The first sixteen rows are the specification's (the FoM row is a stretch goal); the last six are the project's own, which hold the triode margins, the start-up sequence, class C and the bias loops' ripple. The least and greatest values run over the four corners (over the 32 fixed-seed mismatch samples for the mismatch row). Only adaptive_action is missed: Vg,p - Vg,n moves by 141.0 to 251.7 mV against the 150 mV asked for, and by less than 150 mV at ss_hot and ss_cold, where the core carries 0.88 to 0.94 mA at 1.08 V and the gates swing about 0.17 V. It stands on the pending list with its recorded attempts. The divider's nine rows are in its own section below.
+The first sixteen rows are the specification's (the FoM row is a stretch goal); the last six are the project's own, which hold the triode margins, the start-up sequence, class C and the bias loops' ripple. The least and greatest values run over the four corners (over the 32 fixed-seed mismatch samples for the mismatch row). Only adaptive_action is missed: Vg,p - Vg,n moves by 133.9 to 243.5 mV against the 150 mV asked for, and by less than 150 mV at ss_hot and ss_cold, where the core carries 0.89 to 0.95 mA at 1.08 V and the gates swing about 0.17 V. It stands on the pending list with its recorded attempts. The divider's nine rows are in its own section below.
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.390 | 2.203 | 2.266 | 2.341 | GHz | 4 | extracted core | met |
-| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.490 | 2.51 | 2.58 | 2.657 | GHz | 4 | extracted core | met |
-| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -117.2 | -116.4 | -114.7 | dBc/Hz | 4 | extracted core, estimate | met |
-| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.1 | -183.1 | -183.1 | dBc/Hz | 1 | extracted core, estimate | met (stretch) |
-| Enable to differential amplitude at 90% of its final value | at most 300 | 53.82 | 66.93 | 97.5 | ns | 4 | extracted core | met |
-| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 69.56 | 75.57 | 108 | ns | 4 | extracted core | met |
-| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 83.27 | 105.2 | 137.4 | ns | 4 | extracted core | met |
+| Lower end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at most 2.390 | 2.203 | 2.267 | 2.341 | GHz | 4 | extracted core | met |
+| Upper end of the contiguous range covered by the four band codes, tuning 0.1 V to VDD - 0.1 V | at least 2.490 | 2.511 | 2.581 | 2.658 | GHz | 4 | extracted core | met |
+| Phase noise at 1 MHz offset, estimated from the ISF and .noise densities | at most -112 | -117.9 | -116.5 | -114.9 | dBc/Hz | 4 | extracted core, estimate | met |
+| FoM = L(1 MHz) - 20log(f0/1 MHz) + 10log(Pcore/1 mW) | at most -182 | -183.2 | -183.2 | -183.2 | dBc/Hz | 1 | extracted core, estimate | met (stretch) |
+| Enable to differential amplitude at 90% of its final value | at most 300 | 54.28 | 67.63 | 93.87 | ns | 4 | extracted core | met |
+| Enable to Vg,n staying within 5 mV of its final value | at most 400 | 69.26 | 77.2 | 111.7 | ns | 4 | extracted core | met |
+| Enable to Vg,p staying within 5 mV of its final value | at most 400 | 81.81 | 104.2 | 137.9 | ns | 4 | extracted core | met |
 | Times the differential envelope falls below half its final value after first reaching 90% | at most 0 | 0 | 0 | 0 |  | 4 | extracted core | met |
-| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 141 | 197 | 251.7 | mV | 4 | extracted core | unmet |
-| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 1.338 | 1.743 | 2.139 | % | 4 | extracted core | met |
-| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.301 |  | 1.916 | % | 32 | extracted core | met |
-| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 0.358 | 0.8567 | 2.494 | % | 4 | extracted core | met |
-| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.822 | 2.822 | 2.822 | mW | 1 | extracted core | met |
-| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.390, at most 2.490 | 2.456 | 2.456 | 2.456 | GHz | 1 | extracted core | met |
-| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 1030 | 1135 | 1168 | mV | 4 | extracted core | met |
-| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1.0 | 0.1392 | 0.1469 | 0.1724 | % | 4 | model against extracted core | met |
-| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 35.33 | 55.85 | 104 | mV | 4 | extracted core | met |
-| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 52.74 | 68.22 | 93.6 | ns | 4 | extracted core | met |
-| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 0.03568 | 0.03568 | 6.705 | ns | 4 | extracted core | met |
-| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 22.62 | 40.69 | 63.79 | mV | 4 | extracted core | met |
-| Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 160.6 | 162.1 | 176.5 | degrees | 4 | extracted core | met |
-| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.1158 | 0.1272 | 0.2015 | % | 4 | extracted core | met |
+| Vg,p - Vg,n at steady state less its value before oscillation | at least 150 | 133.9 | 189 | 243.5 | mV | 4 | extracted core | unmet |
+| Worst tank node: difference of its peak excursions about its mean, over the smaller excursion | at most 10 | 1.3 | 1.677 | 2.083 | % | 4 | extracted core | met |
+| Waveform balance over fixed-seed mismatch samples, untrimmed | at most 10 | 1.166 |  | 1.918 | % | 32 | extracted core | met |
+| Tank common-mode overshoot after a common-mode current step at steady state, against its largest deviation | at most 25 | 0.2854 | 1.361 | 2.505 | % | 4 | extracted core | met |
+| Supply power at steady state, core, bias and buffer, with the reference current counted at VDD | at most 3.6 | 2.833 | 2.833 | 2.833 | mW | 1 | extracted core | met |
+| Buffered clock frequency at the divider input, centre band code, tuning at VDD/2 | at least 2.390, at most 2.490 | 2.442 | 2.442 | 2.442 | GHz | 1 | extracted core | met |
+| Buffered clock at the divider input, differential peak-to-peak | at least 400 | 1022 | 1130 | 1165 | mV | 4 | extracted core | met |
+| Largest error of the model's frequency against the transistors, every band code and tuning point | at most 1.0 | 0.6505 | 0.8231 | 0.9338 | % | 4 | model against extracted core | met |
+| Smallest Vds - Vdsat of MN and MP over the last 100 ns, so neither core device enters triode at its conduction peak | at least 0 | 42.51 | 64 | 112.2 | mV | 4 | extracted core | met |
+| Enable to differential amplitude at 90% of its final value, after the macro was disabled for 50 ns at steady state | at most 300 | 53.98 | 69.2 | 95.37 | ns | 4 | extracted core | met |
+| End of the reference ramp to differential amplitude at 90% of its final value, the ramp running from 100 ns to 300 ns after enable | at most 300 | 0.1794 | 0.2741 | 8.556 | ns | 4 | extracted core | met |
+| Smallest Vds - Vdsat of MN and MP at every band code and both ends of the tuning range, where the swing is largest | at least 0 | 30.39 | 48.19 | 82.04 | mV | 4 | extracted core | met |
+| Larger of the degrees of the cycle in which MN's and MP's gate-source voltage exceeds its own threshold, over the last 50 ns, so the steady gate bias sits below threshold | at most 180 | 161.8 | 164.5 | 178.2 | degrees | 4 | extracted core | met |
+| Peak-to-peak of the cycle-by-cycle differential amplitude over the last 100 ns, over its mean, so the bias loops do not ring | at most 2 | 0.1063 | 0.1063 | 0.1344 | % | 4 | extracted core | met |
 
-Generated by doc/scripts/rows.tcl from the values of the CI run of commit 98f903e.
+Generated by doc/scripts/rows.tcl from the values of the CI run of commit 6baf259.
 
 ## Beyond the rows
 
@@ -196,19 +213,19 @@ threshold.
 
 | Corner | MN, MP conduction (degrees) | MN, MP gate bias against threshold (mV) | MN, MP current above 5% of peak (degrees) | Core current (mA) |
 |---|---|---|---|---|
-| tt | 161.4, 162.1 | -33.2, -39.8 | 190.7, 175.7 | 1.083 |
-| ss_cold | 176.5, 167.5 | -6.1, -22.8 | 194.6, 178.7 | 0.882 |
-| ss_hot | 166.6, 172.6 | -20.0, -15.2 | 214.6, 198.7 | 0.938 |
-| ff_cold | 160.6, 154.1 | -40.9, -65.5 | 175.2, 161.2 | 1.237 |
+| tt | 162.7, 164.5 | -29.8, -35.1 | 192.6, 178.4 | 1.095 |
+| ss_cold | 178.2, 170.1 | -3.0, -18.9 | 197.0, 181.8 | 0.887 |
+| ss_hot | 168.0, 175.3 | -16.9, -11.1 | 217.8, 202.4 | 0.946 |
+| ff_cold | 161.8, 155.7 | -37.3, -60.8 | 176.5, 162.9 | 1.252 |
 
 ### Supply, disabled current and pushing
 
 | Corner | Supply power (mW) | Core current (mA) | Disabled current, iref excluded (uA) | Supply pushing (MHz/V) | Differential amplitude (V) |
 |---|---|---|---|---|---|
-| tt | 2.82 | 1.083 | 0.205 | 89.6 | 0.679 |
-| ss_cold | 2.11 | 0.882 | 0.00237 | 100.4 | 0.523 |
-| ss_hot | 2.24 | 0.938 | 0.7 | 55.7 | 0.533 |
-| ff_cold | 3.50 | 1.237 | 0.0957 | 93.2 | 0.835 |
+| tt | 2.83 | 1.095 | 0.206 | 40.5 | 0.664 |
+| ss_cold | 2.11 | 0.887 | 0.00263 | 32.5 | 0.509 |
+| ss_hot | 2.25 | 0.946 | 0.7 | 38.5 | 0.519 |
+| ff_cold | 3.52 | 1.252 | 0.0958 | 41.6 | 0.821 |
 
 ### Tuning gain per band code
 
@@ -216,30 +233,40 @@ Mean gain from vtune = 0.1 V to vdd - 0.1 V, from the band bench's end points (M
 
 | Corner | Code 0 | Code 1 | Code 2 | Code 3 | Smallest overlap of adjacent codes (MHz) |
 |---|---|---|---|---|---|
-| tt | -111 | -102 | -93 | -86 | 24.5 |
-| ss_cold | -112 | -102 | -93 | -85 | 10.6 |
-| ss_hot | -107 | -98 | -89 | -82 | 7.31 |
-| ff_cold | -109 | -100 | -92 | -85 | 37 |
+| tt | -112 | -102 | -94 | -86 | 25 |
+| ss_cold | -113 | -103 | -94 | -86 | 11.4 |
+| ss_hot | -109 | -99 | -90 | -83 | 8.02 |
+| ff_cold | -110 | -101 | -92 | -86 | 37.4 |
 
 ### Phase-noise terms at 1 MHz (estimate)
 
 | Corner | L(1 MHz) | White (ISF) | Leeson check | Bias and tuning FM | of which IREF,N | IREF,P | vtune | varactor gates, p and n | f0 (GHz) | Gamma rms |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -116.4 | -119.8 | -122.2 | -119.1 | -154.1 | -124.0 | -126.5 | -125.9, -124.3 | 2.4602 | 0.740 |
-| ss_cold | -115.8 | -118.7 | -120.8 | -118.9 | -154.2 | -122.1 | -126.2 | -127.0, -126.5 | 2.4069 | 0.742 |
-| ss_hot | -114.7 | -117.7 | -119.6 | -117.6 | -153.2 | -120.7 | -125.7 | -125.6, -124.9 | 2.4014 | 0.730 |
-| ff_cold | -117.2 | -121.7 | -124.4 | -119.2 | -169.9 | -127.1 | -126.9 | -124.5, -123.4 | 2.5234 | 0.734 |
+| tt | -116.5 | -119.6 | -121.9 | -119.5 | -148.2 | -129.9 | -125.7 | -124.7, -123.8 | 2.4596 | 0.735 |
+| ss_cold | -115.7 | -118.6 | -120.5 | -118.8 | -137.3 | -130.9 | -125.1 | -123.6, -123.1 | 2.4068 | 0.729 |
+| ss_hot | -114.9 | -117.4 | -119.3 | -118.4 | -140.1 | -128.5 | -125.0 | -123.9, -122.4 | 2.4011 | 0.730 |
+| ff_cold | -117.9 | -121.6 | -124.2 | -120.4 | -153.8 | -134.0 | -126.1 | -125.7, -124.6 | 2.5227 | 0.727 |
+
+Frequency against each bias current at 1 MHz, read from a sine of that
+current at 1 MHz, and the phase of the frequency against the current.
+
+| Corner | IREF,N (kHz/uA) | IREF,N phase (degrees) | IREF,P (kHz/uA) | IREF,P phase (degrees) |
+|---|---|---|---|---|
+| tt | 11.4 | -135 | 12.2 | 80 |
+| ss_cold | 40.2 | -159 | 16.4 | 85 |
+| ss_hot | 23.5 | -150 | 16.0 | 82 |
+| ff_cold | 6.7 | -146 | 6.7 | 84 |
 
 ### Model against the transistors
 
 | Corner | Frequency error, worst of 12 points (%) | Supply current, transistors and model (mA) | Amplitude, transistors and model (V) | amp90, transistors and model (ns) |
 |---|---|---|---|---|
-| tt | 0.147 | 2.321 and 2.321 | 0.679 and 0.679 | 67.0 and 67.1 |
-| ss_cold | 0.139 | 1.909 and 1.909 | 0.521 and 0.521 | 92.6 and 92.8 |
-| ss_hot | 0.170 | 2.035 and 2.035 | 0.534 and 0.534 | 84.4 and 84.5 |
-| ff_cold | 0.172 | 2.623 and 2.623 | 0.835 and 0.835 | 53.5 and 53.6 |
+| tt | 0.823 | 2.331 and 2.331 | 0.664 and 0.664 | 67.7 and 67.8 |
+| ss_cold | 0.651 | 1.912 and 1.912 | 0.507 and 0.507 | 93.6 and 93.7 |
+| ss_hot | 0.783 | 2.041 and 2.041 | 0.518 and 0.518 | 85.0 and 85.1 |
+| ff_cold | 0.934 | 2.636 and 2.636 | 0.820 and 0.820 | 54.1 and 54.1 |
 
-Generated by doc/scripts/figures.tcl from the benches' figures of the CI run of commit 2854a44; the CI run of commit 98f903e printed the same tables.
+Generated by doc/scripts/figures.tcl from the benches' figures of the CI run of commit 6baf259.
 
 The model's supply current, amplitude and amp90 agree with the transistors by
 construction, because the model bench takes their parameters from the same
@@ -304,7 +331,7 @@ by 0.13 um gates a side and 10 fF of wire, channels at 0.65 V), and f0/4
 drives the clock input of the kit's sg13g2_dfrbp_1. Division is counted at
 2.15, 2.48 and 2.75 GHz, the swing is judged at 2.48 GHz, the top ISM
 channel, and the start row covers four set latch states, a balanced one and
-power-up with en high. The figures come from the CI run of commit 98f903e
+power-up with en high. The figures come from the CI run of commit 6baf259
 and are schematic figures (the stage and the buffer are not drawn).
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Runs | Source | Status |
@@ -319,10 +346,10 @@ and are schematic figures (the stage and the buffer are not drawn).
 | First clock rise to the start of steady division of I, Q and f0/4, from four set latch states, a balanced one and power-up with en high | at most 20 | 3.878 | 3.96 | 5.836 | ns | 4 | schematic (stage and buffer) | met |
 | Supply current of the stage with en low | at most 1 | 0.0001683 | 0.03327 | 0.08255 | uA | 4 | schematic (stage and buffer) | met |
 
-Generated by doc/scripts/rows.tcl from the values of the CI run of commit 98f903e. The least and greatest values run over the four corners (over the 16 fixed-seed mismatch samples for the mismatch row). The division row's count of the toggling flip-flop on f0/4 was added after that run; measure::miscounts on that run's waveforms finds no miscount of it at any corner or input.
+Generated by doc/scripts/rows.tcl from the values of the CI run of commit 6baf259. The least and greatest values run over the four corners (over the 16 fixed-seed mismatch samples for the mismatch row).
 
 The stage draws 0.550 mA at tt at 2.48 GHz (0.66 mW at 1.2 V), beside the
-macro's 2.82 mW, and 0.469 to 0.615 mA over the corners (0.469 at ss_cold,
+macro's 2.83 mW, and 0.469 to 0.615 mA over the corners (0.469 at ss_cold,
 0.487 at ss_hot, 0.615 at ff_cold). The same run gives these figures beyond
 the rows:
 

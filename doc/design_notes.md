@@ -2534,24 +2534,35 @@ the step readings of IREF,P (-26.6 to -40.2 kHz/uA) now exceed those at
 1 MHz (6.5 to 16.3 kHz/uA), because the hold acts only above a few hundred
 kHz.
 
-The core grew from 244.1 by 434.5 um to 244.1 by 566.0 um (138,160 um^2,
+The core grew from 244.1 by 434.5 um to 246.9 by 566.0 um (139,740 um^2,
 `signoff run signoff/core.toml`, DRC clean and LVS matched), the 24 hold
-MIM units in a row of six above the feeds. The startup bench gave 133.9 mV
-of adaptive action at ss_hot and 139.9 mV at ss_cold, against 141.0 and
-146.8 mV before the holds, inside a tenth of the listed figure, and the
-differential amplitude fell from 0.533 to 0.519 V and from 0.523 to 0.509 V
-there; MN's conduction angle at ss_cold rose from 176.5 to 178.2 degrees
-(signoff run of the kept core, outside CI). After enable the frequency is
-within 0.3 MHz of its final value by 300 ns at tt and ff_cold and by
-400 ns at the slow corners, so the holds are charged inside the start-up
-window.
+MIM units in a row of six above the feeds. The holds lower the swing by
+about 3%, and with it the adaptive action at the slow corners, which stays
+inside a tenth of its listed 141.0 mV (the figures of the final core are in
+the datasheet).
 
-The planted fault that takes every feed from the top tap is no longer
-caught. That tap must then charge all six holds, which outlasts the
-start-up window, so at the end of the startup bench the clock at tt sits
-only 9 MHz above its value (2.451 against 2.442 GHz) and the rest of the
-shift comes over the tens of microseconds that the feeds take. It stays as
-a listed miss.
+**The holds were left short after enable.** The CI run of commit 6baf259,
+the first with the holds, met every row but adaptive_action, yet its model
+bench read 0.65 to 0.93% of frequency error against 0.14 to 0.17% before. The
+model's transistor points start from a 300 ns start-up run, and at that time
+the holds on the top tap sat 150 mV below it (0.36 against 0.51 V at tt, in
+startup runs with the holds, the taps and the window saved, outside CI). The
+46 uA tap string with some 11 pF on each tap had a time constant near
+200 ns, so the taps were still rising when the bypass window closed, 250 to
+330 ns after enable, and the feeds then needed some 100 us to make up the
+rest. The startup bench's clock carried the same offset (2.442 GHz at tt
+against 2.456 settled), and the band-select search, which counts from 0.9 us
+after enable, would have seen the frequency drifting. The string now carries
+276 uA through resistors six times as wide; 184 uA left the holds 10 to
+14 mV short at tt and ff_cold, where the window closes first, and 276 uA
+3 to 5 mV (the same hand runs on the extracted core with the string
+changed). The power at tt rises from 2.83 to 3.13 mW, against 3.6 mW.
+
+The planted fault that takes every feed and every hold bypass from the top
+tap was not caught by the clock at tt in that CI run, because the top tap
+could not charge six holds inside the window (2.451 against 2.442 GHz). With
+the stiffer string it is caught again: the clock at tt reads 2.499 GHz with it
+(signoff sim of the startup bench on a patched copy, outside CI).
 
 ### The measurement
 
